@@ -1,0 +1,151 @@
+"""Front-end transients for the command benches, run through ngspice at the corner that signoff sets."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasurementError, oscillator, waveform  # noqa: E402
+
+TARGET_HZ = 433.92e6
+ENABLE_S = 10e-9
+STEP_S = 23e-12
+IMBALANCE_A = 0.33e-6
+IMBALANCE_HOLD_S = 0.6e-6
+SEARCH_STOP_S = 1.6e-6
+SEARCH_WINDOW_S = (1.1e-6, 1.6e-6)
+MID_CODE = 8
+NOMINAL_STEP = 0.012
+MAX_SEARCH_RUNS = 6
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|could not find", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice did not finish a run, or its output cannot be read."""
+
+
+def environment():
+    try:
+        return {"dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+                "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: the bench runs under signoff") from None
+
+
+def code_pins(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True):
+    """The front end in its bench: 50 ohm source, IF loads, bench current, trim pins and enable edge."""
+    lines = [f'.include "{ROOT}/design/core.spice"', f'.include "{ROOT}/design/frontend.spice"', "",
+             "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "iref ibias 0 dc 10u", "",
+             "* ENABLE EDGE",
+             f"ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 200e-12} {vdd})" if enable else f"ven en_src 0 {vdd}",
+             "ren en_src en 1k", "",
+             "* TRIM CODE"]
+    for bit, level in enumerate(code_pins(code)):
+        lines += [f"vt{bit} t{bit}_src 0 {vdd if level else 0}", f"rt{bit} t{bit}_src t{bit} 10k"]
+    lines += ["", "* TEST MODE OFF", "rdet det_en 0 10k", "rclk cmp_clk 0 10k", "vpk vref_pk 0 0.9",
+              "vthr vref_thr 0 0.9", "cflag flag 0 5f", "", "* ANTENNA"]
+    if rf_hz:
+        lines.append(f"vrf rf_src 0 sin(0 {rf_volts} {rf_hz})")
+    else:
+        lines.append("vrf rf_src 0 0")
+    lines += ["rsrc rf_src rf_in 50", "", "* IF LOAD",
+              "cifp if_p 0 10p", "rifp if_p 0 100k", "cifn if_n 0 10p", "rifn if_n 0 100k", ""]
+    if imbalance and enable:
+        # Held past the bias settling, so the start never rests on round-off.
+        hold = ENABLE_S + IMBALANCE_HOLD_S
+        lines += ["* HELD 1 MV IMBALANCE",
+                  f"iimb xfe.tank_n xfe.tank_p pwl(0 {IMBALANCE_A} {hold} {IMBALANCE_A} {hold + 10e-9} 0)", ""]
+    lines.append("xfe rf_in if_p if_n en t0 t1 t2 t3 ibias det_en cmp_clk vref_pk vref_thr flag vdd 0 frontend")
+    return "\n".join(lines)
+
+
+def run_deck(name, body, control, table):
+    """Run one deck in the run folder and return the path of the table that its control block writes."""
+    env = environment()
+    table = env["dir"] / table
+    table.unlink(missing_ok=True)
+    deck = "\n".join([f"* {name}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', body,
+                      ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(deck)
+    log = env["dir"] / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=env["dir"], stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = ERROR.search(text)
+    if done.returncode != 0 or found or not table.exists():
+        raise SimulationError(f"ngspice failed in {name} (exit {done.returncode}"
+                              f"{', ' + found.group(0).strip() if found else ''}); see {log}")
+    return table
+
+
+def simulate(name, body, stop, vectors, lets=(), saves=()):
+    """Run one transient from the enable edge and return the table it writes."""
+    table = f"{name}.txt"
+    control = [f"tran {STEP_S} {stop} 0 {STEP_S}", *[f"let {line}" for line in lets],
+               f"wrdata {table} {' '.join(vectors)}"]
+    body = body + (f"\n.save {' '.join(saves)}" if saves else "")
+    return waveform.read_table(run_deck(name, body, control, table))
+
+
+LO_SAVES = ["v(xfe.tank_p)", "v(xfe.tank_n)"]
+LO_LET = "lo = v(xfe.tank_p) - v(xfe.tank_n)"
+
+
+def lo_frequency(vdd, code):
+    data = simulate(f"search_code{code}", fixture(vdd, code), SEARCH_STOP_S, ["lo"], [LO_LET], LO_SAVES)
+    return oscillator.frequency(data["time"], data["lo"], *SEARCH_WINDOW_S)
+
+
+def search(vdd, report=print):
+    """The trim code whose LO lies nearest 433.92 MHz, from as few runs as the bank's steps allow."""
+    measured = {}
+    code = MID_CODE
+    for _ in range(MAX_SEARCH_RUNS):
+        measured[code] = lo_frequency(vdd, code)
+        report(f"* code {code}: {measured[code] / 1e6:.3f} MHz")
+        above = [c for c, f in measured.items() if f >= TARGET_HZ]
+        below = [c for c, f in measured.items() if f < TARGET_HZ]
+        # more code is more capacitance, so a lower LO
+        if above and below and min(below) - max(above) == 1:
+            break
+        if not below and max(measured) == 15 or not above and min(measured) == 0:
+            break
+        codes = sorted(measured)
+        if len(codes) >= 2:
+            low, high = (max(above), min(below)) if above and below else (codes[0], codes[-1])
+            slope = (measured[high] - measured[low]) / (high - low)
+            guess = low + (TARGET_HZ - measured[low]) / slope if slope < 0 else code + 1
+        else:
+            guess = code + (measured[code] / TARGET_HZ - 1) / NOMINAL_STEP
+        step = int(round(guess))
+        if above and below:
+            step = min(max(step, max(above) + 1), min(below) - 1)
+        step = min(max(step, 0), 15)
+        if step in measured:
+            step = step + (1 if measured[step] >= TARGET_HZ else -1)
+            if step in measured or not 0 <= step <= 15:
+                break
+        code = step
+    best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
+    return best, measured[best], measured
+
+
+def fail(error):
+    print(f"bench failed: {error}", file=sys.stderr)
+    sys.exit(1)
+
+
+__all__ = ["MeasurementError", "SimulationError", "environment", "fixture", "run_deck", "simulate", "search", "fail",
+           "lo_frequency", "TARGET_HZ", "ENABLE_S", "LO_SAVES", "LO_LET"]

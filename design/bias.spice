@@ -1,0 +1,31 @@
+.subckt bias ibias en vg vbn vdd vss
+
+* ENABLE
+* en low turns the mirror off and pulls vg, vcas and vbn to vss
+xmpi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmni enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpoff ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg vg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdb vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PFET MIRROR
+* the 10 uA bench current sinks from ibias; L 1 um for output resistance
+xmp0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 vg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LNA REFERENCE
+* one unit of the LNA halves (1 um of 25 um); the cascode holds its drain near the halves' VDS
+xmc vg vcas xref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr xref vg vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.336 as=0.336 pd=2.9 ps=2.9
+
+* CASCODE BIAS
+* 5 uA in a weak diode gives vcas about 0.6 V above the cascode's VGS
+xmv vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* FOLLOWER AND DETECTOR BIAS
+* 5 uA in W 2 um L 2 um; sinks copy it at 2 um of W per 5 uA
+xmb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias

@@ -1,0 +1,37 @@
+.subckt lodet lo_p lo_n vref_pk vref_thr det rep vbn en vdd vss
+
+* ENABLE INVERTER
+xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COUPLING AND GATE BIAS
+* R_b C_c = 100 kohm x 1.5 pF = 0.15 us, so the tank's step at enable is gone within 2 us.
+xcc_p lo_p gate_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcc_n lo_n gate_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xrb_p gate_p vref_pk vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrb_n gate_n vref_pk vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* RECTIFIER
+xsw_det drain_det enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrect_p drain_det gate_p det vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrect_n drain_det gate_n det vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsink_det sink_det vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon_det det en sink_det vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_det det enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcf_det det vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* REPLICA
+* Dummy coupling caps to vss give the replica gates the same impedance as the rectifier's.
+xcq_p gate_rp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcq_n gate_rn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xrq_p gate_rp vref_thr vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq_n gate_rn vref_thr vss sky130_fd_pr__res_high_po w=0.35 l=100
+xsw_rep drain_rep enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_p drain_rep gate_rp rep vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrep_n drain_rep gate_rn rep vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsink_rep sink_rep vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon_rep rep en sink_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_rep rep en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcf_rep rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends lodet

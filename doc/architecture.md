@@ -1,0 +1,133 @@
+# gilt-downmix architecture
+
+gilt-downmix is a 433.92 MHz receiver front end for an energy-harvesting sensor node on SKY130. One stack of
+transistors does three jobs on 0.5 mA: a split common-gate LNA sits under a cross-coupled LC pair, the pair
+oscillates, and the same pair commutates the LNA current, so the low IF appears across the tank's feed resistors
+(the bias-splitting self-oscillating mixer of *RF Front-End for Autonomous Low Power Wireless Sensor Nodes*,
+Chapter 2 and Section 3.3). The RF reaches both LNA halves in common mode, while the LO at the pair's sources is
+differential, so LO leakage cancels at the input.
+
+```
+ rf_in ─C_S─┬─ rf_lna ══ M0a ─ sa ─┬─ M1 ─ tank_p ─ L/2 ─ ct_p ─ R_A ─ vdd      ct_p,ct_n ─ ifbuf ─ if_p,if_n
+            L_P          M0b ─ sb ─┴─ M2 ─ tank_n ─ L/2 ─ ct_n ─ R_B ─ vdd      tank_p,n ─ lodet ─ strongarm ─ flag
+            │        vg ─┘   C_diff ∥ R_s (sa,sb)   trim bank and tank MIM across each L/2   C_byp(ct_p,ct_n)
+           vss    bias (10 uA in) ─ vg, vbn            sequencer (1 MHz tester clock) ─ en, det_en, cmp_clk, sdo
+```
+
+## Operation
+
+- M0a and M0b (nfet_01v8) share source and gate. Each carries 0.25 mA set by a cascode mirror from the 10 uA bench
+  current. Their drains feed the pair's sources sa and sb.
+- C_diff (cap_mim_m3_1, 15 pF as two anti-parallel halves) ties sa to sb at the LO. Its 41 mS is far above the
+  pair's Gm (about 5 to 10 mS), so the pair oscillates as if its sources were joined.
+- Over a LO period the whole RF current flows through whichever pair device is on. Each side's IF current is
+  (eta/pi) i_rf with eta about 0.9, and it flows in its 1.5 kohm res_high_po load. The IF is taken differentially at
+  ct_p and ct_n and buffered by nfet source followers into the IF load (10 pF in parallel with 100 kohm on each pin
+  to vss).
+- That IF current must return between sa and sb, where the LNA halves are current sources and C_diff is 10.6 kohm
+  at 1 MHz. Without a path the pair's duty cycle shifts and cancels it (15 dB lost). R_s (res_high_po, 2.2 R_A, the
+  loads' width so the ratio tracks) across C_diff is that path. Because R_s > 2 R_A, the pair's DC loop gain
+  gm R_A / (1 + gm R_s / 2) stays below 0.91 for any gm, so the pair never latches. C_byp is at least
+  C_diff R_s / (2 R_A), about 16.5 pF, so the source-side IF pole is not the faster one.
+- The tank coil is two 20 nH halves (40 nH differential). The fixed tank MIM and the trim bank are placed across
+  each half (tank_p to ct_p, tank_n to ct_n), never across tank_p to tank_n or to vss. The resonant current then
+  circulates inside each half, and C_byp carries only the pair's net LO current. A bypass in series with the
+  resonant current would cut R_p by up to a third and the LO with it.
+- Each trim bit is unit MIM, nfet switch, unit MIM across its coil half. The switch channel is held at vss through
+  res_high_po (equal R C for every bit, 0.13 to 0.3 us), so the gate sees the full vdd. A switch with its channel at
+  ct would see 0.3 V of gate drive and never turn on.
+- Every coil is a lumped model outside the core, L in series with R = 2 pi 433.92 MHz L / 10 (design/coil.spice).
+  The series-R form carries the DC current of the shunt coil and the tank feed.
+- Test mode is run by the sequencer at 1 MHz. It first strobes the comparator once with the detector disabled
+  (the flag must read 0), then enables the bias, strobes four times from 4 us after the enable, switches the bias
+  off and shifts out an 8-bit word: header 101, the disabled-detector flag, the four flags. The pass word is
+  10101111, which a flag stuck at 1 cannot give.
+- With det_en low both detector followers are cut off, det is pulled to vss and rep to vdd, so the disabled strobe
+  always resolves to flag = 0 whatever the comparator's offset or the latch's previous state.
+- The first LO strobe waits 4 us, not 2 us, because the enable step at ct (about 0.37 V) reaches the rectifier
+  gates through C_c and decays with R_b C_c. Strobing at 2 us leaves up to about 13 mV there, which moves the trip
+  by 40 to 50 mV. The 2 us start-up row is judged by the lo bench, not by the self-test.
+
+## Blocks and ports
+
+| block | file | subcircuit ports | notes |
+|---|---|---|---|
+| split CG LNA | design/lna.spice | rf_in rf_lna sa sb vg vss | C_S about 4.0 pF MIM, two halves, MIM gate decoupling >= 5 pF |
+| trim bank, one half | design/trim_bank.spice | top bot t0 t1 t2 t3 vss | MIM, nfet, MIM per bit; channel to vss through res_high_po |
+| mixer core | design/som.spice | sa sb tank_p tank_n ct_p ct_n t0 t1 t2 t3 vdd vss | M1 M2, C_diff, R_s, R_A R_B, C_byp, tank MIM, two trim_bank |
+| drawn core | design/core.spice | rf_in rf_lna vg tank_p tank_n ct_p ct_n t0 t1 t2 t3 vdd vss | lna and som, the one drawn block |
+| bias | design/bias.spice | ibias en vg vbn vdd vss | cascode mirror, en pulls vg and vbn to vss |
+| IF buffer | design/ifbuf.spice | in_p in_n out_p out_n vbn vdd vss | nfet followers; deep n-well with body at source is allowed for gain |
+| LO detector | design/lodet.spice | lo_p lo_n vref_pk vref_thr det rep vbn en vdd vss | AC-coupled rectifier pair (R_b C_c <= 0.3 us) and identical replica pair; en low holds det at vss and rep at vdd |
+| comparator | design/strongarm.spice | inp inn clk flag vdd vss | StrongARM with a transistor SR latch |
+| coil | design/coil.spice | a b (l) | lumped, Q 10 at 433.92 MHz |
+| front end | design/frontend.spice | see the pin table | core, bias, ifbuf, lodet, strongarm and the three coils |
+| sequencer | rtl/sequencer.sv | clk rst_n test_en en_in flag bias_en det_en cmp_clk sdo done | synthesisable; cmp_clk is a register output |
+
+| front-end pin | dir | use |
+|---|---|---|
+| rf_in | in | antenna side, 50 ohm source |
+| if_p, if_n | out | differential IF |
+| en | in | bias enable (the sequencer's bias_en = en_in or the test sequence) |
+| t0..t3 | in | LO trim code, binary weighted, t3 the MSB; mid-scale at the typical corner |
+| ibias | in | 10 uA bench current, sunk |
+| det_en, cmp_clk | in | detector enable and comparator strobe, test mode only |
+| vref_pk, vref_thr | in | bench threshold: the detector pair is biased at vref_pk, the replica at vref_thr |
+| flag | out | latched comparator decision |
+| vdd, vss | | 1.62 V to 1.98 V |
+
+## Budgets (typical unless named)
+
+| item | budget | basis |
+|---|---|---|
+| input match | C_S about 4.0 pF in series, L_P 40 to 46 nH shunt at rf_lna (absorbs C_in), Q = 2 | R_in = Rs(1 + Q^2) = 250 ohm; C_S above 3.7 pF keeps ff with cap low near -10 dB |
+| LNA input resistance 1/(gm+gmb), both halves | 200 ohm (gm+gmb about 5 mS) | S11 -14.7 dB with the coil's 1.25 kohm loss; more RF current than 250 ohm |
+| RF current into the LNA | 4.6 mS x source EMF | Thevenin of the match: 1.86 EMF behind 208 ohm |
+| tank | 3.36 pF differential (6.73 pF across each half), R_p 1.10 kohm from the coils, >= 1.0 kohm in all | coils Q 10 |
+| trim | LSB about 1.2% of f_LO, range about +/-9% | MIM area cap +/-11.5% between corners, device and wiring caps |
+| LO amplitude | (2/pi) 0.5 mA x 1.0 kohm x 0.9 = 285 mV peak differential, at the corner's trimmed code | >= 250 mV; R_p of a series-R coil falls as f^2, so untrimmed low codes read low |
+| LO start-up | pair gm >= 2.5 x 2/R_p at ss_1v62_85; bias settled <= 1 us after en | growth from 1 mV takes about 30 ns; the mirror charging vg dominates |
+| conversion gain | 10.2 dB at ct (4.6 mS x 0.9/pi x 2.86 kohm, IF loop 1.15), -0.5 dB parasitics, -1.8 dB follower: 8.0 dB | >= 6 dB; res low and cold take 1.6 dB; a deep n-well follower gains 1.5 dB |
+| headroom | ct >= 1.18 V (ss, 1.62 V, res high, 85 C); sa about 0.8 V at tt and 0.5 V at ss_1v62_m40; M0a VDS >= 0.3 V above VDSsat | ss_1v62_m40 has the highest Vth |
+| supply current | core 500 uA, bias 20 uA (bench reference counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.59 mA | <= 1.2 mA |
+| detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
+| IF band | flat within 1 dB from 0.3 to 10 MHz; follower pole with 10 pF >= 5 MHz | IF = 1 MHz |
+
+The LO budget is the tightest. Every tank loss counts against the coils' 1.10 kohm, so trim switches, bias
+resistors, the pair's output conductance (L about 0.5 um or more) and detector coupling together may cost at most
+10% of it.
+
+## Benches and CPU
+
+Benches are plain ngspice decks unless a search needs a command. Transients start from the enable edge with a
+1 mV differential imbalance that is held until the pair has gain (the tank rings down in 7 ns, the bias takes about
+0.4 us), so the start never rests on round-off. Benches with the LO running use the corner's trimmed code, found by
+their own search. Each run simulates one corner and sample on one thread.
+
+| bench | figures | what it runs | CPU per corner |
+|---|---|---|---|
+| gain (command) | cg_db, code, if_mhz, s11_tone_db | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the 4 us record, IF by DFT at f_RF - f_LO over whole IF periods; one tmax for every run | 2 min |
+| lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 1 min |
+| trim (command) | error_pct, code, f_mhz | LO frequency for the codes that the search needs | 1 min |
+| s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 5 s |
+| idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 20 s, typical only |
+| det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz | 45 s, x 4 corners + 20 samples |
+| selftest | pass | frontend with the sequencer co-simulated (d_cosim, Icarus) through kit buffer cells, the sequence run twice without a power cycle, with comparator offset of each sign held at its inputs, LO running for about 10 us in each sequence | 2 x 2 min |
+| model (command) | cg_error_db, nf_dsb_db, p1db_dbm | block .op/.ac/.noise/.dc at the corner, the model, one transistor gain run | 3 min |
+| seqbench (command, no corners) | failures, unknown_outputs | self-checking sequencer bench around a front-end model, reset test in Icarus | 10 s |
+| seqflow (command, no corners) | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate | 5 min |
+
+About 60 to 80 CPU-minutes with faults, 12 to 20 minutes on 8 cores. CI aims at 30 minutes, so a bench that grows
+past its line here is shortened, not given more time. No fault is aimed at the 20-sample detector row.
+
+## Corners and build order
+
+The corners are tt_1v80_27, ss_1v62_m40 (headroom, trim-switch drive), ss_1v62_85 (lowest gm, start-up) and
+ff_1v98_m40 (lowest input resistance and load, highest LO frequency). Passive corners follow the process. Before
+the corners count as closed, each block's shortest bench also runs once outside CI at ss with res and cap low, ff
+with res and cap high, and ff at 85 C and 1.62 V.
+
+We build in three steps. First the whole circuit on transistors at the typical corner, with a bench for every row.
+Then corners and mismatch, and the drawn core (lna and som, common-centroid pair and LNA halves, anti-parallel
+C_diff and C_byp, mirrored trim banks) with its own analog configuration. Last the model, the sequencer's bench and
+flow, and the datasheet.
