@@ -29,6 +29,10 @@ class SimulationError(RuntimeError):
     """ngspice did not finish a run, or its output cannot be read."""
 
 
+class NoOscillation(MeasurementError):
+    """The LO did not start at the first code that the search tried."""
+
+
 def environment():
     try:
         return {"dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
@@ -113,7 +117,12 @@ def search(vdd, report=print):
     measured = {}
     code = MID_CODE
     for _ in range(MAX_SEARCH_RUNS):
-        measured[code] = lo_frequency(vdd, code)
+        try:
+            measured[code] = lo_frequency(vdd, code)
+        except MeasurementError as error:
+            if not measured:
+                raise NoOscillation(f"no LO at code {code}: {error}") from None
+            raise
         report(f"* code {code}: {measured[code] / 1e6:.3f} MHz")
         above = [c for c, f in measured.items() if f >= TARGET_HZ]
         below = [c for c, f in measured.items() if f < TARGET_HZ]
@@ -147,5 +156,5 @@ def fail(error):
     sys.exit(1)
 
 
-__all__ = ["MeasurementError", "SimulationError", "environment", "fixture", "run_deck", "simulate", "search", "fail",
+__all__ = ["MeasurementError", "NoOscillation", "SimulationError", "environment", "fixture", "run_deck", "simulate", "search", "fail",
            "lo_frequency", "TARGET_HZ", "ENABLE_S", "LO_SAVES", "LO_LET"]

@@ -1,8 +1,9 @@
 gilt-downmix self-test, front end on transistors with the sequencer co-simulated in Icarus
+.include design/core.spice
 .include design/frontend.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vref_pk=0.90 vref_thr=0.93
+.param vref_pk=1.15 vref_thr=1.185
 .param c_offset=2f
 .param i_imbalance=0.33u
 

@@ -17,7 +17,8 @@ xmp2 vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmp3 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LNA REFERENCE
-* one unit of the LNA halves (1 um of 25 um); the cascode holds its drain near the halves' VDS
+* 1.16 um against the halves' 25 um: a narrow reference sits at a higher threshold, so 0.25 mA a half at tt needs
+* a little more than 1 um. The cascode holds its drain near the halves' VDS.
 xmc vg vcas xref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr xref vg vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.336 as=0.336 pd=2.9 ps=2.9
 

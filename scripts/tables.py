@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sweep the kit's core devices in ngspice and write gm/ID tables, one CSV a device and corner."""
 import argparse
+import concurrent.futures
 import csv
 import itertools
 import os
@@ -91,16 +92,19 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "tables"))
     parser.add_argument("--device", choices=sorted(DEVICES))
     parser.add_argument("--corner")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args()
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
-    for corner in corners().values():
-        if arguments.corner and corner["name"] != arguments.corner:
-            continue
-        for device in DEVICES:
-            if arguments.device and device != arguments.device:
-                continue
-            print(write_table(device, corner, folder))
+    work = [(device, corner) for corner in corners().values() for device in DEVICES
+            if (not arguments.corner or corner["name"] == arguments.corner)
+            and (not arguments.device or device == arguments.device)]
+    if not work:
+        sys.exit(f"no corner named {arguments.corner}")
+    # one ngspice thread a sweep, several sweeps at once
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        for path in pool.map(lambda job: write_table(*job, folder), work):
+            print(path)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,70 @@
+gilt-downmix LO detector trip, lodet and strongarm behind the tank's impedance
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* The replica sits 22 mV above the rectifier's gate bias, which puts the trip near 160 mV at tt.
+.param vref_pk=1.15 vref_thr=1.172
+
+* The LO is held for 1 us after the enable, while the tank's common-mode step decays through
+* R_b C_c and the bias settles, and then rises at 32 mV/us. Strobes are 0.64 mV apart.
+.param f_lo=433.92e6 r_tank=1.1k ct_drop=0.4
+.param amp_start=80m amp_stop=260m
+.param t_enable=100n t_hold=1u t_ramp=5.6u
+.param t_stop={t_enable+t_hold+t_ramp}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref ibias 0 10u
+xbias ibias en vg vbn vdd 0 bias
+cvg vg 0 1p
+
+* ENABLE
+ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+200p} {vdd})
+ren en_src en 1k
+
+* REFERENCES
+vpk vref_pk_src 0 {vref_pk}
+rpk vref_pk_src vref_pk 1k
+cpk vref_pk 0 10p
+vthr vref_thr_src 0 {vref_thr}
+rthr vref_thr_src vref_thr 1k
+cthr vref_thr 0 10p
+
+* LO SOURCE
+* Each side sits behind half the tank's differential R_p. The common mode steps from vdd to
+* the centre-tap level at the enable edge, as the tank's does when the stack turns on.
+vamp amp 0 pwl(0 {amp_start} {t_enable+t_hold} {amp_start} {t_stop} {amp_stop})
+vcm cm 0 pwl(0 {vdd} {t_enable} {vdd} {t_enable+10n} {vdd-ct_drop})
+blo_p lo_p_src 0 v = v(cm) + 0.5 * v(amp) * sin(2 * pi * f_lo * time)
+blo_n lo_n_src 0 v = v(cm) - 0.5 * v(amp) * sin(2 * pi * f_lo * time)
+rlo_p lo_p_src lo_p {r_tank/2}
+rlo_n lo_n_src lo_n {r_tank/2}
+cw_p lo_p 0 20f
+cw_n lo_n 0 20f
+
+* STROBE
+* 50 MHz from 50 ohm into a kit buffer, as the sequencer's strobe arrives
+vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+rclk clk_src clk_pin 50
+cclk clk_pin 0 0.1p
+xclkbuf clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+
+* DETECTOR AND COMPARATOR
+xdet lo_p lo_n vref_pk vref_thr det rep vbn en vdd 0 lodet
+xcmp det rep clk flag vdd 0 strongarm
+xflagbuf flag 0 0 vdd vdd flag_buf sky130_fd_sc_hd__buf_2
+cflag flag_buf 0 5f
+
+* The latch starts set, so the strobes before the enable must clear it.
+.ic v(flag)={vdd} v(xcmp.flagb)=0
+
+.save v(clk) v(flag) v(lo_p) v(lo_n)
+.tran 20p {t_stop} 0 100p
+
+.control
+run
+let lo = v(lo_p) - v(lo_n)
+set wr_singlescale
+set wr_vecnames
+wrdata det_wave.txt v(clk) v(flag) lo
+.endc
+.end
