@@ -20,10 +20,13 @@ try:
     lo_hz = oscillator.frequency(data["time"], data["lo"], *RECORD_S)
     if_hz = tone_hz - lo_hz
     amplitude = mixer.tone_amplitude(data["time"], data["ifd"], abs(if_hz), *RECORD_S)
+    early_hz = oscillator.frequency(data["time"], data["lo"], RECORD_S[0], RECORD_S[0] + 1e-6)
+    late_hz = oscillator.frequency(data["time"], data["lo"], RECORD_S[1] - 1e-6, RECORD_S[1])
 except (harness.SimulationError, harness.MeasurementError) as error:
     harness.fail(error)
 
 print(f"code = {code}")
 print(f"lo_mhz = {lo_hz / 1e6:.4f}")
 print(f"if_mhz = {if_hz / 1e6:.4f}")
+print(f"lo_drift_pct = {(late_hz / early_hz - 1) * 100:.4f}")
 print(f"cg_db = {20 * math.log10(amplitude / EMF_V):.3f}")

@@ -43,7 +43,9 @@ differential, so LO leakage cancels at the input.
   off and shifts out an 8-bit word: header 101, the disabled-detector flag, the four flags. The pass word is
   10101111, which a flag stuck at 1 cannot give.
 - With det_en low both detector followers are cut off, det is pulled to vss and rep to vdd, so the disabled strobe
-  always resolves to flag = 0 whatever the comparator's offset or the latch's previous state.
+  always resolves to flag = 0 whatever the comparator's offset or the latch's previous state. det_en rises with
+  bias_en, never on a strobe edge, and the replica's sink must bring rep from vdd to its level well inside the
+  4 us before the first LO strobe.
 - The first LO strobe waits 4 us, not 2 us, because the enable step at ct (about 0.37 V) reaches the rectifier
   gates through C_c and decays with R_b C_c. Strobing at 2 us leaves up to about 13 mV there, which moves the trip
   by 40 to 50 mV. The 2 us start-up row is judged by the lo bench, not by the self-test.
@@ -88,10 +90,10 @@ differential, so LO leakage cancels at the input.
 | LO amplitude | (2/pi) 0.5 mA x 1.0 kohm x 0.9 = 285 mV peak differential, at the corner's trimmed code | >= 250 mV; R_p of a series-R coil falls as f^2, so untrimmed low codes read low |
 | LO start-up | pair gm >= 2.5 x 2/R_p at ss_1v62_85; bias settled <= 1 us after en | growth from 1 mV takes about 30 ns; the mirror charging vg dominates |
 | conversion gain | 10.2 dB at ct (4.6 mS x 0.9/pi x 2.86 kohm, IF loop 1.15), -0.5 dB parasitics, -1.8 dB follower: 8.0 dB | >= 6 dB; res low and cold take 1.6 dB; a deep n-well follower gains 1.5 dB |
-| headroom | ct >= 1.18 V (ss, 1.62 V, res high, 85 C); sa about 0.8 V at tt and 0.5 V at ss_1v62_m40; M0a VDS >= 0.3 V above VDSsat | ss_1v62_m40 has the highest Vth |
+| headroom | ct >= 1.18 V (ss, 1.62 V, res high, 85 C); sa about 0.6 V at tt and 0.5 V at ss_1v62_m40; M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
 | supply current | core 500 uA, bias 20 uA (bench reference counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.59 mA | <= 1.2 mA |
 | detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
-| IF band | flat within 1 dB from 0.3 to 10 MHz; follower pole with 10 pF >= 5 MHz | IF = 1 MHz |
+| IF band | the pole at ct, 1/(2 pi R_A 2 C_byp), sits near 3.2 MHz (2.5 MHz at ss_1v62_85); follower pole with 10 pF >= 5 MHz | IF = 1 MHz; the model carries both poles |
 
 The LO budget is the tightest. Every tank loss counts against the coils' 1.10 kohm, so trim switches, bias
 resistors, the pair's output conductance (L about 0.5 um or more) and detector coupling together may cost at most
@@ -99,10 +101,13 @@ resistors, the pair's output conductance (L about 0.5 um or more) and detector c
 
 ## Benches and CPU
 
-Benches are plain ngspice decks unless a search needs a command. Transients start from the enable edge with a
+The front-end benches are commands that share one fixture (source, loads, bench current, trim pins, enable edge),
+and the block benches are plain ngspice decks. Transients start from the enable edge with a
 1 mV differential imbalance that is held until the pair has gain (the tank rings down in 7 ns, the bias takes about
-0.4 us), so the start never rests on round-off. Benches with the LO running use the corner's trimmed code, found by
-their own search. Each run simulates one corner and sample on one thread.
+0.4 us), so the start never rests on round-off. A bench with more than one enable edge holds the imbalance after each of
+them. Benches with the LO running use the corner's trimmed code, found by their own search. Each run simulates
+one corner and sample on one thread and saves only the vectors it reads. The self-test's comparator offset is a
+bench capacitor on one integrating node of the StrongARM, never a source between blocks.
 
 | bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
@@ -117,7 +122,7 @@ their own search. Each run simulates one corner and sample on one thread.
 | seqbench (command, no corners) | failures, unknown_outputs | self-checking sequencer bench around a front-end model, reset test in Icarus | 10 s |
 | seqflow (command, no corners) | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate | 5 min |
 
-About 60 to 80 CPU-minutes with faults, 12 to 20 minutes on 8 cores. CI aims at 30 minutes, so a bench that grows
+About 100 CPU-minutes with faults once the core is extracted, 13 to 20 minutes on 8 cores. CI aims at 30 minutes, so a bench that grows
 past its line here is shortened, not given more time. No fault is aimed at the 20-sample detector row.
 
 ## Corners and build order
