@@ -1,8 +1,8 @@
 gilt-downmix LO detector trip, lodet and strongarm behind the tank's impedance
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The replica sits 22 mV above the rectifier's gate bias, which puts the trip near 160 mV at tt.
-.param vref_pk=1.15 vref_thr=1.172
+* The replica sits 26 mV above the rectifier's gate bias, which puts the trip near 160 mV at tt.
+.param vref_pk=1.15 vref_thr=1.176
 
 * The LO is held for 1 us after the enable, while the tank's common-mode step decays through
 * R_b C_c and the bias settles, and then rises at 32 mV/us. Strobes are 0.64 mV apart.
@@ -58,7 +58,7 @@ cflag flag_buf 0 5f
 .ic v(flag)={vdd} v(xcmp.flagb)=0
 
 .save v(clk) v(flag) v(lo_p) v(lo_n)
-.tran 20p {t_stop} 0 100p
+.tran 20p {t_stop} 0 150p
 
 .control
 run

@@ -4,7 +4,7 @@ gilt-downmix self-test, front end on transistors with the sequencer co-simulated
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vref_pk=1.15 vref_thr=1.185
-.param c_offset=2f
+.param c_offset=0.25f
 .param i_imbalance=0.33u
 
 * The tester raises test_en twice. The sequence starts at the next rising clock edge and enables
@@ -47,7 +47,8 @@ i_imbalance xfe.tank_n xfe.tank_p pwl(0 0 {t_bias1-10n} 0 {t_bias1} {i_imbalance
 
 * COMPARATOR OFFSET
 * A small capacitor slows one integrating node. It sits on di_p for the first sequence and is
-* moved to di_n between the sequences, so each sign of offset is run.
+* moved to di_n between the sequences, so each sign of offset is run. At tt 0.25 fF gives about
+* -8 mV and +9 mV, three times the comparator's offset budget. 2 fF would give over 40 mV.
 c_offset_p xfe.xcmp.di_p 0 {c_offset}
 c_offset_n xfe.xcmp.di_n 0 1a
 

@@ -12,10 +12,15 @@ xrb_p gate_p vref_pk vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrb_n gate_n vref_pk vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * RECTIFIER
+* W/L 30 keeps the pair in weak inversion at 2.5 uA each, where its slope is highest. Each sink
+* is two parallel stacks of two bias units (5 uA), for four units of area against mismatch.
 xsw_det drain_det enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrect_p drain_det gate_p det vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrect_n drain_det gate_n det vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xsink_det sink_det vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrect_p drain_det gate_p det vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrect_n drain_det gate_n det vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsink_det_a1 sink_det vbn stack_det_a vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_det_a2 stack_det_a vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_det_b1 sink_det vbn stack_det_b vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_det_b2 stack_det_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon_det det en sink_det vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_det det enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcf_det det vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -27,9 +32,12 @@ xcq_n gate_rn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xrq_p gate_rp vref_thr vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrq_n gate_rn vref_thr vss sky130_fd_pr__res_high_po w=0.35 l=100
 xsw_rep drain_rep enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep_p drain_rep gate_rp rep vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrep_n drain_rep gate_rn rep vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xsink_rep sink_rep vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_p drain_rep gate_rp rep vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrep_n drain_rep gate_rn rep vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsink_rep_a1 sink_rep vbn stack_rep_a vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_rep_a2 stack_rep_a vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_rep_b1 sink_rep vbn stack_rep_b vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_rep_b2 stack_rep_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon_rep rep en sink_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_rep rep en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcf_rep rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

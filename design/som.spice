@@ -1,9 +1,9 @@
 .subckt som sa sb tank_p tank_n ct_p ct_n t0 t1 t2 t3 vdd vss
 
 * CROSS-COUPLED PAIR
-* W 200 um, L 0.5 um: gm about 4 mS each at ss_1v62_85 (2.2 x 2/R_p), gds under 2% of R_p
-xm1 tank_p tank_n sa vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=206 ps=226
-xm2 tank_n tank_p sb vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=206 ps=226
+* W 300 um, L 0.5 um: gm about 4.5 mS each at ss_1v62_85 (2.5 x 2/R_p), gds under 2% of R_p
+xm1 tank_p tank_n sa vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=309 ps=329
+xm2 tank_n tank_p sb vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=309 ps=329
 
 * SOURCE TIE
 * C_diff 15 pF as two anti-parallel halves; 41 mS at the LO
@@ -24,8 +24,8 @@ xcb2 ct_n ct_p sky130_fd_pr__cap_mim_m3_1 w=64.2 l=64.2
 
 * TANK CAPACITORS
 * fixed MIM across each coil half; with the pair, wiring and mid-scale trim the half resonates at 433.92 MHz
-xct_p tank_p ct_p sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7
-xct_n tank_n ct_n sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7
+xct_p tank_p ct_p sky130_fd_pr__cap_mim_m3_1 w=44.9 l=44.9
+xct_n tank_n ct_n sky130_fd_pr__cap_mim_m3_1 w=44.9 l=44.9
 xtrim_p tank_p ct_p t0 t1 t2 t3 vss trim_bank
 xtrim_n tank_n ct_n t0 t1 t2 t3 vss trim_bank
 

@@ -5,13 +5,15 @@ xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A weak tail keeps the input pair near moderate inversion while it integrates, so its gm/ID
+* is high and the latch devices' offset is divided down.
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* Low-Vt pfets because det and rep sit near 0.4 V. The 50 um2 gate keeps the pair's
-* offset near 1 mV, well inside the detector's 2.7 mV budget.
-xin_p di_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xin_n di_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Low-Vt pfets because det and rep sit near 0.45 V, too low for the standard pfet at ss and
+* 1.62 V. The low-Vt pfet matches poorly, so the gate takes 70 um2 for 1.8 mV between the pair.
+xin_p di_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xin_n di_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * REGENERATION
 xcross_pp ls_p ls_n di_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,51 @@
+# gilt-downmix
+
+gilt-downmix is a 433.92 MHz current-reuse receiver front end for an energy-harvesting sensor node on SKY130.
+A split common-gate LNA sits under a cross-coupled LC pair and shares its 0.5 mA. The pair oscillates and, with
+the same current, commutates the LNA's RF current, so the low IF appears across the tank's feed resistors (the
+bias-splitting self-oscillating mixer of *RF Front-End for Autonomous Low Power Wireless Sensor Nodes*, Chapter 2
+and Section 3.3). A cascode mirror biases the stack from a 10 uA bench current, source followers buffer the IF,
+and in test mode a replica-referenced LO detector with a StrongARM comparator is strobed by a SystemVerilog
+sequencer that shifts out a pass/fail word.
+
+```
+ rf_in ─C_S─┬─ rf_lna ══ M0a ─ sa ─┬─ M1 ─ tank_p ─ L/2 ─ ct_p ─ R_A ─ vdd      ct_p,ct_n ─ ifbuf ─ if_p,if_n
+            L_P          M0b ─ sb ─┴─ M2 ─ tank_n ─ L/2 ─ ct_n ─ R_B ─ vdd      tank_p,n ─ lodet ─ strongarm ─ flag
+            │        vg ─┘   C_diff ∥ R_s (sa,sb)   trim bank and tank MIM across each L/2   C_byp(ct_p,ct_n)
+           vss    bias (10 uA in) ─ vg, vbn            sequencer (1 MHz tester clock) ─ en, det_en, cmp_clk, sdo
+```
+
+## Results at the typical corner
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do everything on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make typ` | every bench at tt_1v80_27, printing each figure |
+| `make check` | the unit tests, then `signoff run signoff/downmix.toml` whole, then the pending list |
+
+Other targets: `make tables` (gm/ID sweeps of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at the four corners into
+build/tables/), `make sizes` (device sizes from the budgets), `make corners CORNER=ss_1v62_m40` and
+`make selftest`. The layout, the model and the datasheet are not built yet, so `make layout`, `make model` and
+`make datasheet` do not exist; they are listed in signoff/pending.
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy
+and pytest, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+(signoff/pending), which `make check` prints.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| design/ | one hand-written SPICE subcircuit a block, with the reason for each size beside the device |
+| benches/ | the front-end command benches (one shared fixture in harness.py) and the block decks |
+| rtl/ | the test sequencer |
+| measure/ | the measurement code that the benches use, with tests in tests/ |
+| scripts/ | gm/ID tables, their lookup, and the sizing script |
+| signoff/ | the locked rows, the configuration and the pending list |
+| doc/ | architecture notes, the design review and the failure notes |
