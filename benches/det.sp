@@ -15,7 +15,7 @@ gilt-downmix LO detector trip, lodet and strongarm behind the tank's impedance
 vdd vdd 0 {vdd}
 iref ibias 0 10u
 xbias ibias en vg vbn vdd 0 bias
-cvg vg 0 1p
+cvg vg 0 5p
 
 * ENABLE
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+200p} {vdd})

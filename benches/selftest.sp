@@ -3,7 +3,7 @@ gilt-downmix self-test, front end on transistors with the sequencer co-simulated
 .include design/frontend.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vref_pk=1.15 vref_thr=1.185
+.param vref_pk=1.15 vref_thr=1.176
 .param c_offset=0.25f
 .param i_imbalance=0.33u
 
@@ -44,6 +44,14 @@ cthr vref_thr 0 10p
 * held for the first 0.5 us of each bias enable while the mirror charges the LNA gate.
 i_imbalance xfe.tank_n xfe.tank_p pwl(0 0 {t_bias1-10n} 0 {t_bias1} {i_imbalance} {t_bias1+0.5u} {i_imbalance}
 + {t_bias1+0.51u} 0 {t_bias2-10n} 0 {t_bias2} {i_imbalance} {t_bias2+0.5u} {i_imbalance} {t_bias2+0.51u} 0)
+
+* STEP MARKERS
+* ngspice's truncation control takes long steps on a 1 mV LO, and the growth is then far too slow.
+* These idle pulse trains force about 50 ps steps for the first 1.5 us of each bias enable only.
+vstep1 step1 0 pulse(0 1 {t_bias1} 10p 10p 90p 200p 7500)
+rstep1 step1 0 1meg
+vstep2 step2 0 pulse(0 1 {t_bias2} 10p 10p 90p 200p 7500)
+rstep2 step2 0 1meg
 
 * COMPARATOR OFFSET
 * A small capacitor slows one integrating node. It sits on di_p for the first sequence and is

@@ -23,7 +23,7 @@ xsink_det_b1 sink_det vbn stack_det_b vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 a
 xsink_det_b2 stack_det_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon_det det en sink_det vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_det det enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcf_det det vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcf_det det vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * REPLICA
 * Dummy coupling caps to vss give the replica gates the same impedance as the rectifier's.
@@ -40,6 +40,6 @@ xsink_rep_b1 sink_rep vbn stack_rep_b vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 a
 xsink_rep_b2 stack_rep_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon_rep rep en sink_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_rep rep en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcf_rep rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcf_rep rep vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 .ends lodet
