@@ -5,7 +5,8 @@ gilt-downmix LO detector trip, lodet and strongarm behind the tank's impedance
 .param vref_pk=1.15 vref_thr=1.176
 
 * The LO is held for 1 us after the enable, while the tank's common-mode step decays through
-* R_b C_c and the bias settles, and then rises at 32 mV/us. Strobes are 0.64 mV apart.
+* R_b C_c and the bias settles, and then rises at 32 mV/us. Strobes are 0.64 mV apart. It already
+* runs at 80 mV before the enable, so a disabled strobe that reads 1 gives a trip below 100 mV.
 .param f_lo=433.92e6 r_tank=1.1k ct_drop=0.4
 .param amp_start=80m amp_stop=260m
 .param t_enable=100n t_hold=1u t_ramp=5.6u
@@ -61,6 +62,7 @@ cflag flag_buf 0 5f
 .tran 20p {t_stop} 0 150p
 
 .control
+set num_threads=1
 run
 let lo = v(lo_p) - v(lo_n)
 set wr_singlescale

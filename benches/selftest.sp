@@ -4,7 +4,7 @@ gilt-downmix self-test, front end on transistors with the sequencer co-simulated
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vref_pk=1.15 vref_thr=1.176
-.param c_offset=0.25f
+.param c_offset=3f
 .param i_imbalance=0.33u
 
 * The tester raises test_en twice. The sequence starts at the next rising clock edge and enables
@@ -55,8 +55,8 @@ rstep2 step2 0 1meg
 
 * COMPARATOR OFFSET
 * A small capacitor slows one integrating node. It sits on di_p for the first sequence and is
-* moved to di_n between the sequences, so each sign of offset is run. At tt 0.25 fF gives about
-* -8 mV and +9 mV, three times the comparator's offset budget. 2 fF would give over 40 mV.
+* moved to di_n between the sequences, so each sign of offset is run. With the 70 um2 pfet pair
+* 3 fF gives about -8 mV on di_p and +9 mV on di_n, three times the detector's offset budget.
 c_offset_p xfe.xcmp.di_p 0 {c_offset}
 c_offset_n xfe.xcmp.di_n 0 1a
 

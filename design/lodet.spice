@@ -12,8 +12,10 @@ xrb_p gate_p vref_pk vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrb_n gate_n vref_pk vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * RECTIFIER
-* W/L 30 keeps the pair in weak inversion at 2.5 uA each, where its slope is highest. Each sink
-* is two parallel stacks of two bias units (5 uA), for four units of area against mismatch.
+* W/L 30 at 2.5 uA a device gives gm/ID about 24, near weak inversion, where the rise of det
+* with LO amplitude is steepest. Each sink is two parallel stacks of two bias units (5 uA), so
+* four units of area set its mismatch. With en low the drain switch cuts the pair off and det
+* is pulled to vss.
 xsw_det drain_det enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrect_p drain_det gate_p det vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xrect_n drain_det gate_n det vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -23,10 +25,13 @@ xsink_det_b1 sink_det vbn stack_det_b vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 a
 xsink_det_b2 stack_det_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon_det det en sink_det vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_det det enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 pF on det and on rep keeps the LO ripple and the comparator's kickback small at the strobe.
+* With 1 pF the trip moved by 4.7 mV between a ramp of 32 mV/us and one of 8 mV/us.
 xcf_det det vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * REPLICA
 * Dummy coupling caps to vss give the replica gates the same impedance as the rectifier's.
+* With en low rep is pulled to vdd, so a disabled strobe always reads 0.
 xcq_p gate_rp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcq_n gate_rn vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xrq_p gate_rp vref_thr vss sky130_fd_pr__res_high_po w=0.35 l=100
