@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/downmix.toml
 CORNER ?= tt_1v80_27
-BENCHES := gain lo trim s11 idd det selftest
+BENCHES := gain lo trim s11 idd det selftest startup
 
 .PHONY: all tables sizes typ corners selftest sequencer test check clean
 

@@ -43,7 +43,7 @@ Serious findings
      - The pass word equals the stuck-at-1 response.
      - A strobe with the detector disabled before the bias comes on, which must read 0; word 101, that
        flag, four LO flags; the latch starts in a defined state.
-     - selftest bench (latch started set); tests/test_selftest_stuck.py runs the selftest with the strobe
+     - selftest bench (latch started set); tests/test_selftest_fault.py runs the selftest with the strobe
        held low and must not see the pass word.
    * - S1
      - The disabled-detector strobe has no defined comparator input. With both inputs at one level the

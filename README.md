@@ -17,7 +17,32 @@ sequencer that shifts out a pass/fail word.
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/downmix.toml` of this tree, on the schematic (the core
+is not drawn yet), with the blocks on transistors and the logic co-simulated. The run's own table is
+build/signoff/downmix/spec/table.md; the "worst corner" column gives the worst of the four corners in that run.
+
+| row | limit | tt_1v80_27 | worst corner | bench |
+|---|---|---|---|---|
+| conversion gain, EMF to differential IF | >= 6 dB | 6.91 dB | 6.53 dB (ss_1v62_85) | gain |
+| LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 327 mV | 322 mV (ff_1v98_m40) | lo |
+| LO start-up to 250 mV | <= 2 us | 0.66 us | 0.70 us (ss_1v62_85) | lo |
+| trim error at the best code | <= 1% | 0.002% (code 8) | 0.70% (ss_1v62_m40, code 4) | trim |
+| S11 at 433.92 MHz | <= -8 dB | -15.8 dB | -9.9 dB (ff_1v98_m40) | s11 |
+| supply current, LO running | <= 1.2 mA | 0.613 mA | typical only | idd |
+| detector trip, untrimmed | 100 to 220 mV | 161.8 mV | 147.9 mV (ff_1v98_m40) | det |
+| detector trip, 20 mismatch samples at tt | 100 to 220 mV | 145.5 to 176.3 mV | | det |
+| self-test word | pass | 10101111 twice | pass at all four | selftest |
+| model agreement, sequencer bench and flow | | not built | | |
+
+The IF in the gain bench is read at the tone less the LO measured in the same record (0.999 MHz at tt). In the
+self-test the LO reaches 336 mV at tt before the first strobe. The trim bank spans 21.8% from code 0 to code 15
+at tt.
+
+![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
+
+![IF output at the typical corner](doc/plots/if_output_tt.png)
+
+The plots are drawn by scripts/plots.py from the lo and gain runs of the same `signoff run`.
 
 ## Use
 

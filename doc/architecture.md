@@ -64,7 +64,7 @@ differential, so LO leakage cancels at the input.
 | comparator | design/strongarm.spice | inp inn clk flag vdd vss | StrongARM with a transistor SR latch |
 | coil | design/coil.spice | a b (l) | lumped, Q 10 at 433.92 MHz |
 | front end | design/frontend.spice | see the pin table | core, bias, ifbuf, lodet, strongarm and the three coils |
-| sequencer | rtl/sequencer.sv | clk rst_n test_en en_in flag bias_en det_en cmp_clk sdo done | synthesisable; cmp_clk is a register output |
+| sequencer | rtl/sequencer.sv | clk rst_n test_en en_in flag bias_en det_en cmp_clk sdo done | synthesisable; cmp_clk is the XOR of a rising-edge toggle register and its falling-edge copy, so a strobe every clock is 0.5 us wide and cannot glitch |
 
 | front-end pin | dir | use |
 |---|---|---|
