@@ -47,11 +47,14 @@ i_imbalance xfe.tank_n xfe.tank_p pwl(0 0 {t_bias1-10n} 0 {t_bias1} {i_imbalance
 
 * STEP MARKERS
 * ngspice's truncation control takes long steps on a 1 mV LO, and the growth is then far too slow.
-* These idle pulse trains force about 50 ps steps for the first 1.5 us of each bias enable only.
-vstep1 step1 0 pulse(0 1 {t_bias1} 10p 10p 90p 200p 7500)
-rstep1 step1 0 1meg
-vstep2 step2 0 pulse(0 1 {t_bias2} 10p 10p 90p 200p 7500)
-rstep2 step2 0 1meg
+* An idle RC driven by a sine at the LO frequency, decaying in 0.25 us from each bias enable, holds
+* LO-rate steps while the LO grows. Pulse-train breakpoints did the same at twice the CPU.
+vstep1 step1 0 sin(0 1 433.92e6 {t_bias1} 4e6)
+rstep1 step1 step1_c 1k
+cstep1 step1_c 0 1p
+vstep2 step2 0 sin(0 1 433.92e6 {t_bias2} 4e6)
+rstep2 step2 step2_c 1k
+cstep2 step2_c 0 1p
 
 * COMPARATOR OFFSET
 * A small capacitor slows one integrating node. It sits on di_p for the first sequence and is

@@ -18,6 +18,8 @@ own start-up margin (see lo-amplitude-ss-hot).
 
 ## Fix
 
-Two idle pulse trains in the deck force about 50 ps steps for the first 1.5 us after each bias enable. A 50 ps
-limit on the whole record also passed but took 9 minutes of CPU. With the markers the deck reads 10101111 twice at
-ss_1v62_85 with the LO at 284 mV, in about 6 minutes of CPU on a loaded machine.
+The deck drives an idle RC with a sine at the LO frequency that starts at each bias enable and decays in 0.25 us,
+so the truncation control keeps LO-rate steps while the LO grows. A 50 ps limit on the whole record also passed
+but took 9 minutes of CPU, a 100 ps limit 5.2 minutes, and pulse trains that force breakpoints about 6 minutes.
+With the decaying sine the deck reads 10101111 twice at ss_1v62_85, with the LO at 284 mV, in 2.7 minutes of CPU
+(`signoff sim` of the selftest bench at that corner). Without any of these it read 10100111 first.
