@@ -34,9 +34,14 @@ build/signoff/downmix/spec/table.md; the "worst corner" column gives the worst o
 | self-test word | pass | 10101111 twice | pass at all four | selftest |
 | model agreement, sequencer bench and flow | | not built | | |
 
-The IF in the gain bench is read at the tone less the LO measured in the same record (0.999 MHz at tt). In the
-self-test the LO reaches 336 mV at tt before the first strobe. The trim bank spans 21.8% from code 0 to code 15
-at tt.
+The IF in the gain bench is read at the tone less the LO measured in the same record (0.999 MHz at tt). The
+trim bank spans 21.8% from code 0 to code 15 at tt. The self-test runs its sequence twice without a power cycle,
+with the latch started set and a comparator offset of each sign, and reads 10101111 both times at every corner.
+
+Known gaps, all on the pending list: the core is not drawn, so no figure is from an extracted layout yet; the
+Python model, the sequencer's own bench and its OpenROAD flow, the datasheet and the layout and logic faults are
+not built; the block benches have not been run at the crossings outside CI. The conversion gain sits about 1 dB
+below its 8 dB budget at tt (doc/failures/conversion-gain-below-budget.md).
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 

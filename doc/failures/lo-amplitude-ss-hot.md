@@ -10,5 +10,6 @@ start, below the 2.5 times that the start-up budget asks for, and the pair does 
 
 ## Fix
 
-The pair is 300 um (gm/ID about 18 at ss_1v62_85, 4.5 mS). The lo bench at ss_1v62_85 then gave 354 mV at the
-trimmed code and a start 0.70 us after the enable.
+The pair is 300 um (gm/ID about 18 at ss_1v62_85, 4.5 mS). A `signoff sim` of the lo bench at ss_1v62_85 then
+gave 354 mV at the trimmed code and a start 0.70 us after the enable. After the tank MIM was retuned for the wider
+pair, the sign-off run gives 338 mV and 0.70 us there.
