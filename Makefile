@@ -38,7 +38,7 @@ selftest: sequencer
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: sequencer
+test: sequencer tables
 	$(PYTHON) -m pytest -q tests
 
 check: test
