@@ -107,9 +107,15 @@ LO_SAVES = ["v(xfe.tank_p)", "v(xfe.tank_n)"]
 LO_LET = "lo = v(xfe.tank_p) - v(xfe.tank_n)"
 
 
+def lo_record(name, vdd, code, stop, imbalance=True):
+    """Time and differential LO of one transient from the enable edge."""
+    data = simulate(name, fixture(vdd, code, imbalance=imbalance), stop, ["lo"], [LO_LET], LO_SAVES)
+    return data["time"], data["lo"]
+
+
 def lo_frequency(vdd, code):
-    data = simulate(f"search_code{code}", fixture(vdd, code), SEARCH_STOP_S, ["lo"], [LO_LET], LO_SAVES)
-    return oscillator.frequency(data["time"], data["lo"], *SEARCH_WINDOW_S)
+    time, lo = lo_record(f"search_code{code}", vdd, code, SEARCH_STOP_S)
+    return oscillator.frequency(time, lo, *SEARCH_WINDOW_S)
 
 
 def search(vdd, report=print):
@@ -155,6 +161,3 @@ def fail(error):
     print(f"bench failed: {error}", file=sys.stderr)
     sys.exit(1)
 
-
-__all__ = ["MeasurementError", "NoOscillation", "SimulationError", "environment", "fixture", "run_deck", "simulate", "search", "fail",
-           "lo_frequency", "TARGET_HZ", "ENABLE_S", "LO_SAVES", "LO_LET"]

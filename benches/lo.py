@@ -7,22 +7,17 @@ STOP_S = harness.ENABLE_S + 3e-6
 THRESHOLD_V = 0.25
 
 
-def record(vdd, code):
-    data = harness.simulate("lo", harness.fixture(vdd, code), STOP_S, ["lo"], [harness.LO_LET], harness.LO_SAVES)
-    return data["time"], data["lo"]
-
-
 try:
     vdd = harness.environment()["vdd"]
     code, _, _ = harness.search(vdd)
-    time, lo = record(vdd, code)
+    time, lo = harness.lo_record("lo", vdd, code, STOP_S)
     amplitude = oscillator.smallest_peak(time, lo, harness.ENABLE_S + 2e-6, STOP_S)
     start = oscillator.start_time(time, lo, THRESHOLD_V, harness.ENABLE_S)
 except harness.NoOscillation as error:
     # A dead LO still gets its figure: the largest excursion from 2 us to 3 us at mid-scale bounds its peak.
     print(f"* {error}")
     try:
-        time, lo = record(vdd, harness.MID_CODE)
+        time, lo = harness.lo_record("lo", vdd, harness.MID_CODE, STOP_S)
     except (harness.SimulationError, harness.MeasurementError) as error:
         harness.fail(error)
     window = (time >= harness.ENABLE_S + 2e-6) & (time <= STOP_S)

@@ -8,10 +8,8 @@ THRESHOLD_V = 0.25
 
 
 def start(vdd, imbalance):
-    name = "held" if imbalance else "plain"
-    data = harness.simulate(name, harness.fixture(vdd, harness.MID_CODE, imbalance=imbalance), STOP_S, ["lo"],
-                            [harness.LO_LET], harness.LO_SAVES)
-    return oscillator.start_time(data["time"], data["lo"], THRESHOLD_V, harness.ENABLE_S)
+    time, lo = harness.lo_record("held" if imbalance else "plain", vdd, harness.MID_CODE, STOP_S, imbalance)
+    return oscillator.start_time(time, lo, THRESHOLD_V, harness.ENABLE_S)
 
 
 try:
