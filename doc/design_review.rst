@@ -21,8 +21,9 @@ Serious findings
    * - R1
      - No IF return between sa and sb: the pair's duty cycle cancels the IF, gain about -5 dB at tt.
      - R_s = 2.2 R_A (res_high_po, loads' width) across C_diff; C_byp >= C_diff R_s / (2 R_A).
-     - gain bench, rows conversion_gain_tt and conversion_gain. The IF sweep at 0.3 to 10 MHz is not run
-       (see T5: the band cannot be flat to 10 MHz).
+     - gain bench, rows conversion_gain_tt and conversion_gain. Not run yet: the core transient that prints
+       the 1 MHz parts of v(sa) - v(sb) and i(R_A) - i(R_B), the check that the .op is symmetric and unique at
+       ss_1v62_m40 and ff_1v98_m40, and the IF sweep at 0.3 to 10 MHz (see T5: the band cannot be flat to 10 MHz).
    * - R2
      - Trim switch with its channel at the centre tap never turns on; f_LO 11% high, lo_trim fails.
      - MIM, nfet, MIM per bit, channel held at vss through res_high_po, R C 0.2 us for every bit.

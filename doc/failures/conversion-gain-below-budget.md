@@ -1,7 +1,7 @@
 # Conversion gain below its 8 dB budget
 
-The first front end gave 5.7 dB at the IF pins at tt_1v80_27 (7.3 dB at ct), against a budget of 8.0 dB at the
-pins and 9.7 dB at ct.
+A development transient of the core, coils, bias and IF buffer (no detector yet) gave 5.7 dB at the IF pins at
+tt_1v80_27 (7.3 dB at ct), against a budget of 8.0 dB at the pins and 9.7 dB at ct.
 
 ## Cause
 
@@ -11,6 +11,7 @@ IF, and the pair's gate and source capacitance at sa and sb shunts part of the L
 
 ## Fix
 
-The followers sit in deep n-wells with the body at the source, which gave 7.2 dB. Widening the pair to 300 um for
-start-up margin took 0.3 dB back, so the gain bench now reads 6.9 dB at tt. The gap at ct stays open and is the
+The followers sit in deep n-wells with the body at the source, which gave 7.2 dB in the gain bench at tt (with
+placeholder detector loads). Widening the pair to 300 um for
+start-up margin took 0.3 dB back, so the gain bench reads 6.9 dB at tt in the sign-off run. The gap at ct stays open and is the
 first thing to recover before the cold, low-resistance corners are closed.

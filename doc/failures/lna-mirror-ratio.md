@@ -1,7 +1,7 @@
 # LNA halves 16% above their current
 
 The first cut drew the LNA reference as one 1 um finger against the halves' five 5 um fingers, a ratio of 25.
-The operating point at tt_1v80_27 gave 0.29 mA a half instead of 0.25 mA, and ct sat at 1.365 V.
+The operating point of a development deck (core, coils, bias and IF buffer) at tt_1v80_27 gave 0.29 mA a half instead of 0.25 mA, and ct sat at 1.365 V.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # LO near its limit at ss_1v62_85
 
-With the pair at 200 um, a 3 us run at mid-scale and ss_1v62_85 gave a smallest LO peak of 255 to 260 mV,
+With the pair at 200 um, a development transient of the whole front end, 4 us at mid-scale and ss_1v62_85, gave a smallest LO peak of 255 to 260 mV,
 against the 250 mV row, with the detector both enabled and disabled.
 
 ## Cause

@@ -1,6 +1,6 @@
 # LO 2.4% high at mid-scale on the first cut
 
-The first transient at tt_1v80_27 with code 1000 ran at 444.5 MHz. The tank MIM had been sized from the 6.73 pF
+The first development transient at tt_1v80_27 (core, coils, bias and IF buffer) with code 1000 ran at 444.5 MHz. The tank MIM had been sized from the 6.73 pF
 that each coil half needs, less the pair's gate capacitance and the mid-scale bank only.
 
 ## Cause
@@ -11,4 +11,4 @@ left out.
 ## Fix
 
 The fixed MIM was tuned in simulation so that mid-scale lands at 433.9 MHz at tt. It was tuned again after the
-pair grew to 300 um (code 1000 then ran at 417 MHz), to 44.9 um a side.
+pair grew to 300 um (the trim bench then found code 1000 at 417 MHz), to 44.9 um a side.
