@@ -113,6 +113,10 @@ xdone_buf done_a 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
 .csparam t_bias1={t_bias1} t_bias2={t_bias2} c_offset={c_offset}
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device. Against a
+* run with a 23 ps step limit (largest LO 333.7 mV at 7 to 8 us, tt), trtol 1 gives 335.1 mV, 3 gives
+* 336.2 mV in two thirds of the time, and 7 gives 341.1 mV.
+set xtrtol=3
 stop when time > $&t_swap
 tran 20n $&t_stop
 alter c_offset_p c=1a
