@@ -7,7 +7,9 @@ from measure import mixer, oscillator
 
 EMF_V = 2e-3  # -50 dBm available from 50 ohm
 OFFSET_HZ = 1e6
-RECORD_S = (1.5e-6, 5.5e-6)
+# Two IF periods after the LO has settled. Over the four corners' records of a sign-off run, a 4 us window
+# moved the gain by at most 0.007 dB and the drift by under 0.00002%.
+RECORD_S = (1.5e-6, 3.5e-6)
 
 try:
     vdd = harness.environment()["vdd"]

@@ -15,8 +15,10 @@ ENABLE_S = 10e-9
 STEP_S = 23e-12
 IMBALANCE_A = 0.33e-6
 IMBALANCE_HOLD_S = 0.6e-6
-SEARCH_STOP_S = 1.6e-6
-SEARCH_WINDOW_S = (1.1e-6, 1.6e-6)
+# The window opens 0.4 us after the slowest start of the four corners (0.70 us, ss_1v62_85). In the lo records
+# of a sign-off run, 1.1 to 1.4 us reads within 0.001% of 1.1 to 1.6 us.
+SEARCH_STOP_S = 1.4e-6
+SEARCH_WINDOW_S = (1.1e-6, 1.4e-6)
 MID_CODE = 8
 NOMINAL_STEP = 0.012
 MAX_SEARCH_RUNS = 6

@@ -4,8 +4,8 @@ Design review
 The plan in the architecture notes was broken by reviewers who saw only the specification and the plan. The
 first review had three readers. The second and third were run after the test mode changed (first LO strobe at
 4 us, the disabled detector forcing its outputs, the self-test run twice). Every finding below was worked by
-hand from the plan; the "covered by" column names the bench, row or test in this project that now exercises
-it, or says plainly that it is not built yet.
+hand from the plan, except T7, which the bench runs showed. The "covered by" column names the bench, row or
+test in this project that now exercises it, or says plainly that it is not built yet.
 
 Serious findings
 ----------------
@@ -28,7 +28,7 @@ Serious findings
      - Trim switch with its channel at the centre tap never turns on; f_LO 11% high, lo_trim fails.
      - MIM, nfet, MIM per bit, channel held at vss through res_high_po, R C 0.2 us for every bit.
      - trim bench prints f at codes 0 and 15 and span_pct at every corner; gain bench prints lo_drift_pct
-       (f_LO over 1.5 to 2.5 us against 4.5 to 5.5 us).
+       (f_LO over 1.5 to 2.5 us against 2.5 to 3.5 us).
    * - R3
      - Gain bench reads the IF at an assumed 1 MHz; a 4 us DFT loses 2.4 dB at 100 kHz off.
      - f_LO from tank zero crossings inside the record, DFT at f_RF - f_LO over whole IF periods, one
@@ -107,7 +107,7 @@ Minor findings
      - det bench.
    * - m6
      - CPU: every ngspice call pays the kit load, trim searches repeat.
-     - signoff loads the kit once; the search takes two to four runs of 1.6 us.
+     - signoff loads the kit once; the search takes two to four runs of 1.4 us.
      - CI prints its wall time.
    * - T4
      - An offset source in series between lodet and strongarm is an ideal source between blocks.
@@ -123,3 +123,10 @@ Minor findings
        selftest that saves every node holds gigabytes.
      - Save only the nets that each bench reads.
      - CI prints its wall time; every bench saves only the vectors it reads.
+   * - T7
+     - Every front-end run uses a 23 ps trapezoidal step, which reads the LO about 0.03% low ((w h)^2/12), so
+       each trim error figure carries that bias.
+     - None. The bias is 0.03% against a 1% limit, and the search, the tone and the record share the one
+       step, so the IF still sits at 1 MHz. A longer step would quadruple the bias.
+     - An 11.5 ps run of the tt search at code 8 read 0.024% higher (failure note "Self-test and gain
+       benches over their five-minute run time").

@@ -43,7 +43,7 @@ with the latch started set and a comparator offset of each sign, and reads 10101
 Known gaps, all on the pending list: the core is not drawn, so no figure is from an extracted layout yet; the
 Python model, the sequencer's own bench and its OpenROAD flow, the datasheet and the layout and logic faults are
 not built; the block benches have not been run at the crossings outside CI. The conversion gain sits about 1 dB
-below its 8 dB budget at tt (doc/failures/conversion-gain-below-budget.md).
+below its 8 dB budget at tt (failure note "Conversion gain below its 8 dB budget").
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 

@@ -111,7 +111,7 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 
 | bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
-| gain (command) | cg_db, code, if_mhz, s11_tone_db | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the 4 us record, IF by DFT at f_RF - f_LO over whole IF periods; one tmax for every run | 2 min |
+| gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT over 2 us at f_RF - f_LO over whole IF periods; one tmax for every run | 2 min |
 | lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 1 min |
 | trim (command) | error_pct, code, f_mhz | LO frequency for the codes that the search needs | 1 min |
 | s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 5 s |
