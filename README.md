@@ -34,7 +34,7 @@ build/signoff/downmix/spec/table.md; the "worst corner" column gives the worst o
 | self-test word | pass | 10101111 twice | pass at all four | selftest |
 | model agreement, sequencer bench and flow | | not built | | |
 
-The IF in the gain bench is read at the tone less the LO measured in the same record (0.999 MHz at tt). The LO
+The IF in the gain bench is read at the tone less the LO measured in the same record (0.9985 MHz at tt). The LO
 reads 327 mV against its 285 mV budget because the budget takes the tank at its 1.0 kohm floor and a 0.9
 switching factor; with the coils' own 1.10 kohm the same formula, (2/pi) 0.5 mA R_p 0.9, gives 315 mV. The
 trim bank spans 21.8% from code 0 to code 15 at tt. The self-test runs its sequence twice without a power cycle,
