@@ -42,3 +42,10 @@ A longer fixed step would have cut every front-end run, but it moves the LO. Hal
 the LO of the tt search run at code 8 from 433.910 MHz to 434.012 MHz (0.024%) with the amplitude unchanged
 (327.3 and 327.2 mV). The trapezoidal rule reads an LC period long by about (w h)^2/12, which is 0.03% at 23 ps
 and four times that at 46 ps, so the step stays at 23 ps (design review T7).
+
+## In CI
+
+The clean-clone CI run after these fixes took 19 minutes in all, but with eight runs sharing the cores each run
+took 1.3 to 1.45 times as long as on its own. The selftest at ff_1v98_m40 took 5.8 minutes there against
+4.0 minutes on its own, and the gain bench at ff_1v98_m40 5.1 minutes. `make check` now runs six benches at a
+time, longest first, so that the startup bench no longer runs alone at the end.
