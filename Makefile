@@ -51,10 +51,8 @@ selftest: sequencer deps
 test: sequencer tables deps
 	$(PYTHON) -m pytest -q tests
 
-# Six runs at a time on eight cores. With eight, each run took 1.3 to 1.45 times as long as on its own, and
-# the selftest at ff_1v98_m40 took 5.8 minutes against 4.0.
 check: test
-	@start=$$(date +%s); signoff run -j 6 $(CONFIG); status=$$?; \
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

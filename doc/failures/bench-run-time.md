@@ -47,5 +47,8 @@ and four times that at 46 ps, so the step stays at 23 ps (design review T7).
 
 The clean-clone CI run after these fixes took 19 minutes in all, but with eight runs sharing the cores each run
 took 1.3 to 1.45 times as long as on its own. The selftest at ff_1v98_m40 took 5.8 minutes there against
-4.0 minutes on its own, and the gain bench at ff_1v98_m40 5.1 minutes. `make check` now runs six benches at a
-time, longest first, so that the startup bench no longer runs alone at the end.
+4.0 minutes on its own, and the gain bench at ff_1v98_m40 5.1 minutes. A run with six benches at a time
+(`signoff run -j 6`) did not shorten them (6.2 minutes for the same selftest) and took 27.5 minutes in all, so
+`make check` keeps the default of one run a core. Under eight-way sharing the longest single run is therefore
+still over 5 minutes. On its own, the slowest runs measured are the selftest at ff_1v98_m40 (4.0 minutes) and
+the gain bench at ss_1v62_m40 (3.7 minutes).
