@@ -62,7 +62,6 @@ cflag flag_buf 0 5f
 .tran 20p {t_stop} 0 150p
 
 .control
-set num_threads=1
 run
 let lo = v(lo_p) - v(lo_n)
 set wr_singlescale
