@@ -1,26 +1,40 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/downmix.toml
+CORE_CONFIG := signoff/core.toml
 CORNER ?= tt_1v80_27
 BENCHES := gain lo trim s11 idd det selftest startup
+JOBS ?= $(shell nproc)
 
-.PHONY: all deps tables sizes typ corners selftest sequencer test check clean
+# CROSSINGS OUTSIDE CI
+DEV_CONFIG := dev/dev.toml
+CROSSINGS ?= ss_1v62_m40_rclow ss_1v62_85_rclow ff_1v98_m40_rchigh
+CROSSING_BENCHES ?= gain lo s11 trim idd det
+CROSSING_RUNS := build/crossings
+
+.PHONY: all deps tables sizes typ corners crossings selftest sequencer test check clean
 
 all: typ
 
 # SET-UP
-# Installs what the benches and tests import, once a machine.
-deps: build/.deps
+# What the benches and tests import goes into a virtual environment under build/, because Debian 12
+# and later refuse pip in the system Python.
+deps: $(VENV)/.deps
 
-build/.deps:
-	mkdir -p build
+$(VENV)/.deps:
 	command -v patch >/dev/null || (apt-get update -qq && apt-get install -y -qq patch)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib
+	$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+	  { echo "$(SYSTEM_PYTHON) is older than Python 3.11"; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 	touch $@
 
 # GM/ID TABLES
 tables: build/tables/.stamp
 
-build/tables/.stamp: scripts/tables.py signoff/downmix.limits.toml | build/.deps
+build/tables/.stamp: scripts/tables.py signoff/downmix.limits.toml | $(VENV)/.deps
 	$(PYTHON) scripts/tables.py
 	touch $@
 
@@ -34,15 +48,52 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# DRAWN CORE
+# The device generators run in Magic; placement, wiring and the picture need the klayout module.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout: build/layout/core.spice doc/plots/core_layout.png
+
+build/layout/core.gds: layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py
+
+# Capacitance-only extraction with parallel fingers merged into m=N, the netlist that the benches simulate
+build/layout/core.spice: build/layout/core.gds layout/extract.tcl design/core.spice
+	rm -rf build/layout/extract $@
+	mkdir -p build/layout/extract
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl >build/layout/extract/magic.log 2>&1 || \
+	  { tail -20 build/layout/extract/magic.log; exit 1; }
+	grep -q '^\.subckt core ' $@ || { echo "no extracted core in $@"; tail -20 build/layout/extract/magic.log; exit 1; }
+
+doc/plots/core_layout.png: build/layout/core.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
+
 # BENCHES
 typ: sequencer deps
 	$(MAKE) corners CORNER=tt_1v80_27
 
 corners: sequencer deps
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS)
+
+# Each crossing gets its own run folder, so that its table.md judges that crossing alone. signoff sim
+# exits 1 on a missed row, which still goes into the table, and 2 when it cannot run at all.
+crossings: sequencer deps
+	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
+	missed=0; \
+	for corner in $(CROSSINGS); do \
+	  echo "== crossing $$corner"; \
+	  signoff sim $(DEV_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out $(CROSSING_RUNS)/$$corner; status=$$?; \
+	  [ $$status -le 1 ] || exit $$status; \
+	  [ $$status -eq 0 ] || missed=1; \
+	done; \
+	$(PYTHON) scripts/crossings_table.py --config $(DEV_CONFIG) --runs $(CROSSING_RUNS) \
+	  --benches "$(CROSSING_BENCHES)" --commit "$$commit" --output doc/crossings.md \
+	  --command 'make crossings CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)"' \
+	  $(CROSSINGS) || exit 1; \
+	cat doc/crossings.md; \
+	exit $$missed
 
 selftest: sequencer deps
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
@@ -51,8 +102,11 @@ selftest: sequencer deps
 test: sequencer tables deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+# The drawn core's own configuration runs first; both run whole even when one fails.
+check: test layout
+	@start=$$(date +%s); status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

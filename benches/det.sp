@@ -1,5 +1,4 @@
 gilt-downmix LO detector trip, lodet and strongarm behind the tank's impedance
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The replica sits 26 mV above the rectifier's gate bias, which puts the trip near 160 mV at tt.
 .param vref_pk=1.15 vref_thr=1.176
@@ -15,7 +14,8 @@ gilt-downmix LO detector trip, lodet and strongarm behind the tank's impedance
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iref ibias 0 10u
-xbias ibias en vg vbn vdd 0 bias
+xbias ibias en vg ref vbn vdd 0 bias
+xmref ref vg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvg vg 0 5p
 
 * ENABLE
@@ -32,11 +32,14 @@ cthr vref_thr 0 10p
 
 * LO SOURCE
 * Each side sits behind half the tank's differential R_p. The common mode steps from vdd to
-* the centre-tap level at the enable edge, as the tank's does when the stack turns on.
+* the centre-tap level at the enable edge, as the tank's does when the stack turns on. The tank's
+* common mode also carries a ripple at 2 f_lo, highest at the LO's zero crossings, which cm_ripple
+* (peak) adds. It is left at 0, because 10 mV of it moved the trip by only 2.3 mV at tt.
+.param cm_ripple=0
 vamp amp 0 pwl(0 {amp_start} {t_enable+t_hold} {amp_start} {t_stop} {amp_stop})
 vcm cm 0 pwl(0 {vdd} {t_enable} {vdd} {t_enable+10n} {vdd-ct_drop})
-blo_p lo_p_src 0 v = v(cm) + 0.5 * v(amp) * sin(2 * pi * f_lo * time)
-blo_n lo_n_src 0 v = v(cm) - 0.5 * v(amp) * sin(2 * pi * f_lo * time)
+blo_p lo_p_src 0 v = v(cm) + {cm_ripple} * cos(4 * pi * f_lo * time) + 0.5 * v(amp) * sin(2 * pi * f_lo * time)
+blo_n lo_n_src 0 v = v(cm) + {cm_ripple} * cos(4 * pi * f_lo * time) - 0.5 * v(amp) * sin(2 * pi * f_lo * time)
 rlo_p lo_p_src lo_p {r_tank/2}
 rlo_n lo_n_src lo_n {r_tank/2}
 cw_p lo_p 0 20f

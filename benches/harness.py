@@ -49,9 +49,14 @@ def code_pins(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True):
+def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True, test_pins=None):
     """The front end in its bench: 50 ohm source, IF loads, bench current, trim pins and enable edge."""
-    lines = [f'.include "{ROOT}/design/core.spice"', f'.include "{ROOT}/design/frontend.spice"', "",
+    # An extracted core in the sign-off netlist carries its own wiring, so neither schematic file may shadow it.
+    netlist = Path(environment()["netlist"]).read_text()
+    listed = re.search(r"(?im)^\.subckt\s+core\s", netlist)
+    # The schematic core still holds its lna and som; only then do the wiring estimates belong
+    schematic = not listed or re.search(r"(?im)^\.subckt\s+som\s", netlist)
+    lines = [*([] if listed else [f'.include "{ROOT}/design/core.spice"']), f'.include "{ROOT}/design/frontend.spice"', "",
              "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "iref ibias 0 dc 10u", "",
              "* ENABLE EDGE",
              f"ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 200e-12} {vdd})" if enable else f"ven en_src 0 {vdd}",
@@ -59,8 +64,16 @@ def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True):
              "* TRIM CODE"]
     for bit, level in enumerate(code_pins(code)):
         lines += [f"vt{bit} t{bit}_src 0 {vdd if level else 0}", f"rt{bit} t{bit}_src t{bit} 10k"]
-    lines += ["", "* TEST MODE OFF", "rdet det_en 0 10k", "rclk cmp_clk 0 10k", "vpk vref_pk 0 0.9",
-              "vthr vref_thr 0 0.9", "cflag flag 0 5f", "", "* ANTENNA"]
+    if test_pins is None:
+        # The sequencer holds det_en and cmp_clk low and the reference pins are open pads, which get a
+        # leakage path for the operating point. signoff sim --at vref_pk=LEVEL drives vref_pk instead, to
+        # show that normal mode does not depend on it.
+        level = os.environ.get("SIGNOFF_VREF_PK")
+        reference = [f"vpk vref_pk_src 0 {float(level)}", "rpk vref_pk_src vref_pk 1k"] if level else \
+            ["rpk vref_pk 0 1g"]
+        test_pins = ["* TEST MODE OFF", "rdet det_en 0 10k", "rclk cmp_clk 0 10k", *reference,
+                     "rthr vref_thr 0 1g"]
+    lines += ["", *test_pins, "cflag flag 0 5f", "", "* ANTENNA"]
     if rf_hz:
         lines.append(f"vrf rf_src 0 sin(0 {rf_volts} {rf_hz})")
     else:
@@ -73,15 +86,16 @@ def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True):
         lines += ["* HELD 1 MV IMBALANCE",
                   f"iimb xfe.tank_n xfe.tank_p pwl(0 {IMBALANCE_A} {hold} {IMBALANCE_A} {hold + 10e-9} 0)", ""]
     lines.append("xfe rf_in if_p if_n en t0 t1 t2 t3 ibias det_en cmp_clk vref_pk vref_thr flag vdd 0 frontend")
+    lines += [f'.include "{ROOT}/design/core_wires.spice"'] if schematic else []
     return "\n".join(lines)
 
 
-def run_deck(name, body, control, table):
+def run_deck(name, body, control, table, netlist=None):
     """Run one deck in the run folder and return the path of the table that its control block writes."""
     env = environment()
     table = env["dir"] / table
     table.unlink(missing_ok=True)
-    deck = "\n".join([f"* {name}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', body,
+    deck = "\n".join([f"* {name}", f'.include "{env["header"]}"', f'.include "{netlist or env["netlist"]}"', body,
                       ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
     path = env["dir"] / f"{name}.sp"
     path.write_text(deck)
@@ -96,13 +110,13 @@ def run_deck(name, body, control, table):
     return table
 
 
-def simulate(name, body, stop, vectors, lets=(), saves=()):
+def simulate(name, body, stop, vectors, lets=(), saves=(), netlist=None):
     """Run one transient from the enable edge and return the table it writes."""
     table = f"{name}.txt"
     control = [f"tran {STEP_S} {stop} 0 {STEP_S}", *[f"let {line}" for line in lets],
                f"wrdata {table} {' '.join(vectors)}"]
     body = body + (f"\n.save {' '.join(saves)}" if saves else "")
-    return waveform.read_table(run_deck(name, body, control, table))
+    return waveform.read_table(run_deck(name, body, control, table, netlist))
 
 
 LO_SAVES = ["v(xfe.tank_p)", "v(xfe.tank_n)"]

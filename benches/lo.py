@@ -12,7 +12,12 @@ try:
     code, _, _ = harness.search(vdd)
     time, lo = harness.lo_record("lo", vdd, code, STOP_S)
     amplitude = oscillator.smallest_peak(time, lo, harness.ENABLE_S + 2e-6, STOP_S)
-    start = oscillator.start_time(time, lo, THRESHOLD_V, harness.ENABLE_S)
+    try:
+        start = oscillator.start_time(time, lo, THRESHOLD_V, harness.ENABLE_S)
+    except harness.MeasurementError as error:
+        # an LO that runs but never reaches 250 mV still gets its amplitude; start_us stays unmeasured
+        start = None
+        print(f"* {error}")
 except harness.NoOscillation as error:
     # A dead LO still gets its figure: the largest excursion from 2 us to 3 us at mid-scale bounds its peak.
     print(f"* {error}")
@@ -30,4 +35,5 @@ except (harness.SimulationError, harness.MeasurementError) as error:
 
 print(f"code = {code}")
 print(f"amp_mv = {amplitude * 1e3:.2f}")
-print(f"start_us = {start * 1e6:.4f}")
+if start is not None:
+    print(f"start_us = {start * 1e6:.4f}")

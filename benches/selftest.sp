@@ -1,7 +1,6 @@
 gilt-downmix self-test, front end on transistors with the sequencer co-simulated in Icarus
 .include design/core.spice
 .include design/frontend.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vref_pk=1.15 vref_thr=1.176
 .param c_offset=3f

@@ -1,4 +1,4 @@
-.subckt bias ibias en vg vbn vdd vss
+.subckt bias ibias en vg ref vbn vdd vss
 
 * ENABLE
 * en low turns the mirror off and pulls vg, vcas and vbn to vss
@@ -12,15 +12,20 @@ xmdb vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * PFET MIRROR
 * the 10 uA bench current sinks from ibias; L 1 um for output resistance
 xmp0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp1 vg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Five units of 4.2 um give the LNA reference 52.5 uA. The 5% over 50 uA makes up the 6 mV that the shunt
+* coil's series loss resistance lifts the halves' sources by, which the reference at vss does not see.
+xmp1a vg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xmp1b vg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xmp1c vg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xmp1d vg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xmp1e vg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xmp2 vcas ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* LNA REFERENCE
-* 1.16 um against the halves' 25 um: a narrow reference sits at a higher threshold, so 0.25 mA a half at tt needs
-* a little more than 1 um. The cascode holds its drain near the halves' VDS.
-xmc vg vcas xref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr xref vg vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.5 ad=0.336 as=0.336 pd=2.9 ps=2.9
+* LNA REFERENCE CASCODE
+* The reference finger itself sits in the LNA, beside the halves that copy it.
+* W 20 um keeps its VGS low enough that ref sits within 60 mV of sa at tt
+xmc vg vcas ref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CASCODE BIAS
 * 5 uA in a weak diode gives vcas about 0.6 V above the cascode's VGS

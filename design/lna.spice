@@ -1,4 +1,4 @@
-.subckt lna rf_in rf_lna sa sb vg vss
+.subckt lna rf_in rf_lna sa sb vg ref vss
 
 * SERIES MATCH CAPACITOR
 * 2 x 2.0 pF: 4.0 pF keeps the ff, cap-low match near -10 dB
@@ -6,9 +6,22 @@ xcs1 rf_in rf_lna sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcs2 rf_in rf_lna sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * COMMON-GATE HALVES
-* 0.25 mA each, 25 units of the bias reference, gm/ID about 9 at L 0.5 um: 1/(gm+gmb) of both about 190 ohm
-xm0a sa vg rf_lna vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
-xm0b sb vg rf_lna vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
+* 0.25 mA each, 25 fingers of 1 um at L 0.5 um, gm/ID about 9: 1/(gm+gmb) of both about 190 ohm.
+* Each half is written as m=25 single fingers because the kit's model does not add up an nf=25 device: at one
+* VGS it carries 29 times the current of one finger instead of 25. mult=25 scales the kit's mismatch draw to
+* the whole half, which m alone leaves at that of one finger.
+xm0a sa vg rf_lna vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=25 mult=25 ad=0.15 as=0.15 pd=1.34 ps=1.34
+xm0b sb vg rf_lna vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=25 mult=25 ad=0.15 as=0.15 pd=1.34 ps=1.34
+
+* MIRROR REFERENCE
+* Five fingers of the halves carry the bias block's 52.5 uA, so each half is an exact count of 25 of them and is
+* drawn among them. Five fingers rather than one keep the core current's mismatch near 3%. Each is its own line,
+* so that mismatch runs draw them apart.
+xmref1 ref vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref2 ref vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref3 ref vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref4 ref vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref5 ref vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE DECOUPLING
 * 5.4 pF holds vg at RF; the bias mirror charges it in about 0.5 us

@@ -130,3 +130,101 @@ Minor findings
        step, so the IF still sits at 1 MHz. A longer step would quadruple the bias.
      - An 11.5 ps run of the tt search at code 8 read 0.024% higher (failure note "Self-test and gain
        benches over their five-minute run time").
+
+Review of the first circuit on transistors
+------------------------------------------
+
+The landed circuit was read and run at added corners. G1 to G5 are serious, G6 to G8 minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - The gain follows the poly's absolute value and falls when hot, and the slow corners carried res high:
+       ff, 1.62 V, 85 C, res and cap low gave 4.79 dB against the 6 dB row.
+     - The loss split stage by stage (failure note "Conversion gain below its 8 dB budget"). The IF return
+       through R_s cost 4.7 dB; R_s 1.8 R_A, C_byp 11.5 pF, loads 1.6 kohm and a low-Vt pair took the gain
+       to 7.8 dB at ff_1v62_85 on the schematic.
+     - Fifth locked corner ff_1v62_85 on every row; gain bench (conversion_gain); split bench in
+       dev/dev.toml; make crossings (doc/crossings.md).
+   * - G2
+     - Each coil half carries about 3 mA of resonant current through the core's straps, which a
+       capacitance-only extraction leaves out; 1.5 ohm a half would take about 70 mV off the LO.
+     - Straps at most 0.5 ohm a half; layout/core.py prints their resistance from the drawn widths and
+       lengths, and the coil model's lead carries it (design/frontend.spice, lead=0.2).
+     - lo bench at every corner (lo_amplitude) with the leads in place; the planted fault
+       tank_lead_hundredfold.
+   * - G5
+     - Ideal wire-load capacitors inside the cells to be drawn fail LVS, and the estimates left out the MIM
+       bottom plates.
+     - design/core_wires.spice holds the estimates with the bottom plates, on the front end's nets, for
+       schematic runs only; the harness leaves it out for an extracted core.
+     - signoff/core.toml LVS; every front-end row on the extracted core.
+   * - G7
+     - The LNA mirror's 1.16 um reference and 5 um fingers fall in different model bins, with a width tuned
+       at tt.
+     - Halves of 25 single 1 um fingers copy five such fingers, drawn among them in the core.
+     - latch bench, rows lna_half_current and lna_half_current_mismatch; the planted fault
+       bias_diode_tenfold_wide.
+   * - G8
+     - The gain record held one whole IF period where its comment said two.
+     - The record runs from 1.4 us to 3.5 us, which holds two whole periods for any IF above 0.95 MHz.
+     - gain bench.
+
+Review of the gain recovery
+---------------------------
+
+The changed plan (R_s at 1.8 R_A, C_byp matched to it, the reference finger in the core) was given to a
+reviewer with the specification alone. U1 and U2 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - The kit's model does not add up an nf=25 device of 1 um fingers: it carries 10 to 26% more than 25
+       single fingers, while the layout extracts as single fingers.
+     - Halves written as m=25 single fingers (mult=25 for the mismatch draw); the extraction merges equal
+       parallel fingers into one device with m=N, never into a wider device.
+     - latch bench, row lna_half_current at every corner on the extracted core.
+   * - U2
+     - A single 1 x 0.5 um reference sets the whole core current with a sigma of 7%, and the LO falls with
+       it (a -2 sigma part reads about 245 mV).
+     - Five reference fingers at 52.5 uA from the bias block; sigma about 3%.
+     - row lna_half_current_mismatch (20 samples); the ten-sample gain run on the extracted core, outside
+       CI, which records each sample's LO.
+   * - U3
+     - The reference's source node was not stated. At vss it misses the 6 mV that the shunt coil's series
+       loss puts under the halves (5% of current); at rf_lna it takes RF current.
+     - Reference at vss, and the bias block's copy 5% above 50 uA.
+     - row lna_half_current.
+   * - U4
+     - The pair's DC loop is worst at the ff, -40 C, res-high crossing, and mismatch of R_s against the loads
+       was not run.
+     - The latch bench runs at the crossings and with 20 mismatch samples; the plan states that the pair's
+       body is at vss.
+     - rows pair_no_latch and pair_no_latch_mismatch; make crossings.
+   * - U5
+     - The plan's IF bracket and its loop-gain figure disagreed on the body-effect factor.
+     - The plan quotes the measured IF return and loop gain; the model must take eta and G from the pair's
+       operating point at each corner.
+     - split bench; the model is not built yet.
+   * - U6
+     - The trim banks' MIMs reach vss at the IF through their bias resistors and lengthen the time constant at
+       ct by 8 to 22%.
+     - C_byp 11.5 pF instead of 13.5 pF.
+     - split bench (pole at ct), gain bench.
+   * - U7
+     - Per-finger devices multiply a transient's CPU time by four to five.
+     - The project's own extraction merges equal fingers (m=N), which signoff simulates through the cell's
+       extracted key.
+     - CI prints its wall time.

@@ -3,7 +3,7 @@ import pytest
 
 from measure_signals import uneven_times
 from measure import MeasurementError
-from measure.mixer import tone_amplitude
+from measure.mixer import average, phasor, tone_amplitude
 
 LO = 433.92e6
 RECORD = 4e-6
@@ -112,3 +112,57 @@ def test_rejects_bad_waveforms(times):
         tone_amplitude(times[::-1], values, 1e6, 0, RECORD)
     with pytest.raises(MeasurementError):
         tone_amplitude([0.0], [1.0], 1e6, 0, RECORD)
+
+
+# PHASOR OVER AN EXACT WINDOW
+def test_phasor_reads_amplitude_and_phase(times):
+    # 4 us holds whole periods of both tones, so neither leaks into the other
+    values = 3e-3 * np.cos(2 * np.pi * 1.0e6 * times + 0.4) + 8e-3 * np.cos(2 * np.pi * 433e6 * times)
+    reading = phasor(times, values, 1.0e6, 0, RECORD)
+    assert abs(reading) == pytest.approx(3e-3, rel=1e-3)
+    assert np.angle(reading) == pytest.approx(0.4, abs=2e-3)
+    # about 40 uneven points a period of 433 MHz, so the piecewise-linear trace reads it 0.2% low
+    assert abs(phasor(times, values, 433e6, 0, RECORD)) == pytest.approx(8e-3, rel=3e-3)
+
+
+def test_phasor_of_inverted_tone_turns_by_half_a_turn(times):
+    values = 3e-3 * np.cos(2 * np.pi * 1.0e6 * times + 0.4)
+    ratio = phasor(times, -values, 1.0e6, 0, RECORD) / phasor(times, values, 1.0e6, 0, RECORD)
+    assert ratio == pytest.approx(-1, abs=1e-9)
+
+
+def test_phasor_does_not_trim_the_window(times):
+    # a window of 2.5 periods reads the closed form over exactly that window
+    values = intermediate(times, 1.0e6)
+    reading = abs(phasor(times, values - 0.02 - 0.01 * np.sin(2 * np.pi * LO * times), 1.0e6, 0, 2.5e-6))
+    assert reading == pytest.approx(expected_reading(1.0e6, 1.0e6, 0, 2.5e-6), rel=2e-3)
+
+
+def test_phasor_refuses_window_outside_record(times):
+    with pytest.raises(MeasurementError):
+        phasor(times, np.zeros_like(times), 1e6, 0, 2 * RECORD)
+
+
+def test_phasor_refuses_garbled_values(times):
+    values = np.zeros_like(times)
+    values[5] = np.nan
+    with pytest.raises(MeasurementError):
+        phasor(times, values, 1e6, 0, RECORD)
+
+
+# AVERAGE OVER AN EXACT WINDOW
+def test_average_reads_offset_under_whole_periods(times):
+    values = 0.02 + 5e-3 * np.cos(2 * np.pi * 1.0e6 * times + 0.7)
+    assert average(times, values, 0, RECORD) == pytest.approx(0.02, rel=1e-3)
+    assert average(times, -values, 0, RECORD) == pytest.approx(-0.02, rel=1e-3)
+
+
+def test_average_of_ramp_is_its_midpoint(times):
+    assert average(times, 3.0 * times, 1e-6, 3e-6) == pytest.approx(6e-6, rel=1e-6)
+
+
+def test_average_refuses_garbled_values(times):
+    values = np.ones_like(times)
+    values[3] = np.inf
+    with pytest.raises(MeasurementError):
+        average(times, values, 0, RECORD)

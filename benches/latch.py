@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Latch bench: the pair's DC loop gain from a differential current swept into the tank, up and down."""
+import harness
+import numpy as np
+
+from measure import waveform
+
+SWEEP_A = 20e-6
+STEP_A = 0.5e-6
+SLOPE_A = 2e-6  # the slope at the symmetric point is read over +/- this current
+LETS = ["vdiff = v(xfe.tank_p) - v(xfe.tank_n)", "vct = (v(xfe.ct_p) + v(xfe.ct_n)) / 2"]
+COIL_OHM = 2 * 3.14159265 * 433.92e6 * 20e-9 / 10
+
+
+def sweep(name, vdd, enable, direction):
+    body = harness.fixture(vdd, harness.MID_CODE, enable=False, imbalance=False)
+    if not enable:
+        body = body.replace(f"ven en_src 0 {vdd}", "ven en_src 0 0")
+    body += "\niinj xfe.tank_n xfe.tank_p dc 0"
+    start, stop = (-SWEEP_A, SWEEP_A) if direction > 0 else (SWEEP_A, -SWEEP_A)
+    control = [f"dc iinj {start} {stop} {direction * STEP_A}", *[f"let {line}" for line in LETS],
+               f"wrdata {name}.txt vdiff vct"]
+    table = waveform.read_table(harness.run_deck(name, body, control, f"{name}.txt"))
+    order = np.argsort(table["i-sweep"])
+    return table["i-sweep"][order], table["vdiff"][order], table["vct"][order]
+
+
+def slope(current, voltage):
+    near = np.abs(current) <= SLOPE_A * (1 + 1e-9)
+    if near.sum() < 3:
+        raise harness.MeasurementError("fewer than 3 sweep points near zero current")
+    return np.polyfit(current[near], voltage[near], 1)[0]
+
+
+try:
+    vdd = harness.environment()["vdd"]
+    current, up, centre = sweep("latch_up", vdd, True, 1)
+    current_down, down, _ = sweep("latch_down", vdd, True, -1)
+    if not np.allclose(current, current_down):
+        raise harness.MeasurementError("the up and down sweeps have different points")
+    idle_current, idle, _ = sweep("latch_off", vdd, False, 1)
+    closed = slope(current, up)
+    # with the stack off the pair is open, so the tank sees the two loads alone
+    opened = slope(idle_current, idle)
+except (harness.SimulationError, harness.MeasurementError) as error:
+    harness.fail(error)
+
+# each load carries half the stack current; the open slope is both loads and both coil halves
+load = opened / 2 - COIL_OHM
+half = (vdd - np.interp(0.0, current, centre)) / load
+print(f"half_ua = {half * 1e6:.1f}")
+print(f"r_open_ohm = {opened:.1f}")
+print(f"r_closed_ohm = {closed:.1f}")
+print(f"loop_gain = {1 - opened / closed:.4f}")
+print(f"offset_mv = {abs(np.interp(0.0, current, up)) * 1e3:.4f}")
+print(f"hysteresis_mv = {np.max(np.abs(up - down)) * 1e3:.4f}")

@@ -57,17 +57,22 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typ` | every bench at tt_1v80_27, printing each figure |
+| `make typ` | every bench at tt_1v80_27, all at once (one run a core), printing each figure |
 | `make check` | the unit tests, then `signoff run signoff/downmix.toml` whole, then the pending list |
 
-Other targets: `make tables` (gm/ID sweeps of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at the four corners into
-build/tables/), `make sizes` (device sizes from the budgets), `make corners CORNER=ss_1v62_m40` and
-`make selftest`. The layout, the model and the datasheet are not built yet, so `make layout`, `make model` and
-`make datasheet` do not exist; they are listed in signoff/pending.
+Other targets: `make tables` (gm/ID sweeps of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at the corners into
+build/tables/), `make sizes` (device sizes from the budgets), `make corners CORNER=ss_1v62_m40`, `make selftest`
+and `make crossings`. The last runs the gain, lo, s11, trim, idd and det benches at the three crossings of
+dev/dev.toml, outside CI, and writes their figures to doc/crossings.md. The layout, the model and the datasheet
+are not built yet, so `make layout`, `make model` and `make datasheet` do not exist; they are listed in
+signoff/pending.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3 with NumPy
-and pytest, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3.11 or later
+with its venv module (python3-venv on Debian), and `signoff`, the project's sign-off command. `make deps`, which
+every target that runs Python calls, installs NumPy, pytest and Matplotlib into a virtual environment in
+build/venv, and the benches, scripts and tests run from there. Another interpreter can be named with
+`make deps SYSTEM_PYTHON=python3.13`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which `make check` prints.
 
 ## Layout of the project
@@ -78,6 +83,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | benches/ | the front-end command benches (one shared fixture in harness.py) and the block decks |
 | rtl/ | the test sequencer |
 | measure/ | the measurement code that the benches use, with tests in tests/ |
-| scripts/ | gm/ID tables, their lookup, and the sizing script |
+| scripts/ | gm/ID tables, their lookup, the sizing script and the crossings table |
+| dev/ | the configuration for runs outside CI: the crossings and the detector trip on the whole front end |
 | signoff/ | the locked rows, the configuration and the pending list |
 | doc/ | architecture notes, the design review and the failure notes |

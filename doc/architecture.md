@@ -16,19 +16,31 @@ differential, so LO leakage cancels at the input.
 
 ## Operation
 
-- M0a and M0b (nfet_01v8) share source and gate. Each carries 0.25 mA set by a cascode mirror from the 10 uA bench
-  current. Their drains feed the pair's sources sa and sb.
+- M0a and M0b (nfet_01v8) share source and gate. Each is 25 fingers of 1 um and copies a single such finger, the
+  reference, which carries the 10 uA bench current, so each half carries 0.25 mA. The reference finger is drawn
+  with the halves in the core, and the bias block's cascode holds its drain (ref) near the halves' VDS. Their
+  drains feed the pair's sources sa and sb.
 - C_diff (cap_mim_m3_1, 15 pF as two anti-parallel halves) ties sa to sb at the LO. Its 41 mS is far above the
   pair's Gm (about 5 to 10 mS), so the pair oscillates as if its sources were joined.
 - Over a LO period the whole RF current flows through whichever pair device is on. Each side's IF current is
-  (eta/pi) i_rf with eta about 0.9, and it flows in its 1.5 kohm res_high_po load. The IF is taken differentially at
+  (eta/pi) i_rf with eta about 0.9, and it flows in its 1.6 kohm res_high_po load (two segments, drawn interleaved with the other load's). The IF is taken differentially at
   ct_p and ct_n and buffered by nfet source followers into the IF load (10 pF in parallel with 100 kohm on each pin
   to vss).
 - That IF current must return between sa and sb, where the LNA halves are current sources and C_diff is 10.6 kohm
-  at 1 MHz. Without a path the pair's duty cycle shifts and cancels it (15 dB lost). R_s (res_high_po, 2.2 R_A, the
-  loads' width so the ratio tracks) across C_diff is that path. Because R_s > 2 R_A, the pair's DC loop gain
-  gm R_A / (1 + gm R_s / 2) stays below 0.91 for any gm, so the pair never latches. C_byp is at least
-  C_diff R_s / (2 R_A), about 16.5 pF, so the source-side IF pole is not the faster one.
+  at 1 MHz. Without a path the pair's duty cycle shifts and cancels it (15 dB lost). R_s (res_high_po, the loads'
+  width so the ratio tracks) across C_diff is that path. The IF voltage across R_s still moves the duty cycle
+  against the IF, while the drains' IF voltage reaches the opposite gates through the coils and moves it back, so
+  the loss falls as R_s approaches 2 R_A / (1 + eta), with eta = gmb/gm of the pair. The same approach raises the
+  pair's DC loop gain, gm R_A / (1 + (gm + gmb) R_s / 2), towards 1, where the symmetric operating point stops
+  being the only DC state. The pair's body is at vss, and the margin rests on its body effect: with the body at
+  the source the loop gain would exceed 1. R_s = 1.8 R_A keeps the loop gain at or below 0.93 at every corner
+  (latch bench) and costs 1.8 dB of IF at tt, against 4.7 dB at 2.2 R_A (split bench, failure note "Conversion
+  gain below its 8 dB budget").
+- The pair is nfet_01v8_lvt. Its lower threshold lifts sa by about 0.1 V, which keeps the LNA halves about
+  0.3 V above VDSsat at ss_1v62_m40 with the 1.6 kohm loads.
+- C_byp, 11.5 pF, gives the pole at ct and the pole at the sources about one time constant, C_diff R_s / 2 against
+  R_A (2 C_byp + C_trim), where C_trim is the trim banks' MIM reaching vss through their bias resistors at the
+  IF (about 2 pF at each ct). The bracket's two terms then stay in phase across the IF band.
 - The tank coil is two 20 nH halves (40 nH differential). The fixed tank MIM and the trim bank are placed across
   each half (tank_p to ct_p, tank_n to ct_n), never across tank_p to tank_n or to vss. The resonant current then
   circulates inside each half, and C_byp carries only the pair's net LO current. A bypass in series with the
@@ -43,9 +55,11 @@ differential, so LO leakage cancels at the input.
   off and shifts out an 8-bit word: header 101, the disabled-detector flag, the four flags. The pass word is
   10101111, which a flag stuck at 1 cannot give.
 - With det_en low both detector followers are cut off, det is pulled to vss and rep to vdd, so the disabled strobe
-  always resolves to flag = 0 whatever the comparator's offset or the latch's previous state. det_en rises with
-  bias_en, never on a strobe edge, and the replica's sink must bring rep from vdd to its level well inside the
-  4 us before the first LO strobe.
+  always resolves to flag = 0 whatever the comparator's offset or the latch's previous state. The gate bias of both
+  pairs is then switched off vref_pk and vref_thr and held at vss behind R_b, so the tank's load in normal mode
+  does not depend on the reference pins. Before this switch the LO at code 8 ran 0.9% lower with 0.9 V on vref_pk
+  than with 0 V. det_en rises with bias_en, never on a strobe edge, and the replica's sink must bring rep from vdd
+  to its level well inside the 4 us before the first LO strobe.
 - The first LO strobe waits 4 us, not 2 us, because the enable step at ct (about 0.37 V) reaches the rectifier
   gates through C_c and decays with R_b C_c. Strobing at 2 us leaves up to about 13 mV there, which moves the trip
   by 40 to 50 mV. The 2 us start-up row is judged by the lo bench, not by the self-test.
@@ -54,13 +68,13 @@ differential, so LO leakage cancels at the input.
 
 | block | file | subcircuit ports | notes |
 |---|---|---|---|
-| split CG LNA | design/lna.spice | rf_in rf_lna sa sb vg vss | C_S about 4.0 pF MIM, two halves, MIM gate decoupling >= 5 pF |
+| split CG LNA | design/lna.spice | rf_in rf_lna sa sb vg ref vss | C_S about 4.0 pF MIM, two halves of 25 fingers, the reference finger, MIM gate decoupling >= 5 pF |
 | trim bank, one half | design/trim_bank.spice | top bot t0 t1 t2 t3 vss | MIM, nfet, MIM per bit; channel to vss through res_high_po |
 | mixer core | design/som.spice | sa sb tank_p tank_n ct_p ct_n t0 t1 t2 t3 vdd vss | M1 M2, C_diff, R_s, R_A R_B, C_byp, tank MIM, two trim_bank |
-| drawn core | design/core.spice | rf_in rf_lna vg tank_p tank_n ct_p ct_n t0 t1 t2 t3 vdd vss | lna and som, the one drawn block |
-| bias | design/bias.spice | ibias en vg vbn vdd vss | cascode mirror, en pulls vg and vbn to vss |
+| drawn core | design/core.spice | rf_in rf_lna vg ref tank_p tank_n ct_p ct_n t0 t1 t2 t3 vdd vss | lna and som, the one drawn block |
+| bias | design/bias.spice | ibias en vg ref vbn vdd vss | cascode mirror onto the LNA's reference finger, en pulls vg and vbn to vss |
 | IF buffer | design/ifbuf.spice | in_p in_n out_p out_n vbn vdd vss | nfet followers; deep n-well with body at source is allowed for gain |
-| LO detector | design/lodet.spice | lo_p lo_n vref_pk vref_thr det rep vbn en vdd vss | AC-coupled rectifier pair (R_b C_c <= 0.3 us) and identical replica pair; en low holds det at vss and rep at vdd |
+| LO detector | design/lodet.spice | lo_p lo_n vref_pk vref_thr det rep vbn en vdd vss | AC-coupled rectifier pair (R_b C_c <= 0.3 us) and identical replica pair; en low holds det at vss, rep at vdd and both gate biases at vss |
 | comparator | design/strongarm.spice | inp inn clk flag vdd vss | StrongARM with a transistor SR latch |
 | coil | design/coil.spice | a b (l) | lumped, Q 10 at 433.92 MHz |
 | front end | design/frontend.spice | see the pin table | core, bias, ifbuf, lodet, strongarm and the three coils |
@@ -85,15 +99,16 @@ differential, so LO leakage cancels at the input.
 | input match | C_S about 4.0 pF in series, L_P 40 to 46 nH shunt at rf_lna (absorbs C_in), Q = 2 | R_in = Rs(1 + Q^2) = 250 ohm; C_S above 3.7 pF keeps ff with cap low near -10 dB |
 | LNA input resistance 1/(gm+gmb), both halves | 200 ohm (gm+gmb about 5 mS) | S11 -14.7 dB with the coil's 1.25 kohm loss; more RF current than 250 ohm |
 | RF current into the LNA | 4.6 mS x source EMF | Thevenin of the match: 1.86 EMF behind 208 ohm |
-| tank | 3.36 pF differential (6.73 pF across each half), R_p 1.10 kohm from the coils, >= 1.0 kohm in all | coils Q 10 |
+| tank | 3.36 pF differential (6.73 pF across each half), R_p 1.10 kohm from the coils less 0.2 ohm of straps a half, >= 1.0 kohm in all | coils Q 10; straps at most 0.5 ohm a half |
 | trim | LSB about 1.2% of f_LO, range about +/-9% | MIM area cap +/-11.5% between corners, device and wiring caps |
 | LO amplitude | (2/pi) 0.5 mA x 1.0 kohm x 0.9 = 285 mV peak differential, at the corner's trimmed code | >= 250 mV; R_p of a series-R coil falls as f^2, so untrimmed low codes read low |
-| LO start-up | pair gm >= 2.5 x 2/R_p at ss_1v62_85; bias settled <= 1 us after en | growth from 1 mV takes about 30 ns; the mirror charging vg dominates |
-| conversion gain | 10.2 dB at ct (4.6 mS x 0.9/pi x 2.86 kohm, IF loop 1.15), -0.5 dB parasitics, -1.8 dB follower: 8.0 dB | >= 6 dB; res low and cold take 1.6 dB; a deep n-well follower gains 1.5 dB |
-| headroom | ct >= 1.18 V (ss, 1.62 V, res high, 85 C); sa about 0.6 V at tt and 0.5 V at ss_1v62_m40; M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
-| supply current | core 500 uA, bias 20 uA (bench reference counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.59 mA | <= 1.2 mA |
+| LO start-up | pair gm >= 2.5 x 2/R_p at ss_1v62_85; bias settled <= 1 us after en | growth from 1 mV takes about 30 ns; the mirror charges vg at 52.5 uA, so the LO starts within about 0.3 us |
+| conversion gain | ideal (2/pi) i_rf R_A with i_rf = EMF / (2 sqrt(50 x 250)): 13.2 dB at tt; input +0.2 dB (R_in 190 ohm), LNA drains -0.2 dB, source nodes -0.9 dB, commutation at the LO amplitude -0.4 dB, IF return -1.6 dB, pole at ct -0.5 dB, follower -0.2 dB: 9.6 dB at tt on the schematic | >= 6 dB; ff_1v62_85 loses 1.1 dB of R_A (res low, hot) and 0.3 dB of commutation, so it sits about 1.7 dB below tt; the extracted core's wiring costs more |
+| headroom | ct >= 1.17 V (ss, 1.62 V, res high, -40 C) with 1.6 kohm loads; sa about 0.76 V at tt and 0.52 V at ss_1v62_m40 with the low-Vt pair; M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
+| supply current | core 500 uA, bias 70 uA (bench reference and the LNA reference's 52.5 uA counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.64 mA | <= 1.2 mA |
 | detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
-| IF band | the pole at ct, 1/(2 pi R_A 2 C_byp), sits near 3.2 MHz (2.5 MHz at ss_1v62_85); follower pole with 10 pF >= 5 MHz | IF = 1 MHz; the model carries both poles |
+| IF band | the pole at ct, 1/(2 pi R_A (2 C_byp + C_trim)), sits near 3.7 MHz (3.0 MHz at ss_1v62_85); follower pole with 10 pF >= 5 MHz | IF = 1 MHz; the model carries both poles and the trim banks' IF admittance |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.93 at ss_1v62_m40 on the schematic) | below 1 the symmetric operating point is the only DC state |
 
 The LO budget is the tightest. Every tank loss counts against the coils' 1.10 kohm, so trim switches, bias
 resistors, the pair's output conductance (L about 0.5 um or more) and detector coupling together may cost at most
@@ -102,7 +117,8 @@ resistors, the pair's output conductance (L about 0.5 um or more) and detector c
 ## Benches and CPU
 
 The front-end benches are commands that share one fixture (source, loads, bench current, trim pins, enable edge),
-and the block benches are plain ngspice decks. Transients start from the enable edge with a
+and the block benches are plain ngspice decks. The fixture leaves the test pins as the product does: det_en and
+cmp_clk held low by the sequencer, vref_pk and vref_thr open. Transients start from the enable edge with a
 1 mV differential imbalance that is held until the pair has gain (the tank rings down in 7 ns, the bias takes about
 0.4 us), so the start never rests on round-off. A bench with more than one enable edge holds the imbalance after each of
 them. Benches with the LO running use the corner's trimmed code, found by their own search. Each run simulates
@@ -116,21 +132,38 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 | trim (command) | error_pct, code, f_mhz | LO frequency for the codes that the search needs | 1 min |
 | s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 5 s |
 | idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 20 s, typical only |
-| det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz | 45 s, x 4 corners + 20 samples |
+| det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz | 45 s, x 5 corners + 20 samples |
 | selftest | pass | frontend with the sequencer co-simulated (d_cosim, Icarus) through kit buffer cells, the sequence run twice without a power cycle, with comparator offset of each sign held at its inputs, LO running for about 10 us in each sequence | 2 x 2 min |
 | model (command) | cg_error_db, nf_dsb_db, p1db_dbm | block .op/.ac/.noise/.dc at the corner, the model, one transistor gain run | 3 min |
 | seqbench (command, no corners) | failures, unknown_outputs | self-checking sequencer bench around a front-end model, reset test in Icarus | 10 s |
 | seqflow (command, no corners) | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate | 5 min |
+| det_frontend (command, outside CI) | trip_mv, cm_ripple_mv | whole front end at mid-scale in test mode, LO from the tank pulled down to about 120 mV by a differential bench load, then let rise at about 32 mV/us, strobed as in det | 3 min, typical only |
 
-About 100 CPU-minutes with faults once the core is extracted, 13 to 20 minutes on 8 cores. CI aims at 30 minutes, so a bench that grows
-past its line here is shortened, not given more time. No fault is aimed at the 20-sample detector row.
+About 100 CPU-minutes with faults once the core is extracted, 13 to 20 minutes on 8 cores. `make typ` runs its
+eight benches at once, one run a core from nproc, so the self-test sets its wall time. CI aims at 30 minutes, so a
+bench that grows past its line here is shortened, not given more time. No fault is aimed at the 20-sample detector
+row.
 
 ## Corners and build order
 
-The corners are tt_1v80_27, ss_1v62_m40 (headroom, trim-switch drive), ss_1v62_85 (lowest gm, start-up) and
-ff_1v98_m40 (lowest input resistance and load, highest LO frequency). Passive corners follow the process. Before
-the corners count as closed, each block's shortest bench also runs once outside CI at ss with res and cap low, ff
-with res and cap high, and ff at 85 C and 1.62 V.
+The corners are tt_1v80_27, ss_1v62_m40 (headroom, trim-switch drive), ss_1v62_85 (lowest gm, start-up),
+ff_1v98_m40 (lowest input resistance and load, highest LO frequency) and ff_1v62_85 (lowest conversion gain and LO
+amplitude). Passives follow the process at the first four (res and cap high at ss, low at ff) and are low at
+ff_1v62_85. The fifth corner was added once the first circuit ran: the IF is the commutated RF current times R_A,
+so the gain follows the poly's absolute value (2.2 dB from res low to res high) and falls about 1.9 dB from -40 C
+to 85 C, and the slow corners with res high had hidden both.
+
+Before the corners count as closed, `make crossings` runs each block's shortest bench (s11 for the LNA, trim for
+the mixer core and trim bank, idd for the bias and IF buffer, det for the detector and comparator) and the gain,
+lo and s11 benches once at each crossing below, outside CI. The crossings live in dev/dev.toml, which includes
+signoff/downmix.toml, so CI never runs them. The figures, misses included, go to doc/crossings.md with the
+command, configuration and commit of the run.
+
+| crossing | process | vdd | temperature | res and cap |
+|---|---|---|---|---|
+| ss_1v62_m40_rclow | ss | 1.62 V | -40 C | low |
+| ss_1v62_85_rclow | ss | 1.62 V | 85 C | low |
+| ff_1v98_m40_rchigh | ff | 1.98 V | -40 C | high |
 
 We build in three steps. First the whole circuit on transistors at the typical corner, with a bench for every row.
 Then corners and mismatch, and the drawn core (lna and som, common-centroid pair and LNA halves, anti-parallel
