@@ -4,16 +4,16 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/downmix.toml
 CORE_CONFIG := signoff/core.toml
 CORNER ?= tt_1v80_27
-BENCHES := gain lo trim s11 idd det selftest startup
+BENCHES := gain lo trim s11 idd latch det selftest
 JOBS ?= $(shell nproc)
 
 # CROSSINGS OUTSIDE CI
 DEV_CONFIG := dev/dev.toml
 CROSSINGS ?= ss_1v62_m40_rclow ss_1v62_85_rclow ff_1v98_m40_rchigh
-CROSSING_BENCHES ?= gain lo s11 trim idd det
+CROSSING_BENCHES ?= gain lo s11 trim idd latch det
 CROSSING_RUNS := build/crossings
 
-.PHONY: all deps tables sizes typ corners crossings selftest sequencer test check clean
+.PHONY: all deps tables sizes typ corners crossings matching selftest sequencer test check clean
 
 all: typ
 
@@ -58,27 +58,43 @@ layout: build/layout/core.spice doc/plots/core_layout.png
 build/layout/core.gds: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py
 
-# Capacitance-only extraction with parallel fingers merged into m=N, the netlist that the benches simulate
+# Capacitance-only extraction with parallel fingers merged into m=N, the netlist that the benches simulate. The
+# kit scales its mismatch draw by mult, which M alone leaves at one finger's, so each merged device gets both.
 build/layout/core.spice: build/layout/core.gds layout/extract.tcl design/core.spice
 	rm -rf build/layout/extract $@
 	mkdir -p build/layout/extract
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl >build/layout/extract/magic.log 2>&1 || \
 	  { tail -20 build/layout/extract/magic.log; exit 1; }
 	grep -q '^\.subckt core ' $@ || { echo "no extracted core in $@"; tail -20 build/layout/extract/magic.log; exit 1; }
+	sed -i -E 's/ M=([0-9]+)$$/ M=\1 mult=\1/' $@
 
 doc/plots/core_layout.png: build/layout/core.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
 
 # BENCHES
-typ: sequencer deps
+# The start-up bench runs at ss_1v62_85 alone, the one corner of its row.
+typ: sequencer deps layout
 	$(MAKE) corners CORNER=tt_1v80_27
+	signoff sim $(CONFIG) startup --corner ss_1v62_85
 
-corners: sequencer deps
+corners: sequencer deps layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS)
+
+# MATCHING OUTSIDE CI
+# Ten fixed-seed mismatch samples of the gain bench at tt on the extracted core, tabulated in doc/matching.md.
+MATCHING_SAMPLES ?= 10
+matching: deps layout
+	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
+	signoff sim $(CONFIG) gain --corner tt_1v80_27 --samples $(MATCHING_SAMPLES) -j $(JOBS) --out build/matching; \
+	[ $$? -le 1 ] || exit 1; \
+	$(PYTHON) scripts/matching_table.py --runs build/matching/spec/gain --corner tt_1v80_27 \
+	  --figures "cg_db lo_mv if_offset_mv code" --netlist "extracted core (build/layout/core.spice)" \
+	  --command "make matching MATCHING_SAMPLES=$(MATCHING_SAMPLES)" --commit "$$commit" \
+	  --output doc/matching.md && cat doc/matching.md
 
 # Each crossing gets its own run folder, so that its table.md judges that crossing alone. signoff sim
 # exits 1 on a missed row, which still goes into the table, and 2 when it cannot run at all.
-crossings: sequencer deps
+crossings: sequencer deps layout
 	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
 	missed=0; \
 	for corner in $(CROSSINGS); do \
@@ -95,11 +111,11 @@ crossings: sequencer deps
 	cat doc/crossings.md; \
 	exit $$missed
 
-selftest: sequencer deps
+selftest: sequencer deps layout
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: sequencer tables deps
+test: sequencer tables deps layout
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core's own configuration runs first; both run whole even when one fails.

@@ -134,7 +134,8 @@ Minor findings
 Review of the first circuit on transistors
 ------------------------------------------
 
-The landed circuit was read and run at added corners. G1 to G5 are serious, G6 to G8 minor.
+The landed circuit was read and run at added corners. G1 to G5 are serious, G6 to G8 minor. Every row here
+was worked on the circuit or by a run, not by hand alone.
 
 .. list-table::
    :header-rows: 1
@@ -159,12 +160,31 @@ The landed circuit was read and run at added corners. G1 to G5 are serious, G6 t
        lengths, and the coil model's lead carries it (design/frontend.spice, lead=0.2).
      - lo bench at every corner (lo_amplitude) with the leads in place; the planted fault
        tank_lead_hundredfold.
+   * - G3
+     - With det_en low the rectifier gates took their DC level from vref_pk through R_b, so the LO at code 8
+       ran 0.91% lower with 0.9 V on vref_pk than with 0 V.
+     - The gate biases reach R_b through switches that conduct only with det_en high, and the far end of R_b
+       is held at vss otherwise; the fixture leaves the test pins as the product does.
+     - Trim bench at vref_pk 0 V and 0.9 V, which agree within 1 kHz (failure note "LO frequency followed
+       vref_pk in normal mode"); det bench at every corner and 20 samples; selftest bench.
+   * - G4
+     - The detector trip was judged against an ideal differential sine, without the tank's 2f common-mode
+       ripple.
+     - None needed: on the whole front end the trip read 165.8 mV against 161.8 mV on the det bench at tt,
+       inside the 10 mV that would have called for a common-mode source.
+     - det_frontend bench in dev/dev.toml, run once at tt (doc/detector-trip.md).
    * - G5
      - Ideal wire-load capacitors inside the cells to be drawn fail LVS, and the estimates left out the MIM
        bottom plates.
      - design/core_wires.spice holds the estimates with the bottom plates, on the front end's nets, for
        schematic runs only; the harness leaves it out for an extracted core.
      - signoff/core.toml LVS; every front-end row on the extracted core.
+   * - G6
+     - det.sp and selftest.sp named the kit's standard cells by an absolute path, and make deps installed into
+       the system Python, which PEP 668 systems refuse.
+     - The cells come through [spice] include with $PDK_ROOT; the Python packages go into build/venv, which
+       needs Python 3.11 or later.
+     - CI on a clean clone with an empty HOME.
    * - G7
      - The LNA mirror's 1.16 um reference and 5 um fingers fall in different model bins, with a width tuned
        at tt.

@@ -40,7 +40,7 @@ MIM_MAX = 30.0            # the generator's largest side
 TRIM_SEGMENT = 31.0       # longest body of one trim resistor segment
 GAP = 3.5                 # capm to capm
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
           "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),

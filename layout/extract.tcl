@@ -11,8 +11,12 @@ box 0 0 0 0
 # PORTS
 # Ports take the order of .subckt core in the schematic. Other labels (sa, sb) stay internal net names.
 set file [open ../../../design/core.spice]
-regexp -line {^\.subckt\s+core\s+(.*)$} [read $file] -> names
+set found [regexp -line {^\.subckt\s+core\s+(.*)$} [read $file] -> names]
 close $file
+if {!$found} {
+    puts "design/core.spice has no .subckt core"
+    quit -noprompt
+}
 set index 1
 foreach name $names {
     findlabel $name

@@ -22,7 +22,10 @@ def test_strobe_held_low_never_gives_pass_word(tmp_path):
     copy = tmp_path / "project"
     for folder in COPIED:
         shutil.copytree(ROOT / folder, copy / folder)
-    (copy / "build").mkdir()
+    # the drawn core as make layout built it, which the front-end benches simulate
+    (copy / "build" / "layout").mkdir(parents=True)
+    for name in ("core.gds", "core.spice"):
+        shutil.copy(ROOT / "build" / "layout" / name, copy / "build" / "layout" / name)
     subprocess.run(["iverilog", "-g2012", "-o", "build/sequencer.vvp", "rtl/sequencer.sv"], cwd=copy,
                    check=True)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)

@@ -92,6 +92,29 @@ differential, so LO leakage cancels at the input.
 | flag | out | latched comparator decision |
 | vdd, vss | | 1.62 V to 1.98 V |
 
+## Drawn core
+
+The core (lna and som with both trim banks) is drawn by layout/core.py, which places the kit's device
+generators from Magic and wires them with klayout.db. `make layout` writes build/layout/core.gds, our own
+capacitance extraction build/layout/core.spice and the picture doc/plots/core_layout.png. The core is 0.183 mm2.
+
+- The pair is twelve units in ABBA order about the core's axis, the B units turned half a turn, with tied dummies
+  at both ends.
+- The LNA is one diffusion in six islands of 8, 8, 9, 9, 8 and 8 fingers, the five reference fingers between
+  the islands and one at the centre, with dummies at both ends.
+- C_diff and C_byp are anti-parallel halves, so sa, sb, ct_p and ct_n each carry one bottom plate.
+- R_A and R_B are two segments each in ABBA order with dummies; R_s sits beside them at the same width.
+- The two tank halves with their trim banks are one cell, mirrored, so tank_p and tank_n route as a pair. The
+  coil pins are on metal5 at the top edge beside their capacitors.
+- The straps from the coil pins to the tank MIM and trim bank come to at most 0.195 ohm a half (layout/core.py
+  prints it from the drawn widths and lengths), against a budget of 0.5 ohm. The coil model carries 0.2 ohm in
+  its lead, because the extraction is capacitance only.
+
+The extraction (layout/extract.tcl) merges parallel fingers with the same terminals into one device with m=N
+and mult=N, never into one wider device: the kit's model gives an nf=25 device of 1 um fingers 17% more current
+than 25 single fingers, while m=N is exact. With every finger apart, as in signoff's own extraction, a front-end
+transient ran four to five times slower than the schematic; merged, it runs 1.2 to 1.3 times slower.
+
 ## Budgets (typical unless named)
 
 | item | budget | basis |
