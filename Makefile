@@ -118,11 +118,15 @@ selftest: sequencer deps layout
 test: sequencer tables deps layout
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core's own configuration runs first; both run whole even when one fails.
-check: test layout
-	@start=$$(date +%s); status=0; \
+# The front end's sign-off, the longest part, starts first and runs beside the unit tests and the drawn core's
+# own configuration; its log follows theirs. Every part runs whole even when another fails.
+check: sequencer tables deps layout
+	@start=$$(date +%s); status=0; mkdir -p build; \
+	signoff run $(CONFIG) >build/downmix.signoff.log 2>&1 & front=$$!; \
+	$(PYTHON) -m pytest -q tests || status=1; \
 	signoff run $(CORE_CONFIG) || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	wait $$front || status=1; \
+	cat build/downmix.signoff.log; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -57,17 +57,20 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typ` | every bench at tt_1v80_27, all at once (one run a core), printing each figure |
-| `make check` | the unit tests, then `signoff run signoff/downmix.toml` whole, then the pending list |
+| `make typ` | the layout and its extraction, then every bench at tt_1v80_27 at once (one run a core) and the start-up bench at ss_1v62_85, printing each figure |
+| `make check` | the layout, then `signoff run signoff/downmix.toml` whole beside the unit tests and `signoff run signoff/core.toml`, then the pending list |
 
 Other targets: `make tables` (gm/ID sweeps of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at the corners into
-build/tables/), `make sizes` (device sizes from the budgets), `make corners CORNER=ss_1v62_m40`, `make selftest`
-and `make crossings`. The last runs the gain, lo, s11, trim, idd and det benches at the three crossings of
-dev/dev.toml, outside CI, and writes their figures to doc/crossings.md. The layout, the model and the datasheet
-are not built yet, so `make layout`, `make model` and `make datasheet` do not exist; they are listed in
-signoff/pending.
+build/tables/), `make sizes` (device sizes from the budgets), `make layout` (the drawn core into
+build/layout/core.gds, its extraction build/layout/core.spice and doc/plots/core_layout.png),
+`make corners CORNER=ss_1v62_m40`, `make selftest`, `make crossings` and `make matching`. The last two run
+outside CI: `make crossings` runs the gain, lo, s11, trim, idd, latch and det benches at the three crossings of
+dev/dev.toml and writes doc/crossings.md, and `make matching` runs ten mismatch samples of the gain bench at tt on
+the extracted core and writes doc/matching.md. The model and the datasheet are not built yet, so `make model` and
+`make datasheet` do not exist; they are listed in signoff/pending.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under PDK_ROOT, Python 3.11 or later
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, KLayout's Python module (found through
+PYTHON_EXE, else python3), the SKY130 kit under PDK_ROOT, Python 3.11 or later
 with its venv module (python3-venv on Debian), and `signoff`, the project's sign-off command. `make deps`, which
 every target that runs Python calls, installs NumPy, pytest and Matplotlib into a virtual environment in
 build/venv, and the benches, scripts and tests run from there. Another interpreter can be named with
@@ -83,7 +86,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | benches/ | the front-end command benches (one shared fixture in harness.py) and the block decks |
 | rtl/ | the test sequencer |
 | measure/ | the measurement code that the benches use, with tests in tests/ |
-| scripts/ | gm/ID tables, their lookup, the sizing script and the crossings table |
-| dev/ | the configuration for runs outside CI: the crossings and the detector trip on the whole front end |
+| layout/ | the drawing script of the core, its extraction and its picture |
+| scripts/ | gm/ID tables, their lookup, the sizing script, the crossings and matching tables and the plots |
+| dev/ | the configuration for runs outside CI: the crossings, the detector trip on the whole front end and the gain split |
 | signoff/ | the locked rows, the configuration and the pending list |
 | doc/ | architecture notes, the design review and the failure notes |

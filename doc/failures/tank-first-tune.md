@@ -12,3 +12,11 @@ left out.
 
 The fixed MIM was tuned in simulation so that mid-scale lands at 433.9 MHz at tt. It was tuned again after the
 pair grew to 300 um (the trim bench then found code 1000 at 417 MHz), to 44.9 um a side.
+
+## On the extracted core
+
+The first extraction of the drawn core put code 8 at 419.8 MHz at tt (trim bench on the extracted core), 3.3%
+low. The wiring across each coil half, about 210 fF between ct_p and tank_p, is far above the 40 fF that the
+schematic's estimate carried. The tank MIM went from 44.9 um to 42.4 um a side (two units a half), which puts
+code 8 at 435.44 MHz on the extracted core (trim bench at tt, 0.35% from 433.92 MHz). The schematic alone now
+trims to code 12 at tt.
