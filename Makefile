@@ -106,6 +106,7 @@ crossings: sequencer deps layout
 	done; \
 	$(PYTHON) scripts/crossings_table.py --config $(DEV_CONFIG) --runs $(CROSSING_RUNS) \
 	  --benches "$(CROSSING_BENCHES)" --commit "$$commit" --output doc/crossings.md \
+	  --core "extracted (build/layout/core.spice), with the other blocks as schematics" \
 	  --command 'make crossings CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)"' \
 	  $(CROSSINGS) || exit 1; \
 	cat doc/crossings.md; \

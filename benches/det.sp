@@ -15,7 +15,8 @@ gilt-downmix LO detector trip, lodet and strongarm behind the tank's impedance
 vdd vdd 0 {vdd}
 iref ibias 0 10u
 xbias ibias en vg ref vbn vdd 0 bias
-xmref ref vg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the LNA's five reference fingers, which the bias block drives in the front end
+xmref ref vg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cvg vg 0 5p
 
 * ENABLE

@@ -51,10 +51,10 @@ def code_pins(code):
 
 def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True, test_pins=None):
     """The front end in its bench: 50 ohm source, IF loads, bench current, trim pins and enable edge."""
-    # An extracted core in the sign-off netlist carries its own wiring, so neither schematic file may shadow it.
+    # A core that the sign-off netlist already holds is not included again. Only a schematic core, which still
+    # holds its som, gets the wiring estimates; an extracted one carries its own.
     netlist = Path(environment()["netlist"]).read_text()
     listed = re.search(r"(?im)^\.subckt\s+core\s", netlist)
-    # The schematic core still holds its lna and som; only then do the wiring estimates belong
     schematic = not listed or re.search(r"(?im)^\.subckt\s+som\s", netlist)
     lines = [*([] if listed else [f'.include "{ROOT}/design/core.spice"']), f'.include "{ROOT}/design/frontend.spice"', "",
              "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "iref ibias 0 dc 10u", "",

@@ -40,6 +40,12 @@ def test_run_is_named():
     assert f"| configuration | {CONFIG} |" in text
     assert "| commit | 0123abc |" in text
     assert "| netlist | schematic |" in text
+    assert "| core |" not in text
+
+
+def test_core_line_when_given():
+    text = table(CONFIG, RUNS, ["cold"], BENCHES, "make crossings", "0123abc", "extracted")
+    assert "| netlist | schematic |\n| core | extracted |" in text
 
 
 def test_only_the_benches_run_are_rows():
