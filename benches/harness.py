@@ -51,12 +51,14 @@ def code_pins(code):
 
 def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True, test_pins=None):
     """The front end in its bench: 50 ohm source, IF loads, bench current, trim pins and enable edge."""
-    # A core that the sign-off netlist already holds is not included again. Only a schematic core, which still
-    # holds its som, gets the wiring estimates; an extracted one carries its own.
+    # A core that the sign-off netlist already holds is not included again; a bench that leaves the core out of
+    # its cells gets the schematic. Only a schematic core, which holds its som, gets the wiring estimates, because
+    # an extracted one carries its own.
     netlist = Path(environment()["netlist"]).read_text()
     listed = re.search(r"(?im)^\.subckt\s+core\s", netlist)
     schematic = not listed or re.search(r"(?im)^\.subckt\s+som\s", netlist)
-    lines = [*([] if listed else [f'.include "{ROOT}/design/core.spice"']), f'.include "{ROOT}/design/frontend.spice"', "",
+    core = [] if listed else [f'.include "{ROOT}/design/{name}.spice"' for name in ("core", "lna", "som", "trim_bank")]
+    lines = [*core, f'.include "{ROOT}/design/frontend.spice"', "",
              "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "iref ibias 0 dc 10u", "",
              "* ENABLE EDGE",
              f"ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 200e-12} {vdd})" if enable else f"ven en_src 0 {vdd}",

@@ -38,8 +38,9 @@ Serious findings
    * - R4
      - The 1 mV imbalance is gone before the pair has gain, so start-up rests on round-off.
      - The imbalance is a bench current held 0.6 us after the enable edge.
-     - startup bench, project row startup_rests_on_imbalance at ss_1v62_85 (with and without the
-       imbalance the start times must differ by at least 20 ns).
+     - startup bench on the symmetric schematic core, project row startup_rests_on_imbalance at ss_1v62_85
+       (with and without the imbalance the start times must differ by at least 20 ns). On the extracted core
+       the wiring's own asymmetry starts the LO (failure note "Start-up check on the extracted core").
    * - R5
      - The pass word equals the stuck-at-1 response.
      - A strobe with the detector disabled before the bias comes on, which must read 0; word 101, that
@@ -232,7 +233,8 @@ reviewer with the specification alone. U1 and U2 are serious.
        was not run.
      - The latch bench runs at the crossings and with 20 mismatch samples; the plan states that the pair's
        body is at vss.
-     - rows pair_no_latch and pair_no_latch_mismatch; make crossings.
+     - rows pair_no_latch and pair_no_latch_mismatch; make crossings, where ff_1v98_m40_rchigh reads 0.934,
+       the highest of all corners and crossings (doc/crossings.md).
    * - U5
      - The plan's IF bracket and its loop-gain figure disagreed on the body-effect factor.
      - The plan quotes the measured IF return and loop gain; the model must take eta and G from the pair's

@@ -15,41 +15,63 @@ sequencer that shifts out a pass/fail word.
            vss    bias (10 uA in) ─ vg, vbn            sequencer (1 MHz tester clock) ─ en, det_en, cmp_clk, sdo
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below is from one `signoff run signoff/downmix.toml` of this tree, on the schematic (the core
-is not drawn yet), with the blocks on transistors and the logic co-simulated. The run's own table is
-build/signoff/downmix/spec/table.md; the "worst corner" column gives the worst of the four corners in that run.
+Every figure below is from the clean-clone CI run of commit d29f594 (`make check`, which runs
+`signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` whole), unless its row names another run.
+The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
+end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
+netlist "schematic", and signoff/core.toml labels its own row "layout". The worst column is the worst of the five
+corners of that run; the run's own tables are build/signoff/*/spec/table.md.
 
-| row | limit | tt_1v80_27 | worst corner | bench |
-|---|---|---|---|---|
-| conversion gain, EMF to differential IF | >= 6 dB | 6.91 dB | 6.53 dB (ss_1v62_85) | gain |
-| LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 327 mV | 322 mV (ff_1v98_m40) | lo |
-| LO start-up to 250 mV | <= 2 us | 0.66 us | 0.70 us (ss_1v62_85) | lo |
-| trim error at the best code | <= 1% | 0.002% (code 8) | 0.70% (ss_1v62_m40, code 4) | trim |
-| S11 at 433.92 MHz | <= -8 dB | -15.8 dB | -9.9 dB (ff_1v98_m40) | s11 |
-| supply current, LO running | <= 1.2 mA | 0.613 mA | typical only | idd |
-| detector trip, untrimmed | 100 to 220 mV | 161.8 mV | 147.9 mV (ff_1v98_m40) | det |
-| detector trip, 20 mismatch samples at tt | 100 to 220 mV | 145.5 to 176.3 mV | | det |
-| self-test word | pass | 10101111 twice | pass at all four | selftest |
-| model agreement, sequencer bench and flow | | not built | | |
+| row | limit | tt_1v80_27 | worst of the five corners | core as | bench |
+|---|---|---|---|---|---|
+| conversion gain, EMF to differential IF | >= 6 dB | 9.34 dB | 7.70 dB (ff_1v62_85) | extracted | gain |
+| LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 317.5 mV | 284.2 mV (ff_1v62_85) | extracted | lo |
+| LO start-up to 250 mV | <= 2 us | 0.209 us | 0.264 us (ss_1v62_85) | extracted | lo |
+| trim error at the best code | <= 1% | 0.35% (code 8) | 0.36% (ss_1v62_85) | extracted | trim |
+| S11 at 433.92 MHz | <= -8 dB | -18.0 dB | -10.96 dB (ff_1v98_m40) | extracted | s11 |
+| S11, drawn core's own configuration | <= -8 dB | -18.0 dB | -10.96 dB (ff_1v98_m40) | extracted | s11 |
+| supply current, LO running | <= 1.2 mA | 0.659 mA | typical only | extracted | idd |
+| detector trip, untrimmed | 100 to 220 mV | 161.8 mV | 145.9 and 170.7 mV (ff_1v98_m40, ff_1v62_85) | not used | det |
+| detector trip, 20 mismatch samples at tt | 100 to 220 mV | 145.5 to 174.3 mV | | not used | det |
+| self-test word | pass | 10101111 twice | pass at all five | extracted | selftest |
+| pair DC loop gain (project row) | <= 0.95 | 0.899 | 0.927 (ss_1v62_m40) | extracted | latch |
+| pair DC loop gain, 20 mismatch samples at tt | <= 0.95 | 0.893 to 0.908 | | extracted | latch |
+| current of one LNA half (project row) | 225 to 275 uA | 252.0 uA | 242.6 uA (ss_1v62_m40), 260.6 uA (ff_1v98_m40) | extracted | latch |
+| LNA half, 20 mismatch samples at tt | 225 to 275 uA | 239.6 to 268.8 uA | | extracted | latch |
+| start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0908 us (ss_1v62_85 only) | schematic | startup |
+| model agreement, sequencer bench and flow | | not built | | | |
 
-The IF in the gain bench is read at the tone less the LO measured in the same record (0.9985 MHz at tt). The LO
-reads 327 mV against its 285 mV budget because the budget takes the tank at its 1.0 kohm floor and a 0.9
-switching factor; with the coils' own 1.10 kohm the same formula, (2/pi) 0.5 mA R_p 0.9, gives 315 mV. The
-trim bank spans 21.8% from code 0 to code 15 at tt. The self-test runs its sequence twice without a power cycle,
-with the latch started set and a comparator offset of each sign, and reads 10101111 both times at every corner.
+The start-up shift is from `signoff sim signoff/downmix.toml startup --corner ss_1v62_85` after the bench moved
+to the symmetric schematic core; in the CI run above it read 0.0023 us on the extracted core (failure note
+"Start-up check on the extracted core"). The drawn core passes DRC in KLayout's deck and Magic's full rules with
+no error and matches its schematic in LVS (SIGNOFF PASS of signoff/core.toml in the same run); it is 0.183 mm2
+with 5.55 pF of extracted wiring capacitance. The layout fault and both circuit faults were caught in that run.
 
-Known gaps, all on the pending list: the core is not drawn, so no figure is from an extracted layout yet; the
-Python model, the sequencer's own bench and its OpenROAD flow, the datasheet and the layout and logic faults are
-not built; the block benches have not been run at the crossings outside CI. The conversion gain sits about 1 dB
-below its 8 dB budget at tt (failure note "Conversion gain below its 8 dB budget").
+The IF in the gain bench is read at the tone less the LO measured in the same record. The design targets of the
+gain recovery were 7.5 dB at every corner and crossing and 280 mV of LO at ff_1v62_85. The corners meet them on
+the extracted core (7.70 dB and 284.2 mV at ff_1v62_85); the crossing ss_1v62_85_rclow reads 7.08 dB
+(doc/crossings.md, `make crossings` on commit 3058cc0), above the 6 dB row but short of that target. The split of
+the gain stage by stage is in the failure note "Conversion gain below its 8 dB budget".
+
+Outside CI, ten fixed-seed mismatch samples of the gain bench at tt on the extracted core (doc/matching.md,
+`make matching` on commit e992909) gave 9.14 to 9.63 dB, the smallest LO peak 263 to 334 mV and an IF offset of
+-41.5 to 33.1 mV (sigma 19.9 mV). The LO figure is the smallest half-cycle peak, so the IF offset, which also
+sits across the tank, takes its full size off it.
+
+Known gaps, all on the pending list: the Python model, the sequencer's own bench and its OpenROAD flow, the
+datasheet, and the model and logic faults are not built. The drawn core leaves area unused beside the pair and
+the LNA, and the pair's dummies reach vss only through their substrate ties.
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 
 ![IF output at the typical corner](doc/plots/if_output_tt.png)
 
-The plots are drawn by scripts/plots.py from the lo and gain runs of the same `signoff run`.
+![Drawn core](doc/plots/core_layout.png)
+
+The first two plots are drawn by scripts/plots.py from the lo and gain runs of the CI run above, and the layout
+picture by layout/plot.py (`make layout`).
 
 ## Use
 
