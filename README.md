@@ -17,7 +17,7 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit d29f594 (`make check`, which runs
+Every figure below is from the clean-clone CI run of commit 3bda780 (`make check`, which runs
 `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` whole), unless its row names another run.
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
 end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
@@ -43,9 +43,9 @@ corners of that run; the run's own tables are build/signoff/*/spec/table.md.
 | start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0908 us (ss_1v62_85 only) | schematic | startup |
 | model agreement, sequencer bench and flow | | not built | | | |
 
-The start-up shift is from `signoff sim signoff/downmix.toml startup --corner ss_1v62_85` after the bench moved
-to the symmetric schematic core; in the CI run above it read 0.0023 us on the extracted core (failure note
-"Start-up check on the extracted core"). The drawn core passes DRC in KLayout's deck and Magic's full rules with
+The start-up bench runs on the symmetric schematic core; on the extracted core, in the CI run of commit d29f594,
+it read 0.0023 us (failure note "Start-up check on the extracted core"). The whole CI run took 1160 s on 8 cores,
+of which the front end's sign-off took 1119 s beside the unit tests and the core's. The drawn core passes DRC in KLayout's deck and Magic's full rules with
 no error and matches its schematic in LVS (SIGNOFF PASS of signoff/core.toml in the same run); it is 0.183 mm2
 with 5.55 pF of extracted wiring capacitance. The layout fault and both circuit faults were caught in that run.
 

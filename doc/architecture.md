@@ -150,19 +150,23 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 
 | bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
-| gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT over 2 us at f_RF - f_LO over whole IF periods; one tmax for every run | 2 min |
-| lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 1 min |
-| trim (command) | error_pct, code, f_mhz | LO frequency for the codes that the search needs | 1 min |
+| gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct, lo_mv, if_offset_mv | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT at f_RF - f_LO over the whole IF periods in 1.4 to 3.5 us; one tmax for every run | 5 min |
+| lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 4 min |
+| trim (command) | error_pct, code, f_mhz | LO frequency for the codes that the search needs | 3 min |
 | s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 5 s |
 | idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 20 s, typical only |
+| latch (command) | loop_gain, hysteresis_mv, half_ua | three DC sweeps of a differential current into the tank, up and down with the stack on and once with it off | 10 s, x 5 corners + 20 samples |
+| startup (command) | shift_us | two 3 us starts at mid-scale, with and without the held imbalance, on the schematic core | 2 min, ss_1v62_85 only |
 | det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz | 45 s, x 5 corners + 20 samples |
 | selftest | pass | frontend with the sequencer co-simulated (d_cosim, Icarus) through kit buffer cells, the sequence run twice without a power cycle, with comparator offset of each sign held at its inputs, LO running for about 10 us in each sequence | 2 x 2 min |
 | model (command) | cg_error_db, nf_dsb_db, p1db_dbm | block .op/.ac/.noise/.dc at the corner, the model, one transistor gain run | 3 min |
 | seqbench (command, no corners) | failures, unknown_outputs | self-checking sequencer bench around a front-end model, reset test in Icarus | 10 s |
 | seqflow (command, no corners) | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate | 5 min |
+| split (command, outside CI) | the gain stage by stage | trim search, one probed gain record and a DC sweep of the pair, schematic core | 5 min |
 | det_frontend (command, outside CI) | trip_mv, cm_ripple_mv | whole front end at mid-scale in test mode, LO from the tank pulled down to about 120 mV by a differential bench load, then let rise at about 32 mV/us, strobed as in det | 3 min, typical only |
 
-About 100 CPU-minutes with faults once the core is extracted, 13 to 20 minutes on 8 cores. `make typ` runs its
+The front end's sign-off took 1119 s on 8 cores in the clean-clone CI run of commit 3bda780 (its rows 880 s,
+its faults 238 s), beside the unit tests and the core's sign-off; the whole CI run took 1160 s. `make typ` runs its
 eight benches at once, one run a core from nproc, so the self-test sets its wall time. CI aims at 30 minutes, so a
 bench that grows past its line here is shortened, not given more time. No fault is aimed at the 20-sample detector
 row.
