@@ -15,7 +15,10 @@ COIL_OHM = 2 * 3.14159265 * 433.92e6 * 20e-9 / 10
 def sweep(name, vdd, enable, direction):
     body = harness.fixture(vdd, harness.MID_CODE, enable=False, imbalance=False)
     if not enable:
-        body = body.replace(f"ven en_src 0 {vdd}", "ven en_src 0 0")
+        held = f"ven en_src 0 {vdd}"
+        if held not in body:
+            raise harness.SimulationError("the fixture has no held enable source to turn off")
+        body = body.replace(held, "ven en_src 0 0")
     body += "\niinj xfe.tank_n xfe.tank_p dc 0"
     start, stop = (-SWEEP_A, SWEEP_A) if direction > 0 else (SWEEP_A, -SWEEP_A)
     control = [f"dc iinj {start} {stop} {direction * STEP_A}", *[f"let {line}" for line in LETS],

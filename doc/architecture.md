@@ -113,7 +113,8 @@ capacitance extraction build/layout/core.spice and the picture doc/plots/core_la
 The extraction (layout/extract.tcl) merges parallel fingers with the same terminals into one device with m=N
 and mult=N, never into one wider device: the kit's model gives an nf=25 device of 1 um fingers 17% more current
 than 25 single fingers, while m=N is exact. With every finger apart, as in signoff's own extraction, a front-end
-transient ran four to five times slower than the schematic; merged, it runs 1.2 to 1.3 times slower.
+transient ran four to five times slower than the schematic; merged, a single run is 1.2 to 1.3 times slower
+(lo and trim benches at tt, two at a time, failure note "Extracted core five times slower than its schematic").
 
 ## Budgets (typical unless named)
 
@@ -126,8 +127,8 @@ transient ran four to five times slower than the schematic; merged, it runs 1.2 
 | trim | LSB about 1.2% of f_LO, range about +/-9% | MIM area cap +/-11.5% between corners, device and wiring caps |
 | LO amplitude | (2/pi) 0.5 mA x 1.0 kohm x 0.9 = 285 mV peak differential, at the corner's trimmed code | >= 250 mV; R_p of a series-R coil falls as f^2, so untrimmed low codes read low |
 | LO start-up | pair gm >= 2.5 x 2/R_p at ss_1v62_85; bias settled <= 1 us after en | growth from 1 mV takes about 30 ns; the mirror charges vg at 52.5 uA, so the LO starts within about 0.3 us |
-| conversion gain | ideal (2/pi) i_rf R_A with i_rf = EMF / (2 sqrt(50 x 250)): 13.2 dB at tt; input +0.2 dB (R_in 190 ohm), LNA drains -0.2 dB, source nodes -0.9 dB, commutation at the LO amplitude -0.4 dB, IF return -1.6 dB, pole at ct -0.5 dB, follower -0.2 dB: 9.6 dB at tt on the schematic | >= 6 dB; ff_1v62_85 loses 1.1 dB of R_A (res low, hot) and 0.3 dB of commutation, so it sits about 1.7 dB below tt; the extracted core's wiring costs more |
-| headroom | ct >= 1.17 V (ss, 1.62 V, res high, -40 C) with 1.6 kohm loads; sa about 0.76 V at tt and 0.52 V at ss_1v62_m40 with the low-Vt pair; M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
+| conversion gain | ideal (2/pi) i_rf R_A with i_rf = EMF / (2 sqrt(50 x 250)): 13.2 dB at tt; input +0.2 dB (R_in 190 ohm), LNA drains -0.2 dB, source nodes -0.9 dB, commutation at the LO amplitude -0.4 dB, IF return -1.6 dB, pole at ct -0.5 dB, follower -0.2 dB: 9.6 dB at tt on the schematic (split bench) | >= 6 dB; ff_1v62_85 loses 1.1 dB of R_A (res low, hot) and 0.3 dB of commutation, so it sits about 1.7 dB below tt; the extracted core's wiring costs more |
+| headroom | ct >= 1.17 V (ss, 1.62 V, res high, -40 C) with 1.6 kohm loads; sa about 0.76 V at tt and 0.52 V at ss_1v62_m40 with the low-Vt pair (operating point of the latch bench, schematic); M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
 | supply current | core 500 uA, bias 70 uA (bench reference and the LNA reference's 52.5 uA counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.64 mA | <= 1.2 mA |
 | detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
 | IF band | the pole at ct, 1/(2 pi R_A (2 C_byp + C_trim)), sits near 3.7 MHz (3.0 MHz at ss_1v62_85); follower pole with 10 pF >= 5 MHz | IF = 1 MHz; the model carries both poles and the trim banks' IF admittance |
