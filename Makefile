@@ -13,7 +13,7 @@ CROSSINGS ?= ss_1v62_m40_rclow ss_1v62_85_rclow ff_1v98_m40_rchigh
 CROSSING_BENCHES ?= gain lo s11 trim idd latch det
 CROSSING_RUNS := build/crossings
 
-.PHONY: all deps tables sizes typ corners crossings matching selftest sequencer test check clean
+.PHONY: all deps tables sizes typ corners crossings matching selftest sequencer test check datasheet clean
 
 all: typ
 
@@ -115,6 +115,30 @@ crossings: sequencer deps layout
 selftest: sequencer deps layout
 	signoff sim $(CONFIG) selftest --corner $(CORNER)
 
+# MODEL
+# Block runs, the model and its own transistor gain run at one corner; the model's figures are labelled as such.
+.PHONY: model model-check
+model: deps layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# The model against transient runs of the whole front end at tt, outside CI (doc/model_check.md).
+model-check: deps layout
+	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
+	signoff sim $(DEV_CONFIG) model_check --corner tt_1v80_27 --out build/model_check; \
+	[ $$? -le 1 ] || exit 1; \
+	$(PYTHON) scripts/model_check_table.py --runs build/model_check/spec/model_check/tt_1v80_27 \
+	  --commit "$$commit" --command "make model-check" --output doc/model_check.md && cat doc/model_check.md
+
+.PHONY: seqbench
+seqbench: deps
+	signoff sim $(CONFIG) seqbench
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow and its bench alone. The flow's own folder is build/seqflow/spec/seqflow/*/flow.
+.PHONY: sequencer-flow
+sequencer-flow: deps
+	signoff sim $(CONFIG) seqflow --out build/seqflow
+
 # TESTS AND SIGN-OFF
 test: sequencer tables deps layout
 	$(PYTHON) -m pytest -q tests
@@ -130,6 +154,12 @@ check: sequencer tables deps layout
 	cat build/downmix.signoff.log; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# DATASHEET
+# From the last sign-off run in build/signoff (make check) and the model's files there. The layout picture is
+# the committed one from make layout, so a datasheet needs no Magic or KLayout.
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError, oscillator, waveform  # noqa: E402
+from measure import MeasurementError, mixer, oscillator, waveform  # noqa: E402
 
 TARGET_HZ = 433.92e6
 ENABLE_S = 10e-9
@@ -92,12 +92,12 @@ def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=True, enable=True, t
     return "\n".join(lines)
 
 
-def run_deck(name, body, control, table, netlist=None):
+def run_deck(name, body, control, table, netlist=None, header=None):
     """Run one deck in the run folder and return the path of the table that its control block writes."""
     env = environment()
     table = env["dir"] / table
     table.unlink(missing_ok=True)
-    deck = "\n".join([f"* {name}", f'.include "{env["header"]}"', f'.include "{netlist or env["netlist"]}"', body,
+    deck = "\n".join([f"* {name}", f'.include "{header or env["header"]}"', f'.include "{netlist or env["netlist"]}"', body,
                       ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
     path = env["dir"] / f"{name}.sp"
     path.write_text(deck)
@@ -173,6 +173,35 @@ def search(vdd, report=print):
         code = step
     best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
     return best, measured[best], measured
+
+
+# CONVERSION GAIN RECORD
+GAIN_EMF_V = 2e-3  # -50 dBm available from 50 ohm
+GAIN_OFFSET_HZ = 1e6
+# Two whole IF periods after the LO has settled, with room for an IF down to 0.95 MHz. Over the four corners'
+# records of a sign-off run, a 4 us window moved the gain by at most 0.007 dB.
+GAIN_RECORD_S = (1.4e-6, 3.5e-6)
+
+
+def gain_record(vdd, name="gain"):
+    """Trim search, then one record with a -50 dBm tone 1 MHz above the trimmed LO."""
+    code, search_hz, measured = search(vdd)
+    tone_hz = search_hz + GAIN_OFFSET_HZ
+    start, stop = GAIN_RECORD_S
+    data = simulate(name, fixture(vdd, code, rf_hz=tone_hz, rf_volts=GAIN_EMF_V), stop, ["lo", "ifd"],
+                    [LO_LET, "ifd = v(if_p) - v(if_n)"], [*LO_SAVES, "v(if_p)", "v(if_n)"])
+    # The IF is read at the tone less the LO measured in this record, never at an assumed 1 MHz.
+    lo_hz = oscillator.frequency(data["time"], data["lo"], start, stop)
+    if_hz = tone_hz - lo_hz
+    amplitude = mixer.tone_amplitude(data["time"], data["ifd"], abs(if_hz), start, stop)
+    # the IF's DC level over the same whole IF periods that the DFT reads
+    periods = int((stop - start) * abs(if_hz))
+    offset = mixer.average(data["time"], data["ifd"], stop - periods / abs(if_hz), stop)
+    return {"code": code, "measured": measured, "tone_hz": tone_hz, "lo_hz": lo_hz, "if_hz": if_hz,
+            "amplitude": amplitude, "offset": offset, "data": data,
+            "lo_peak": oscillator.smallest_peak(data["time"], data["lo"], start, stop),
+            "early_hz": oscillator.frequency(data["time"], data["lo"], start, start + 1e-6),
+            "late_hz": oscillator.frequency(data["time"], data["lo"], stop - 1e-6, stop)}
 
 
 def fail(error):

@@ -239,7 +239,7 @@ reviewer with the specification alone. U1 and U2 are serious.
      - The plan's IF bracket and its loop-gain figure disagreed on the body-effect factor.
      - The plan quotes the measured IF return and loop gain; the model must take eta and G from the pair's
        operating point at each corner.
-     - split bench; the model is not built yet.
+     - split bench; the model bench takes G and G_s from the pair's 2-D sweep along its LO cycle at each corner.
    * - U6
      - The trim banks' MIMs reach vss at the IF through their bias resistors and lengthen the time constant at
        ct by 8 to 22%.
@@ -250,3 +250,51 @@ reviewer with the specification alone. U1 and U2 are serious.
      - The project's own extraction merges equal fingers (m=N), which signoff simulates through the cell's
        extracted key.
      - CI prints its wall time.
+
+Model and logic
+---------------
+
+These were found while the model, the sequencer's bench and its flow were built, and checked by runs, not by a
+separate reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - Block runs with the tank held at AC ground miss the tank's common-mode swing, so the model's gain was 1.2
+       to 3 dB above the transistors'.
+     - Tank free for the common mode, sources' capacitance to ground and to the gates, R_in in place (failure
+       note "Model's conversion gain far above the transistors'").
+     - row model_agreement at every corner (model bench).
+   * - M2
+     - The model's compression leaves out the centre taps' headroom and the follower, so its 1 dB point is
+       optimistic.
+     - None in the model; the transient comparison is the record.
+     - make model-check (built, not run; on the pending list).
+   * - M3
+     - A slip in the match coil moves the model and the front end together, so only a row on the transistors
+       catches it.
+     - Fault match_coil_tenfold_small.
+     - row s11 under that fault.
+   * - L1
+     - The strobe's copy register clocked on the rising edge makes every strobe a clock wide; the LO strobes
+       merge and the StrongARM gets no reset phase, while a good part still gives the pass word.
+     - None needed; the RTL keeps the falling-edge copy.
+     - seqbench strobe count and edge checks; fault strobe_copy_on_rising_edge (row sequencer_bench).
+   * - L2
+     - With en_in unknown during reset, bias_en is unknown, because it is en_in or the sequence's enable.
+     - None, by design.
+     - seqbench reset test, which judges bias_en once en_in is driven (row sequencer_reset).
+   * - S1
+     - The stock flow's timing report takes the worst of both corners at once.
+     - Time the routed design once per corner with that corner's Liberty alone and the 5% derate.
+     - seqflow bench, rows sequencer_setup_slack and sequencer_hold_slack.
+   * - S2
+     - Tester inputs may change at the clock edge, so hold fails at the fast corner without repair.
+     - HOLD_SLACK_MARGIN of 0.1 ns; the flow delays rst_n, test_en and flag.
+     - row sequencer_hold_slack (0.177 ns).

@@ -1,0 +1,597 @@
+"""Equations of the stacked LNA and self-oscillating mixer.
+
+The stages follow *RF Front-End for Autonomous Low Power Wireless Sensor Nodes*, Chapter 2 (the bias-splitting
+self-oscillating mixer, ideal conversion 1/pi of the whole RF current to each load, 2/pi differentially) and
+Section 3.3 (the LNA stacked under the oscillator), with the common-gate match of its Section 3.1.2 and the
+oscillator's fundamental of its Section 3.2. Every parameter comes from a block simulation at the corner.
+"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+SOURCE_OHM = 50.0
+PHASES = 720
+
+
+class ModelError(ValueError):
+    """The parameters do not describe a working front end."""
+
+
+# BLOCK PARAMETERS
+@dataclass
+class Match:
+    """The core's input two-port between rf_in and rf_lna, as a pi, and the shunt coil.
+
+    lna is the halves' admittance as they sit in the front end; its real part is 1 / R_in.
+    """
+    series: complex        # C_S between rf_in and rf_lna [S]
+    shunt_in: complex      # bottom plate at rf_in [S]
+    lna: complex           # both LNA halves' sources and their wiring at rf_lna [S]
+    coil: complex          # shunt match coil with its loss [ohm]
+
+
+@dataclass
+class Sweep:
+    """The cross-coupled pair, common source, swept in its differential tank voltage.
+
+    current: i1 - i2 at the stack current (drain of the device whose drain is tank_p)
+    steering: d(i1 - i2) / d(tail), the share of an RF tail current steered
+    source_gain: -d(i1 - i2) / d(v_sa - v_sb) with the tail held, body effect included
+    """
+    volts: np.ndarray
+    current: np.ndarray
+    steering: np.ndarray
+    source_gain: np.ndarray
+
+    def __post_init__(self):
+        self.volts = np.asarray(self.volts, dtype=float)
+        order = np.argsort(self.volts)
+        self.volts = self.volts[order]
+        for name in ("current", "steering", "source_gain"):
+            values = np.asarray(getattr(self, name), dtype=float)[order]
+            if values.shape != self.volts.shape or not np.all(np.isfinite(values)):
+                raise ModelError(f"pair sweep column {name} does not match the sweep")
+            setattr(self, name, values)
+
+    def span(self, amplitude):
+        if not 0 < amplitude < min(-self.volts[0], self.volts[-1]):
+            raise ModelError(f"LO of {amplitude * 1e3:.1f} mV is outside the pair sweep")
+
+    def along(self, column, amplitude):
+        """A column of the sweep over one LO cycle of this peak."""
+        self.span(amplitude)
+        theta = (np.arange(PHASES) + 0.5) * 2 * np.pi / PHASES
+        return theta, np.interp(amplitude * np.sin(theta), self.volts, column)
+
+    def transconductance(self):
+        """-d(i1 - i2)/dv along the sweep: the pair's gain for an IF voltage on its gates and drains."""
+        return -np.gradient(self.current, self.volts)
+
+
+@dataclass
+class Tank:
+    """One coil half with what is across it at the LO."""
+    inductance: float      # H
+    series_ohm: float      # coil loss and strap
+    capacitance: float     # everything across the half from the core at its operating point [F]
+    trim_siemens: float    # trim bank loss across the half [S]
+
+
+@dataclass
+class IfNetwork:
+    """Loads, bypass and sources over the IF band, and the follower.
+
+    ct: what hangs on each centre tap besides its load, for a differential IF: the bypass twice over, the trim
+    bank's MIMs, which reach vss through their bias resistors, and the follower's input [S]
+    source: R_s with C_diff between sa and sb [ohm]
+    follower: if_p - if_n over ct_p - ct_n, with the IF load
+    """
+    load_ohm: float        # R_A from the core's DC drop
+    source_ohm: float      # R_s at DC
+    bypass_farad: float    # C_byp, which holds the centre taps near the LO
+    hertz: np.ndarray
+    ct: np.ndarray
+    source: np.ndarray
+    follower: np.ndarray
+
+    def at(self, name, frequency):
+        """A column of the block runs at this IF, interpolated on a log scale of frequency."""
+        column = np.asarray(getattr(self, name))
+        where = np.log(frequency)
+        scale = np.log(np.asarray(self.hertz, dtype=float))
+        if not scale[0] <= where <= scale[-1]:
+            raise ModelError(f"IF of {frequency / 1e6:.3f} MHz is outside the block runs")
+        return complex(np.interp(where, scale, column.real) + 1j * np.interp(where, scale, column.imag))
+
+
+# INPUT MATCH
+def match_voltages(match, emf=1.0):
+    """rf_in and rf_lna for a source EMF behind 50 ohm (nodal equations of the series-C, shunt-L match)."""
+    source = 1 / SOURCE_OHM
+    lna_side = match.lna + 1 / match.coil
+    matrix = np.array([[source + match.shunt_in + match.series, -match.series],
+                       [-match.series, match.series + lna_side]], dtype=complex)
+    v_in, v_lna = np.linalg.solve(matrix, np.array([source * emf, 0], dtype=complex))
+    return v_in, v_lna
+
+
+def input_resistance(match):
+    """R_in of the LNA at rf_lna, the 1 / G_ms of a common-gate stage."""
+    return 1 / match.lna.real
+
+
+def match_q(match):
+    """Q of the match from R_in = R_s (1 + Q^2)."""
+    return math.sqrt(max(input_resistance(match) / SOURCE_OHM - 1, 0.0))
+
+
+def rf_current(match, emf=1.0):
+    """Peak RF current of both common-gate halves for a source EMF: v_lna / R_in."""
+    _, v_lna = match_voltages(match, emf)
+    return match.lna.real * v_lna
+
+
+def s11_db(match):
+    """Input reflection into 50 ohm, from the same two-port."""
+    v_in, _ = match_voltages(match, 1.0)
+    current = (1.0 - v_in) / SOURCE_OHM
+    impedance = v_in / current
+    return 20 * math.log10(max(abs((impedance - SOURCE_OHM) / (impedance + SOURCE_OHM)), 1e-15))
+
+
+# COMMUTATION
+def commutation(sweep, amplitude):
+    """Fundamental of the pair's steering at a sine LO of this peak, against a hard switch's 4/pi."""
+    theta, steering = sweep.along(sweep.steering, amplitude)
+    return abs(np.mean(steering * np.sin(theta)) * 2) / (4 / math.pi)
+
+
+def average_gains(sweep, amplitude):
+    """The pair's gate-drain and source gains averaged over one LO cycle: its gains for a slow IF signal."""
+    _, gate = sweep.along(sweep.transconductance(), amplitude)
+    _, source = sweep.along(sweep.source_gain, amplitude)
+    return float(np.mean(gate)), float(np.mean(source))
+
+
+# LO AMPLITUDE
+def tank_frequency(tank):
+    """Resonance of the half: the coil's series R moves it below 1 / (2 pi sqrt(L C))."""
+    square = 1 / (tank.inductance * tank.capacitance) - (tank.series_ohm / tank.inductance) ** 2
+    if square <= 0:
+        raise ModelError("the tank half has no resonance")
+    return math.sqrt(square) / (2 * math.pi)
+
+
+def parallel_ohm(tank, frequency=None):
+    """R_p of one half at the LO: the coil's series loss seen in parallel, with the trim bank's."""
+    omega = 2 * math.pi * (frequency or tank_frequency(tank))
+    coil = (tank.series_ohm ** 2 + (omega * tank.inductance) ** 2) / tank.series_ohm
+    return 1 / (1 / coil + tank.trim_siemens)
+
+
+def fundamental(sweep, amplitude):
+    """Peak of the fundamental of i1 - i2 at a sine LO of this peak."""
+    theta, current = sweep.along(sweep.current, amplitude)
+    return abs(np.mean(current * np.sin(theta)) * 2)
+
+
+def lo_amplitude(sweep, tank):
+    """Differential LO peak where the tank returns exactly the fundamental that the pair drives into it.
+
+    With a hard switch this is (4/pi) I R_p of a half, the (2/pi) I R_p of the whole tank; the pair's sweep
+    supplies the switching factor at that amplitude.
+    """
+    resistance = parallel_ohm(tank)
+    limit = 0.98 * min(-sweep.volts[0], sweep.volts[-1])
+
+    def excess(amplitude):
+        return resistance * fundamental(sweep, amplitude) - amplitude
+
+    low = 1e-3
+    if excess(low) <= 0:
+        raise ModelError("the pair's gain does not start the LO")
+    if excess(limit) > 0:
+        raise ModelError("the LO would swing beyond the pair sweep")
+    high = limit
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+# IF
+def load_impedance(network, frequency):
+    """Each load with what else hangs on its centre tap, for a differential IF."""
+    return 1 / (1 / network.load_ohm + network.at("ct", frequency))
+
+
+def if_return(network, gate, source, frequency):
+    """1 / bracket of the IF loop: the drains' IF on the opposite gates against the IF across R_s.
+
+    i_d (1 - G Z_A + G_s Z_s / 2) = i_c, with G and G_s the pair's gains averaged over the LO.
+    """
+    bracket = 1 - gate * load_impedance(network, frequency) + source * network.at("source", frequency) / 2
+    return 1 / bracket
+
+
+@dataclass
+class Figures:
+    cg_db: float
+    lo_mv: float
+    commutation_db: float
+    return_db: float
+    rf_current_ua: float
+
+
+def conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz):
+    """Source EMF to differential IF at the IF pins, as a voltage ratio."""
+    centre, _ = conversion_matrix(path, sources, tank, network, rf_hz, lo_hz)
+    return abs(rf_current(match)) * abs(centre) * abs(network.at("follower", rf_hz - lo_hz))
+
+
+def figures(match, sweep, grid, sources, tank, network, stack_ampere, rf_hz, lo_hz):
+    amplitude = lo_amplitude(sweep, tank)
+    path = periodic(grid, sources, amplitude, stack_ampere, lo_hz)
+    gain = conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz)
+    gate, source = average_gains(sweep, amplitude)
+    if_hz = rf_hz - lo_hz
+    return Figures(cg_db=20 * math.log10(gain), lo_mv=amplitude * 1e3,
+                   commutation_db=20 * math.log10(commutation(sweep, amplitude)),
+                   return_db=20 * math.log10(abs(if_return(network, gate, source, if_hz))),
+                   rf_current_ua=abs(rf_current(match)) * 1e6), path
+
+
+# IF OFFSET
+def if_offset(sweep, network, amplitude, stack_ampere, load_mismatch_ohm, half_mismatch_ampere, pair_offset_volt):
+    """Differential DC at the IF pins from the loads', the LNA halves' and the pair's mismatch.
+
+    Each argument may be an array of samples. The pair's offset is the tank voltage at which its halves carry
+    equal currents.
+    """
+    gate, source = average_gains(sweep, amplitude)
+    bracket = 1 - gate * network.load_ohm + source * network.source_ohm / 2
+    half = stack_ampere / 2
+    difference = (gate * np.asarray(load_mismatch_ohm) * half
+                  + source * network.source_ohm * np.asarray(half_mismatch_ampere) / 2
+                  + gate * np.asarray(pair_offset_volt)) / bracket
+    centre = -network.load_ohm * difference - np.asarray(load_mismatch_ohm) * half
+    return centre * network.at("follower", network.hertz[0]).real
+
+
+# NOISE
+def noise_figure_dsb(match_factor, gain_ct, network, sweep, amplitude, if_hz, load_current_psd, source_current_psd,
+                     follower_psd, temperature):
+    """Double-sideband noise factor, an estimate: ngspice has no periodic noise analysis.
+
+    match_factor: the RF noise factor of match and LNA to the pair's drains (.noise at the RF)
+    gain_ct: source EMF to ct_p - ct_n, as a voltage ratio
+    load_current_psd, source_current_psd: Norton noise of both loads together and of R_s [A^2/Hz]
+    follower_psd: the follower's own noise at the IF pins [V^2/Hz]
+    """
+    kelvin = temperature + CELSIUS
+    source_psd = 2 * gain_ct ** 2 * 4 * BOLTZMANN * kelvin * SOURCE_OHM
+    lna_psd = (match_factor - 1) * source_psd
+    gate, source = average_gains(sweep, amplitude)
+    loop = if_return(network, gate, source, if_hz)
+    load = load_impedance(network, if_hz)
+    tie = network.at("source", if_hz)
+    loads_psd = load_current_psd * abs(load * (1 + source * tie / 2) * loop) ** 2
+    return_psd = source_current_psd * abs(load * source * tie * loop) ** 2
+    follower = abs(network.at("follower", if_hz)) ** 2
+    total = (source_psd + lna_psd + loads_psd + return_psd) * follower + follower_psd
+    return total / (source_psd * follower)
+
+
+# COMPRESSION
+def lna_fundamental(volts, current, amplitude):
+    """Fundamental of the halves' drain current for a sine of this peak at their sources."""
+    theta = (np.arange(PHASES) + 0.5) * 2 * np.pi / PHASES
+    if not 0 < amplitude < min(-volts[0], volts[-1]):
+        raise ModelError(f"RF of {amplitude * 1e3:.1f} mV is outside the LNA sweep")
+    drain = np.interp(amplitude * np.cos(theta), volts, current)
+    return abs(np.mean(drain * np.cos(theta)) * 2)
+
+
+def pair_conversion(grid_volts, grid_tail, grid_current, amplitude, tail):
+    """IF current of the pair for a tail current sampled over one RF cycle: 2 <(i1 - i2) sin(LO) cos(RF)>."""
+    theta = (np.arange(PHASES // 4) + 0.5) * 2 * np.pi / (PHASES // 4)
+    phi = ((np.arange(len(tail)) + 0.5) * 2 * np.pi / len(tail))[:, None]
+    tail = np.asarray(tail, dtype=float)[:, None] * np.ones_like(theta)[None, :]
+    if tail.min() < grid_tail[0] or tail.max() > grid_tail[-1]:
+        raise ModelError(f"tail current of {tail.max() * 1e6:.0f} uA is outside the pair's tail sweep")
+    volts = amplitude * np.sin(theta)[None, :] * np.ones_like(phi)
+    column = np.interp(volts.ravel(), grid_volts, np.arange(grid_volts.size)).reshape(volts.shape)
+    row = np.interp(tail.ravel(), grid_tail, np.arange(grid_tail.size)).reshape(tail.shape)
+    left = np.floor(column).astype(int).clip(0, grid_volts.size - 2)
+    down = np.floor(row).astype(int).clip(0, grid_tail.size - 2)
+    across, up = column - left, row - down
+    value = (grid_current[down, left] * (1 - across) * (1 - up) + grid_current[down, left + 1] * across * (1 - up)
+             + grid_current[down + 1, left] * (1 - across) * up + grid_current[down + 1, left + 1] * across * up)
+    return abs(2 * np.mean(value * np.sin(theta)[None, :] * np.cos(phi)))
+
+
+def available_dbm(emf):
+    return 10 * math.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def emf_for_dbm(dbm):
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def compression(match, lna_volts, lna_current, grid, amplitude, powers_dbm):
+    """Conversion gain against available input power, less its small-signal value [dB].
+
+    The halves' large-signal conductance (the fundamental of their drain current over the drive, Section 3.1.4)
+    replaces their small-signal one in the match, and the pair commutates the halves' whole drain current
+    waveform, clipped where they cut off, through its swept tail. The curve ends where the tail leaves the sweep.
+    """
+    lna_volts = np.asarray(lna_volts, dtype=float)
+    lna_current = np.asarray(lna_current, dtype=float)
+    small = -np.gradient(lna_current, lna_volts)[np.argmin(np.abs(lna_volts))] * 2
+    rest = 2 * float(np.interp(0.0, lna_volts, lna_current))
+    grid_volts, grid_tail, grid_current = grid
+    phi = (np.arange(PHASES // 4) + 0.5) * 2 * np.pi / (PHASES // 4)
+    probe = 1e-4
+    linear = pair_conversion(grid_volts, grid_tail, grid_current, amplitude, rest + 2 * probe * np.cos(phi))
+    linear /= 2 * probe
+    out = []
+    for dbm in powers_dbm:
+        emf = emf_for_dbm(dbm)
+        conductance = small
+        for _ in range(40):
+            trial = Match(match.series, match.shunt_in, match.lna - small + conductance, match.coil)
+            _, v_lna = match_voltages(trial, emf)
+            drive = max(abs(v_lna), 1e-9)
+            updated = 2 * lna_fundamental(lna_volts, lna_current, drive) / drive
+            if abs(updated - conductance) < 1e-6 * small:
+                break
+            conductance = 0.5 * (conductance + updated)
+        # the halves' drain current over one RF cycle at this drive, scaled to the in-place R_in
+        scale = match.lna.real / small
+        tail = rest + scale * (2 * np.interp(drive * np.cos(phi), lna_volts, lna_current) - rest)
+        if tail.max() > grid_tail[-1] or drive >= min(-lna_volts[0], lna_volts[-1]):
+            break
+        pair = pair_conversion(grid_volts, grid_tail, grid_current, amplitude, tail)
+        out.append(20 * math.log10(pair / (abs(rf_current(match, emf)) * linear)))
+        if out[-1] <= -1.5:
+            break
+    return np.array(out)
+
+
+def one_db_point(powers_dbm, change_db):
+    """Available input power at which the gain has fallen 1 dB."""
+    powers_dbm = np.asarray(powers_dbm, dtype=float)
+    change_db = np.asarray(change_db, dtype=float)
+    below = np.nonzero(change_db <= -1.0)[0]
+    if below.size == 0:
+        raise ModelError(f"the gain falls only {-change_db.min():.2f} dB up to {powers_dbm[-1]:.0f} dBm")
+    index = below[0]
+    if index == 0:
+        raise ModelError(f"the gain is already 1 dB down at {powers_dbm[0]:.0f} dBm")
+    low, high = change_db[index - 1], change_db[index]
+    return powers_dbm[index - 1] + (-1.0 - low) / (high - low) * (powers_dbm[index] - powers_dbm[index - 1])
+
+
+# SWITCHING PAIR AS A TIME-VARYING CONDUCTANCE
+@dataclass
+class Grid:
+    """Each pair device's current over the tank voltage and the joined sources' voltage (a 2-D DC sweep).
+
+    current[i, j] is the current of the device whose drain is tank_p, at source volts[i] and tank voltage
+    tank[j]; its partner carries the same at -tank[j].
+    """
+    source: np.ndarray
+    tank: np.ndarray
+    current: np.ndarray
+    body: np.ndarray       # di/dv_body, the body effect's gain
+
+    def trajectory(self, amplitude, stack_ampere, phases=256):
+        """Source voltage, conductances and gate-drain gains of both devices over one LO cycle.
+
+        The LNA halves hold the sum of the two currents at the stack current, which sets the sources at each
+        phase. g is -di/dv_source of each device, h is di/dv_tank.
+        """
+        if amplitude >= min(-self.tank[0], self.tank[-1]):
+            raise ModelError(f"LO of {amplitude * 1e3:.1f} mV is outside the pair's 2-D sweep")
+        slope_source = np.gradient(self.current, self.source, axis=0)
+        slope_tank = np.gradient(self.current, self.tank, axis=1)
+        theta = np.arange(phases) * 2 * np.pi / phases
+        out = {name: np.empty(phases) for name in ("source", "g1", "g2", "h1", "h2", "k1", "k2")}
+        for index, angle in enumerate(theta):
+            tank = amplitude * math.sin(angle)
+            first = self._column(self.current, tank)
+            second = self._column(self.current, -tank)
+            total = first + second
+            if not total.min() <= stack_ampere <= total.max():
+                raise ModelError("the stack current is outside the pair's 2-D sweep")
+            order = np.argsort(total)
+            level = float(np.interp(stack_ampere, total[order], self.source[order]))
+            out["source"][index] = level
+            out["g1"][index] = -np.interp(level, self.source, self._column(slope_source, tank))
+            out["g2"][index] = -np.interp(level, self.source, self._column(slope_source, -tank))
+            out["h1"][index] = np.interp(level, self.source, self._column(slope_tank, tank))
+            # the partner sees the tank voltage with its sign swapped
+            out["h2"][index] = -np.interp(level, self.source, self._column(slope_tank, -tank))
+            out["k1"][index] = out["g1"][index] - np.interp(level, self.source, self._column(self.body, tank))
+            out["k2"][index] = out["g2"][index] - np.interp(level, self.source, self._column(self.body, -tank))
+        return theta, out
+
+    def _column(self, values, tank):
+        return np.array([np.interp(tank, self.tank, row) for row in values])
+
+
+def harmonics(samples, count):
+    """Complex Fourier coefficients c_k of a sampled period, k = -count .. count (samples = sum c_k e^jk theta)."""
+    spectrum = np.fft.fft(samples) / len(samples)
+    return {k: spectrum[k % len(samples)] for k in range(-count, count + 1)}
+
+
+@dataclass
+class Sources:
+    """The pair's source nodes and drains' common mode at the RF."""
+    node_farad: float      # sa (and sb) to AC ground besides the pair
+    gate_farad: float      # sa to its device's gate, which moves with the tank's common mode
+    tie_farad: float       # C_diff
+    tie_ohm: float         # R_s
+    common_hertz: np.ndarray = None
+    common_ohm: np.ndarray = None   # tank common mode per ampere drawn by both drains
+
+    def common(self, frequency):
+        scale = np.log(self.common_hertz)
+        where = math.log(abs(frequency))
+        if not scale[0] <= where <= scale[-1]:
+            raise ModelError(f"{frequency / 1e6:.1f} MHz is outside the common-mode run")
+        value = np.interp(where, scale, self.common_ohm.real) + 1j * np.interp(where, scale, self.common_ohm.imag)
+        return value if frequency >= 0 else value.conjugate()
+
+
+def side_impedance(tank, network, frequency):
+    """From one pair drain to AC ground for a differential signal: the tank half, then its centre tap.
+
+    At the IF that is the load with what hangs on its centre tap; near the LO the bypass holds the centre tap.
+    """
+    omega = 2 * math.pi * frequency
+    coil = tank.series_ohm + 1j * omega * tank.inductance
+    half = 1 / (1 / coil + 1j * omega * tank.capacitance + tank.trim_siemens)
+    if abs(frequency) <= network.hertz[-1]:
+        centre = load_impedance(network, abs(frequency))
+        centre = centre if frequency >= 0 else centre.conjugate()
+    else:
+        centre = 1 / (1 / network.load_ohm + 1j * omega * network.bypass_farad)
+    return half + centre
+
+
+def conversion_matrix(path, sources, tank, network, rf_hz, lo_hz, sidebands=12):
+    """Differential IF voltage at the centre taps per ampere of common-mode RF current from the LNA halves.
+
+    The pair is a time-varying conductance at each source and a time-varying gain from the tank voltage (the
+    large-signal pair of Section 3.2, linearised along its LO cycle). Unknowns are sa, sb and the differential
+    tank voltage at f_RF + n f_LO. At n = -1, the IF, the drains' IF returns through the loads to the opposite
+    gates and R_s carries the IF between the sources; near the LO the tank turns the pair's differential current
+    back into gate drive.
+    """
+    span = 2 * sidebands
+    g1, g2 = harmonics(path["g1"], span), harmonics(path["g2"], span)
+    h1, h2 = harmonics(path["h1"], span), harmonics(path["h2"], span)
+    k1, k2 = harmonics(path["k1"], span), harmonics(path["k2"], span)
+    orders = list(range(-sidebands, sidebands + 1))
+    count = len(orders)
+    matrix = np.zeros((4 * count, 4 * count), dtype=complex)
+    drive = np.zeros(4 * count, dtype=complex)
+
+    def a(n):
+        return orders.index(n)
+
+    def b(n):
+        return count + orders.index(n)
+
+    def d(n):
+        return 2 * count + orders.index(n)
+
+    def c(n):
+        return 3 * count + orders.index(n)
+
+    def device(row, g, h, k, own, n, sign=1.0):
+        """Adds sign times the device current at sideband n to a row."""
+        for m in orders:
+            matrix[row, own(m)] -= sign * g[n - m]
+            matrix[row, d(m)] += sign * h[n - m]
+            matrix[row, c(m)] += sign * k[n - m]
+
+    for n in orders:
+        frequency = rf_hz + n * lo_hz
+        omega = 2 * math.pi * frequency
+        tie = 1 / sources.tie_ohm + 1j * omega * sources.tie_farad
+        node = 1j * omega * sources.node_farad
+        gate = 1j * omega * sources.gate_farad
+        # sources: device current in, less the node's capacitances and the tie, is the LNA's current out
+        for row, own, other, g, h, k in ((a(n), a, b, g1, h1, k1), (b(n), b, a, g2, h2, k2)):
+            device(row, g, h, k, own, n)
+            matrix[row, own(n)] -= node + gate + tie
+            matrix[row, c(n)] += gate
+            matrix[row, other(n)] += tie
+            drive[row] = 0.5 if n == 0 else 0.0
+        # tank, differential: v_d = -Z (i1 - i2)
+        side = side_impedance(tank, network, frequency)
+        matrix[d(n), d(n)] += 1
+        device(d(n), g1, h1, k1, a, n, side)
+        device(d(n), g2, h2, k2, b, n, -side)
+        # tank, common mode: v_c = -Z_c (i1 + i2 + the gates' charging current)
+        common = sources.common(frequency)
+        matrix[c(n), c(n)] += 1 + common * 2 * gate
+        matrix[c(n), a(n)] -= common * gate
+        matrix[c(n), b(n)] -= common * gate
+        device(c(n), g1, h1, k1, a, n, common)
+        device(c(n), g2, h2, k2, b, n, common)
+    solution = np.linalg.solve(matrix, drive)
+
+    def current(g, h, k, own, n):
+        return sum(-g[n - m] * solution[own(m)] + h[n - m] * solution[d(m)] + k[n - m] * solution[c(m)]
+                   for m in orders)
+
+    passed = current(g1, h1, k1, a, 0) + current(g2, h2, k2, b, 0)
+    return solution[d(-1)], passed
+
+
+def _bilinear(grid, values, source, tank):
+    """values on the grid at (source, tank), both uniform steps."""
+    i = (source - grid.source[0]) / (grid.source[1] - grid.source[0])
+    j = (tank - grid.tank[0]) / (grid.tank[1] - grid.tank[0])
+    if not (0 <= i <= grid.source.size - 1 and 0 <= j <= grid.tank.size - 1):
+        raise ModelError(f"pair left its 2-D sweep (source {source:.3f} V, tank {tank:.3f} V)")
+    i0, j0 = min(int(i), grid.source.size - 2), min(int(j), grid.tank.size - 2)
+    di, dj = i - i0, j - j0
+    return (values[i0, j0] * (1 - di) * (1 - dj) + values[i0 + 1, j0] * di * (1 - dj)
+            + values[i0, j0 + 1] * (1 - di) * dj + values[i0 + 1, j0 + 1] * di * dj)
+
+
+def periodic(grid, sources, amplitude, stack_ampere, lo_hz, phases=256, cycles=40):
+    """The pair's sources over one LO cycle in the periodic steady state, with their capacitance.
+
+    The halves sink half the stack each. Each source node has its own capacitance, C_diff and R_s tie them,
+    so the common mode cannot follow the LO's second harmonic at once, as the tail-held sweep assumes.
+    Returns the same columns as Grid.trajectory.
+    """
+    if amplitude >= min(-grid.tank[0], grid.tank[-1]):
+        raise ModelError(f"LO of {amplitude * 1e3:.1f} mV is outside the pair's 2-D sweep")
+    _, start = grid.trajectory(amplitude, stack_ampere, phases)
+    slope_source = np.gradient(grid.current, grid.source, axis=0)
+    slope_tank = np.gradient(grid.current, grid.tank, axis=1)
+    period = 1 / lo_hz
+    step = period / phases
+    common = sources.node_farad
+    differential = sources.node_farad + 2 * sources.tie_farad
+    v_a = v_b = float(start["source"][0])
+
+    def slopes(v_a, v_b, tank):
+        i1 = _bilinear(grid, grid.current, v_a, tank)
+        i2 = _bilinear(grid, grid.current, v_b, -tank)
+        sum_rate = (i1 + i2 - stack_ampere) / common
+        difference_rate = (i1 - i2 - 2 * (v_a - v_b) / sources.tie_ohm) / differential
+        return (sum_rate + difference_rate) / 2, (sum_rate - difference_rate) / 2
+
+    out = {name: np.empty(phases) for name in ("source", "g1", "g2", "h1", "h2", "k1", "k2")}
+    for cycle in range(cycles):
+        for index in range(phases):
+            time = index * step
+            tanks = [amplitude * math.sin(2 * math.pi * (time + fraction * step) / period) for fraction in (0, 0.5, 1)]
+            k1 = slopes(v_a, v_b, tanks[0])
+            k2 = slopes(v_a + step / 2 * k1[0], v_b + step / 2 * k1[1], tanks[1])
+            k3 = slopes(v_a + step / 2 * k2[0], v_b + step / 2 * k2[1], tanks[1])
+            k4 = slopes(v_a + step * k3[0], v_b + step * k3[1], tanks[2])
+            if cycle == cycles - 1:
+                tank = tanks[0]
+                out["source"][index] = v_a
+                out["g1"][index] = -_bilinear(grid, slope_source, v_a, tank)
+                out["g2"][index] = -_bilinear(grid, slope_source, v_b, -tank)
+                out["h1"][index] = _bilinear(grid, slope_tank, v_a, tank)
+                out["h2"][index] = -_bilinear(grid, slope_tank, v_b, -tank)
+                out["k1"][index] = out["g1"][index] - _bilinear(grid, grid.body, v_a, tank)
+                out["k2"][index] = out["g2"][index] - _bilinear(grid, grid.body, v_b, -tank)
+            v_a += step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+            v_b += step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+    return out
+

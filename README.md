@@ -41,7 +41,13 @@ corners of that run; the run's own tables are build/signoff/*/spec/table.md.
 | current of one LNA half (project row) | 225 to 275 uA | 252.0 uA | 242.6 uA (ss_1v62_m40), 260.6 uA (ff_1v98_m40) | extracted | latch |
 | LNA half, 20 mismatch samples at tt | 225 to 275 uA | 239.6 to 268.8 uA | | extracted | latch |
 | start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0908 us (ss_1v62_85 only) | schematic | startup |
-| model agreement, sequencer bench and flow | | not built | | | |
+| model agreement (model less transistors) | <= 1.0 dB | 0.38 dB (model 8.96 dB, transistors 9.34 dB) | 0.37 dB at ff_1v62_85 (model 7.32 dB, transistors 7.70 dB) | model against extracted | model |
+| model: LO peak | | 300.3 mV | 282.1 mV (ff_1v62_85) | model | model |
+| model: IF offset, sigma of 20 fixed-seed samples | | 9.5 mV | 15.2 mV (ff_1v62_85) | model | model |
+| double-sideband noise figure (stretch, estimate) | <= 8 dB | 18.9 dB | 20.2 dB (ff_1v62_85) | model | model |
+| input 1 dB compression (stretch) | >= -35 dBm | above 3 dBm | 1.8 dBm (ff_1v62_85) | model | model |
+| sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
+| sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
 The start-up bench runs on the symmetric schematic core; on the extracted core, in the CI run of commit d29f594,
 it read 0.0023 us (failure note "Start-up check on the extracted core"). The whole CI run took 1160 s on 8 cores,
@@ -60,9 +66,18 @@ Outside CI, ten fixed-seed mismatch samples of the gain bench at tt on the extra
 -41.5 to 33.1 mV (sigma 19.9 mV). The LO figure is the smallest half-cycle peak, so the IF offset, which also
 sits across the tank, takes its full size off it.
 
-Known gaps, all on the pending list: the Python model, the sequencer's own bench and its OpenROAD flow, the
-datasheet, and the model and logic faults are not built. The drawn core leaves area unused beside the pair and
-the LNA, and the pair's dummies reach vss only through their substrate ties.
+The model rows come from single-corner runs of the model bench while it was written (`signoff sim
+signoff/downmix.toml model --corner CORNER` at tt_1v80_27 and ff_1v62_85 only; the other three corners were not
+run outside CI). The model's figures are the model's own and are labelled so in its output. Its compression
+comes from the LNA's and the pair's large-signal sweeps alone, which leave out the centre taps' headroom and the
+follower, so it is optimistic; the comparison with transients (`make model-check`) is built but was not run.
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis, and it misses the
+stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB"). The sequencer rows come from
+`signoff sim signoff/downmix.toml seqbench` and `make sequencer-flow`.
+
+Known gaps, on the pending list: the noise figure, and the model check that has not been run. The drawn core
+leaves area unused beside the pair and the LNA, and the pair's dummies reach vss only through their substrate
+ties.
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 
@@ -70,8 +85,8 @@ the LNA, and the pair's dummies reach vss only through their substrate ties.
 
 ![Drawn core](doc/plots/core_layout.png)
 
-The first two plots are drawn by scripts/plots.py from the lo and gain runs of the CI run above, and the layout
-picture by layout/plot.py (`make layout`).
+The first two plots were drawn from the lo and gain runs of the CI run above; `make datasheet` now redraws them
+from the last sign-off run. The layout picture is drawn by layout/plot.py (`make layout`).
 
 ## Use
 
@@ -85,13 +100,16 @@ Two commands do everything on a fresh machine:
 Other targets: `make tables` (gm/ID sweeps of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at the corners into
 build/tables/), `make sizes` (device sizes from the budgets), `make layout` (the drawn core into
 build/layout/core.gds, its extraction build/layout/core.spice and doc/plots/core_layout.png),
-`make corners CORNER=ss_1v62_m40`, `make selftest`, `make crossings` and `make matching`. The last two run
+`make corners CORNER=ss_1v62_m40`, `make selftest`, `make model CORNER=...` (the model's figures at one corner,
+with its own transistor gain run), `make seqbench`, `make sequencer-flow` (the sequencer through the stock
+OpenROAD flow on sky130hd), `make datasheet` (doc/datasheet.md from the last `make check`), `make model-check`,
+`make crossings` and `make matching`. The last two run
 outside CI: `make crossings` runs the gain, lo, s11, trim, idd, latch and det benches at the three crossings of
 dev/dev.toml and writes doc/crossings.md, and `make matching` runs ten mismatch samples of the gain bench at tt on
-the extracted core and writes doc/matching.md. The model and the datasheet are not built yet, so `make model` and
-`make datasheet` do not exist; they are listed in signoff/pending.
+the extracted core and writes doc/matching.md.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, KLayout's Python module (found through
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys and OpenROAD with the stock
+OpenROAD-flow-scripts under FLOW_HOME (for the sequencer's flow), KLayout and its Python module (found through
 PYTHON_EXE, else python3), the SKY130 kit under PDK_ROOT, Python 3.11 or later
 with its venv module (python3-venv on Debian), and `signoff`, the project's sign-off command. `make deps`, which
 every target that runs Python calls, installs NumPy, pytest and Matplotlib into a virtual environment in

@@ -1,0 +1,28 @@
+# Model's conversion gain far above the transistors'
+
+The first model put the stages of the split bench in a row: the RF current from the match, the commutation's
+fundamental at the LO, the IF return through R_s with the pair's gains averaged over the LO, the pole at ct and the
+follower. Each was taken from block runs with the core's ports held at their DC levels. Three attempts, each run
+at tt_1v80_27 on the extracted core against its own transistor gain run (9.34 dB), were recorded:
+
+| attempt | model | transistors | difference |
+|---|---|---|---|
+| stages in a row, pair averaged over the LO, tank and centre taps held at AC ground | 12.38 dB | 9.34 dB | 3.04 dB |
+| the same, with the trim banks' MIMs at the IF counted whole at ct | 11.34 dB | 9.34 dB | 2.00 dB |
+| the pair as a time-varying conductance (conversion matrix over 25 sidebands), source capacitance from the core | 10.55 dB | 9.34 dB | 1.21 dB |
+| that, with the tank's common mode free and the LNA's R_in taken as it sits in the front end | 8.96 dB | 9.34 dB | -0.38 dB |
+
+## Cause
+
+For the common mode the cross-coupled pair is two diode-connected devices. The RF current of the halves enters
+the tank's common mode, which only the loads and the wiring hold, so the drains, the gates and the sources all
+move with it (0.81 V at sa per volt of EMF in an .ac of the front end at its operating point). Part of the RF
+current then charges the sources' capacitance instead of reaching the pair, and the LNA sees a higher R_in (188
+instead of 177 ohm). Holding the tank at AC ground in the block runs removed exactly that.
+
+## Fix
+
+The model bench drives the core with its tank free for the common mode (a run with 1 H chokes on the ports), takes
+the capacitance of the sources to ground and to the gates from two held runs, and takes R_in from an .ac of the
+front end at its operating point. The pair is a time-varying conductance along its periodic LO cycle with those
+capacitances. The difference was 0.38 dB at tt_1v80_27 and 0.37 dB at ff_1v62_85.
