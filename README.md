@@ -41,11 +41,11 @@ corners of that run; the run's own tables are build/signoff/*/spec/table.md.
 | current of one LNA half (project row) | 225 to 275 uA | 252.0 uA | 242.6 uA (ss_1v62_m40), 260.6 uA (ff_1v98_m40) | extracted | latch |
 | LNA half, 20 mismatch samples at tt | 225 to 275 uA | 239.6 to 268.8 uA | | extracted | latch |
 | start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0908 us (ss_1v62_85 only) | schematic | startup |
-| model agreement (model less transistors) | <= 1.0 dB | 0.38 dB (model 8.96 dB, transistors 9.34 dB) | 0.37 dB at ff_1v62_85 (model 7.32 dB, transistors 7.70 dB) | model against extracted | model |
-| model: LO peak | | 300.3 mV | 282.1 mV (ff_1v62_85) | model | model |
-| model: IF offset, sigma of 20 fixed-seed samples | | 9.5 mV | 15.2 mV (ff_1v62_85) | model | model |
-| double-sideband noise figure (stretch, estimate) | <= 8 dB | 18.9 dB | 20.2 dB (ff_1v62_85) | model | model |
-| input 1 dB compression (stretch) | >= -35 dBm | above 3 dBm | 1.8 dBm (ff_1v62_85) | model | model |
+| model agreement (model less transistors) | <= 1.0 dB | 0.38 dB (model 8.96 dB, transistors 9.34 dB) | 0.81 dB at ss_1v62_85 (model 8.16 dB, transistors 8.97 dB), 0.21 dB at ff_1v98_m40 | model against extracted | model |
+| model: LO peak | | 300.4 mV | 279.8 mV (ss_1v62_85), 316.8 mV (ff_1v98_m40) | model | model |
+| model: IF offset, sigma of 20 fixed-seed samples | | 19.2 mV | 15.2 mV (ff_1v62_85), 23.7 mV (ss_1v62_m40) | model | model |
+| double-sideband noise figure (stretch, estimate) | <= 8 dB | 18.9 dB | 18.4 to 20.2 dB, missed at all five | model | model |
+| input 1 dB compression (stretch) | >= -35 dBm | none below 15 dBm | found at two corners, above 0 dBm | model | model |
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
@@ -66,16 +66,18 @@ Outside CI, ten fixed-seed mismatch samples of the gain bench at tt on the extra
 -41.5 to 33.1 mV (sigma 19.9 mV). The LO figure is the smallest half-cycle peak, so the IF offset, which also
 sits across the tank, takes its full size off it.
 
-The model rows come from single-corner runs of the model bench while it was written (`signoff sim
-signoff/downmix.toml model --corner CORNER` at tt_1v80_27 and ff_1v62_85 only; the other three corners were not
-run outside CI). The model's figures are the model's own and are labelled so in its output. Its compression
-comes from the LNA's and the pair's large-signal sweeps alone, which leave out the centre taps' headroom and the
-follower, so it is optimistic; the comparison with transients (`make model-check`) is built but was not run.
+The model and sequencer rows come from the clean-clone CI run of commit f050791, in which every binding row was
+met at every corner and the four faults of the front end were caught; its only failure was a pending row for the
+noise figure, a stretch row that gates nothing and so must not be pending. The model's figures are the model's
+own and are labelled so in its output. The expected 0.5 dB agreement holds at tt and the ff corners; the ss corners
+read 0.68 and 0.81 dB. Its compression comes from the LNA's and the pair's large-signal sweeps alone, which leave
+out the centre taps' headroom and the follower, so it is optimistic and at three corners finds no 1 dB point below
+15 dBm (printed as not measured); the comparison with transients (`make model-check`) is built but was not run.
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis, and it misses the
-stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB"). The sequencer rows come from
-`signoff sim signoff/downmix.toml seqbench` and `make sequencer-flow`.
+stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB").
 
-Known gaps, on the pending list: the noise figure, and the model check that has not been run. The drawn core
+Known gaps: the model check has not been run (on the pending list), and the noise figure and compression
+stretch rows are printed unmet or unmeasured. The drawn core
 leaves area unused beside the pair and the LNA, and the pair's dummies reach vss only through their substrate
 ties.
 

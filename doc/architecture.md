@@ -116,6 +116,29 @@ than 25 single fingers, while m=N is exact. With every finger apart, as in signo
 transient ran four to five times slower than the schematic; merged, a single run is 1.2 to 1.3 times slower
 (lo and trim benches at tt, two at a time, failure note "Extracted core five times slower than its schematic").
 
+## Model
+
+The model (model/frontend.py) is built by the model bench (benches/model_figures.py) at each corner from block runs
+at the trim code that its own transistor gain run finds. Its stages are:
+
+- The match: the core's input two-port (C_S and its bottom plate, held runs), the shunt coil's block run, and
+  R_in of the halves as they sit in the front end at its operating point (1/R_in is the halves' RF current per
+  volt at rf_lna).
+- The pair: a 2-D DC sweep of one device over the tank voltage and its source voltage, with a body-step copy for
+  gmb. Its periodic LO cycle is solved with the sources' capacitance, C_diff and R_s, and the pair is then a
+  time-varying conductance in a conversion matrix over 25 sidebands. The tank is free for its common mode (a run
+  with chokes on the ports), because the cross-coupled pair is diode-connected for the common mode and the
+  halves' RF current lifts tank, gates and sources together.
+- LO amplitude from the tail-held sweep's fundamental against R_p of a half (coil, strap and trim bank).
+- The IF network: loads from the core's DC drop, the bypass, the trim banks' IF admittance and the follower, each
+  from block .ac runs over 0.1 to 10 MHz.
+- IF offset from 20 fixed-seed mismatch copies of the loads, the LNA halves and the pair; noise from .noise of
+  match and LNA at the RF and of the loads, R_s and follower at the IF (an estimate); compression from the LNA's
+  and the pair's large-signal sweeps.
+
+In the clean-clone CI run of commit f050791 the model was within 0.21 to 0.81 dB of the transistors over the five
+corners, worst at ss_1v62_85.
+
 ## Budgets (typical unless named)
 
 | item | budget | basis |

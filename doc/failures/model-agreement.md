@@ -25,4 +25,5 @@ instead of 177 ohm). Holding the tank at AC ground in the block runs removed exa
 The model bench drives the core with its tank free for the common mode (a run with 1 H chokes on the ports), takes
 the capacitance of the sources to ground and to the gates from two held runs, and takes R_in from an .ac of the
 front end at its operating point. The pair is a time-varying conductance along its periodic LO cycle with those
-capacitances. The difference was 0.38 dB at tt_1v80_27 and 0.37 dB at ff_1v62_85.
+capacitances. The difference was 0.38 dB at tt_1v80_27 and 0.37 dB at ff_1v62_85 while it was written, and 0.21
+to 0.81 dB over the five corners in the clean-clone CI run of commit f050791.

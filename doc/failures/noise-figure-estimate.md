@@ -1,7 +1,7 @@
 # Noise figure estimate far above 8 dB
 
-The model's double-sideband estimate is 18.9 dB at tt_1v80_27 and 20.2 dB at ff_1v62_85 (model bench, single
-corner runs), against the stretch row's 8 dB. The RF noise factor of match and LNA alone is 5.8 dB.
+The model's double-sideband estimate is 18.4 to 20.2 dB over the five corners (clean-clone CI run of commit
+f050791), against the stretch row's 8 dB. The RF noise factor of match and LNA alone is 5.8 dB.
 
 ## Cause
 
@@ -13,5 +13,5 @@ made for a stretch row.
 
 ## Fix
 
-None yet. The row stays on the pending list. A lower R_s raises the loop gain and the latch margin with it; a
+None yet. The stretch row is printed as missed and gates nothing. A lower R_s raises the loop gain and the latch margin with it; a
 larger stack current lowers the loads' share but breaks the 0.5 mA budget.
