@@ -235,8 +235,9 @@ def summary(row, entries, corners):
             raise DatasheetError(f"row {name} has a value at {where}, which is not one of its corners")
         found[entry.corner] = entry
     missing = [corner for corner in expected if corner not in found]
-    if missing:
+    if missing and not row.get("stretch"):
         raise DatasheetError(f"row {name} has no value at {', '.join(missing)}")
+    expected = [corner for corner in expected if corner in found]
     if len(expected) == 1:
         only = found[expected[0]]
         return "", only.text if only.corner == TYPICAL else f"{only.text} ({only.corner})", ""
@@ -246,9 +247,13 @@ def summary(row, entries, corners):
     return f"{found[low].text} ({low})", typical, f"{found[high].text} ({high})"
 
 
-def status(row, has_value, judged, reason):
+def status(row, has_value, judged, reason, unmeasured=()):
     stretch = "stretch, " if row.get("stretch") else ""
+    if unmeasured:
+        stretch += f"not measured at {', '.join(unmeasured)}, "
     if not has_value:
+        if row.get("stretch") and reason is None:
+            return "stretch, not measured"
         if reason is None:
             raise DatasheetError(f"row {row['name']} has no value and is not in signoff/pending")
         return f"{stretch}pending ({reason})"
@@ -299,6 +304,9 @@ def read_model(path, corner):
         raise DatasheetError(f"{path}: not the model of {corner}")
     figures = _mapping(model, "figures", path)
     for name in MODEL_FIGURES:
+        # the model prints no compression point where its sweeps do not reach 1 dB
+        if name == "p1db_dbm" and name in figures and figures[name] is None:
+            continue
         if not _number(figures.get(name)):
             raise DatasheetError(f"{path}: figure {name} is missing or not a number")
     curves = {}
@@ -405,9 +413,12 @@ def gather(runs, configs, pending_path, commit, root=ROOT):
                 entries = values.get(row["name"], [])
                 low, typical, high = summary(row, entries, config_corners) if entries else ("", "", "")
                 reason = pending_reason(row, config["name"], pending)
+                measured = {entry.corner for entry in entries if entry.sample is None}
+                unmeasured = [corner for corner in row.get("corners", config_corners)
+                              if row.get("stretch") and entries and corner not in measured]
                 lines.append(Line(name, row.get("about", ""), limit_text(row), low, typical, high,
                                   row.get("unit", ""), source(row, config, root),
-                                  status(row, bool(entries), judged, reason)))
+                                  status(row, bool(entries), judged, reason, unmeasured)))
             except DatasheetError as error:
                 problems.append(f"{config['name']}: {error}")
 
@@ -452,7 +463,7 @@ def draw(sheet, plots_dir):
 
         power_in, power_out = map(_array, sheet.models[TYPICAL]["curves"]["compression"])
         p1db = sheet.models[TYPICAL]["figures"]["p1db_dbm"]
-        if not power_in[0] <= p1db <= power_in[-1]:
+        if p1db is not None and not power_in[0] <= p1db <= power_in[-1]:
             raise DatasheetError(f"model at {TYPICAL}: P1dB {p1db} dBm is outside its compression curve")
         pictures["model_compression_tt"] = plots_dir / "model_compression_tt.png"
         plots.compression(pictures["model_compression_tt"], power_in, power_out, p1db, TYPICAL)
@@ -566,7 +577,8 @@ def model_rows(models, corners):
     rows = []
     for corner in corners:
         figures = models[corner]["figures"]
-        rows.append(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name in MODEL_FIGURES) + " |")
+        rows.append(f"| {corner} | " + " | ".join("none" if figures[name] is None else f"{figures[name]:.4g}"
+                                              for name in MODEL_FIGURES) + " |")
     return rows
 
 

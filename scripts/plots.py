@@ -98,9 +98,10 @@ def compression(path, power_in, power_out, p1db, corner):
     gain = power_out[0] - power_in[0]
     axis.plot(power_in, power_in + gain, color="grey", linestyle="--", linewidth=0.8, label="small signal")
 
-    at = float(np.interp(p1db, power_in, power_out))
-    axis.plot([p1db], [at], "o", color="C3", markersize=4)
-    axis.annotate(f"P1dB {p1db:.1f} dBm", (p1db, at), textcoords="offset points", xytext=(6, -12), fontsize=7)
+    if p1db is not None:
+        at = float(np.interp(p1db, power_in, power_out))
+        axis.plot([p1db], [at], "o", color="C3", markersize=4)
+        axis.annotate(f"P1dB {p1db:.1f} dBm", (p1db, at), textcoords="offset points", xytext=(6, -12), fontsize=7)
     axis.set(xlabel="input power [dBm]", ylabel="IF output power [dBm]",
              title=f"Compression at {corner} (model)")
     axis.legend(fontsize=6)

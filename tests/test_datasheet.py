@@ -150,6 +150,14 @@ def test_model_without_a_figure_fails(runs):
         lines(runs)
 
 
+def test_model_without_a_compression_point_is_read(runs):
+    path = runs / "downmix" / "spec" / "model" / "tt_1v80_27" / "model.json"
+    model = json.loads(path.read_text())
+    model["figures"]["p1db_dbm"] = None
+    path.write_text(json.dumps(model))
+    lines(runs)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda model: model.update(corner="ss_1v62_85"), "not the model of tt_1v80_27"),
     (lambda model: model.update(curves=[]), "no curves"),
