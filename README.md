@@ -68,7 +68,9 @@ sits across the tank, takes its full size off it.
 
 The model and sequencer rows come from the clean-clone CI run of commit f050791, in which every binding row was
 met at every corner and the four faults of the front end were caught; its only failure was a pending row for the
-noise figure, a stretch row that gates nothing and so must not be pending. The model's figures are the model's
+noise figure, a stretch row that gates nothing and so must not be pending. The clean-clone CI run of commit
+400721c, which removed that row, ended in SIGNOFF PASS for both configurations (281 tests passed, CI wall 1381 s
+on 8 cores), and doc/datasheet.md was generated from it by `make datasheet`. The model's figures are the model's
 own and are labelled so in its output. The expected 0.5 dB agreement holds at tt and the ff corners; the ss corners
 read 0.68 and 0.81 dB. Its compression comes from the LNA's and the pair's large-signal sweeps alone, which leave
 out the centre taps' headroom and the follower, so it is optimistic and at three corners finds no 1 dB point below
@@ -87,8 +89,7 @@ ties.
 
 ![Drawn core](doc/plots/core_layout.png)
 
-The first two plots were drawn from the lo and gain runs of the CI run above; `make datasheet` now redraws them
-from the last sign-off run. The layout picture is drawn by layout/plot.py (`make layout`).
+The first two plots were redrawn by `make datasheet` from the CI run of commit 400721c. The layout picture is drawn by layout/plot.py (`make layout`).
 
 ## Use
 
