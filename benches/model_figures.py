@@ -126,17 +126,15 @@ def core_runs(vdd, op, code, rf_hz, lo_hz):
             "vop op_dummy 0 0"]
     port = "(-i(v{}_{}))"
     rf = [f"let y12 = {port.format('rf_in', 1)}", f"let y22 = {port.format('rf_lna', 1)}",
-          f"let p1 = {port.format('tank_p', 1)} + {port.format('tank_n', 1)}",
           f"let y11 = {port.format('rf_in', 2)}", f"let y21 = {port.format('rf_lna', 2)}",
-          f"let p2 = {port.format('tank_p', 2)} + {port.format('tank_n', 2)}",
           "let ysource = 0.5 / v(xcore_5.sa)", "let follow = v(xcore_6.sa)"]
     lo = [f"let yhalf = {port.format('tank_p', 3)} / 0.5"]
     dc = [f"let idd = {port.format('vdd', 1)}"]
     result = table("model_core", "\n".join(body), [
         ("op", "dc vop 0 0 1\n" + "\n".join(dc), ["idd"]),
-        ("rf", f"ac lin 1 {rf_hz} {rf_hz}\n" + "\n".join(rf), ["y11", "y12", "y21", "y22", "p1", "p2", "ysource", "follow"]),
+        ("rf", f"ac lin 1 {rf_hz} {rf_hz}\n" + "\n".join(rf), ["y11", "y12", "y21", "y22", "ysource", "follow"]),
         ("lo", f"ac lin 1 {lo_hz} {lo_hz}\n" + "\n".join(lo), ["yhalf"])])
-    rf_table = {key: complex(single(result["rf"][key])) for key in ("y11", "y12", "y21", "y22", "p1", "p2", "ysource", "follow")}
+    rf_table = {key: complex(single(result["rf"][key])) for key in ("y11", "y12", "y21", "y22", "ysource", "follow")}
     return {"stack": float(single(result["op"]["idd"])), **rf_table,
             "yhalf": complex(single(result["lo"]["yhalf"]))}
 
@@ -301,16 +299,6 @@ def sweeps(op, stack):
             device_grid)
 
 
-def lna_drain(op, source_level, rf_hz):
-    """Both halves' drain current per volt at rf_lna, drains held at the pair's sources (schematic block)."""
-    body = [f'.include "{harness.ROOT}/design/lna.spice"', f"vsa sa 0 {source_level}", f"vsb sb 0 {source_level}",
-            f"vg vg 0 {op['vg']}", f"vref ref 0 {op['ref']}", "vlna rf_lna 0 dc 0 ac 1", "vin rf_in 0 0",
-            "xlna rf_in rf_lna sa sb vg ref 0 lna"]
-    result = table("model_lna", "\n".join(body), [
-        ("rf", f"ac lin 1 {rf_hz} {rf_hz}\nlet drain = i(vsa) + i(vsb)", ["drain"])])
-    return complex(single(result["rf"]["drain"]))
-
-
 # MISMATCH
 def mismatch(op, stack, source_level):
     """Fixed-seed mismatch of the loads, the LNA halves and the pair, one copy of each for every sample."""
@@ -389,7 +377,7 @@ def build(vdd, code, lo_hz, rf_hz, if_hz, temperature):
     # the LNA's input as it sits in the front end, from the match's own nodes and its series and shunt parts
     v_in, v_lna = lna_in_place(vdd, code, rf_hz)
     match.lna = (match.series * (v_in - v_lna) - v_lna / match.coil) / v_lna
-    return {"device_grid": device_grid, "sources": sources, "lna_drain": lna_drain(op, source_level, rf_hz),
+    return {"device_grid": device_grid, "sources": sources,
             "op": op, "stack": stack, "sweep": sweep, "lna": lna, "grid": grid, "match": match, "tank": tank,
             "network": network, "noise": noise, "source_level": source_level}
 

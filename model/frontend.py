@@ -228,7 +228,7 @@ class Figures:
 
 def conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz):
     """Source EMF to differential IF at the IF pins, as a voltage ratio."""
-    centre, _ = conversion_matrix(path, sources, tank, network, rf_hz, lo_hz)
+    centre = conversion_matrix(path, sources, tank, network, rf_hz, lo_hz)
     return abs(rf_current(match)) * abs(centre) * abs(network.at("follower", rf_hz - lo_hz))
 
 
@@ -468,10 +468,11 @@ def conversion_matrix(path, sources, tank, network, rf_hz, lo_hz, sidebands=12):
     """Differential IF voltage at the centre taps per ampere of common-mode RF current from the LNA halves.
 
     The pair is a time-varying conductance at each source and a time-varying gain from the tank voltage (the
-    large-signal pair of Section 3.2, linearised along its LO cycle). Unknowns are sa, sb and the differential
-    tank voltage at f_RF + n f_LO. At n = -1, the IF, the drains' IF returns through the loads to the opposite
-    gates and R_s carries the IF between the sources; near the LO the tank turns the pair's differential current
-    back into gate drive.
+    large-signal pair of Section 3.2, linearised along its LO cycle). Unknowns are sa, sb and the tank's
+    differential and common-mode voltages at f_RF + n f_LO. At n = -1, the IF, the drains' IF returns through the
+    loads to the opposite gates and R_s carries the IF between the sources; near the LO the tank turns the pair's
+    differential current back into gate drive. For the common mode the pair is diode-connected, so the halves' RF
+    current lifts tank, gates and sources together.
     """
     span = 2 * sidebands
     g1, g2 = harmonics(path["g1"], span), harmonics(path["g2"], span)
@@ -526,14 +527,7 @@ def conversion_matrix(path, sources, tank, network, rf_hz, lo_hz, sidebands=12):
         matrix[c(n), b(n)] -= common * gate
         device(c(n), g1, h1, k1, a, n, common)
         device(c(n), g2, h2, k2, b, n, common)
-    solution = np.linalg.solve(matrix, drive)
-
-    def current(g, h, k, own, n):
-        return sum(-g[n - m] * solution[own(m)] + h[n - m] * solution[d(m)] + k[n - m] * solution[c(m)]
-                   for m in orders)
-
-    passed = current(g1, h1, k1, a, 0) + current(g2, h2, k2, b, 0)
-    return solution[d(-1)], passed
+    return np.linalg.solve(matrix, drive)[d(-1)]
 
 
 def _bilinear(grid, values, source, tank):

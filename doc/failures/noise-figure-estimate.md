@@ -1,7 +1,9 @@
 # Noise figure estimate far above 8 dB
 
 The model's double-sideband estimate is 18.4 to 20.2 dB over the five corners (clean-clone CI run of commit
-f050791), against the stretch row's 8 dB. The RF noise factor of match and LNA alone is 5.8 dB.
+f050791), against the stretch row's 8 dB. The RF noise factor of match and LNA alone is 5.8 dB; that part comes
+from a .noise run with the tank held at AC ground, which the gain path no longer uses (failure note "Model's
+conversion gain far above the transistors'"), so it too is only an estimate.
 
 ## Cause
 
