@@ -20,9 +20,8 @@ SWEEP_V = 0.8
 SWEEP_STEP_V = 0.004
 TAIL_STEP_A = 5e-6
 SOURCE_STEP_V = 2e-3
-SOURCE_GRID_V = (0.0, 1.2, 0.005)
+SOURCE_GRID_V = (0.0, 1.6, 0.005)   # sa sits near 1.2 V at ff_1v98_m40
 LNA_SWEEP_V = 1.5
-TAIL_GRID_A = (0.0, 12.0e-3, 0.04e-3)
 COMMON_BAND_HZ = (0.1e6, 10e9)
 COMMON_POINTS_PER_DECADE = 40
 BODY_STEP_V = 2e-3
@@ -259,7 +258,6 @@ def sweeps(op, stack):
     half = device("lna", "xm0a")
     body = ["vctrl ctrl 0 0", f"btp tp 0 v = {ct} + v(ctrl) / 2", f"btn tn 0 v = {ct} - v(ctrl) / 2",
             *pair_copy("a", stack), *pair_copy("b", stack + TAIL_STEP_A), *pair_copy("c", stack, SOURCE_STEP_V),
-            *pair_copy("d", stack),
             "* LNA HALF, DRAIN AT THE PAIR'S SOURCES", "bdrain ld 0 v = v(sa)", f"vgate lg 0 {op['vg']}",
             "vlna ls 0 0", f"xlna ld lg ls 0 {half}",
             "* ONE DEVICE OF THE PAIR OVER TANK AND SOURCE VOLTAGES", "vse se 0 0.5",
@@ -267,12 +265,9 @@ def sweeps(op, stack):
             f"vbf bf 0 {-BODY_STEP_V}", f"v1f tp d1f 0", f"x1f d1f tn se bf {device('som', 'xm1')}"]
     steps = (-SWEEP_V, SWEEP_V, SWEEP_STEP_V)
     lets = ["let fa = i(v1a) - i(v2a)", "let fb = i(v1b) - i(v2b)", "let fc = i(v1c) - i(v2c)", "let sa = v(sa)"]
-    grid = TAIL_GRID_A
     result = table("model_sweeps", "\n".join(body), [
         ("pair", f"dc vctrl {steps[0]} {steps[1]} {steps[2]}\n" + "\n".join(lets), ["fa", "fb", "fc", "sa"]),
         ("lna", f"dc vlna {-LNA_SWEEP_V} {LNA_SWEEP_V} 0.004\nlet ilna = i(vlna)", ["ilna"]),
-        ("grid", f"dc vctrl {steps[0]} {steps[1]} {4 * steps[2]} id {grid[0]} {grid[1]} {grid[2]}\n"
-                 "let fd = i(v1d) - i(v2d)", ["fd"]),
         ("device", f"dc vse {SOURCE_GRID_V[0]} {SOURCE_GRID_V[1]} {SOURCE_GRID_V[2]} "
                    f"vctrl {steps[0]} {steps[1]} {2 * steps[2]}\nlet ie = i(v1e)\nlet if = i(v1f)", ["ie", "if"])])
     pair = result["pair"]
@@ -281,12 +276,6 @@ def sweeps(op, stack):
                            source_gain=-(pair["fc"] - pair["fa"]) / SOURCE_STEP_V)
     source_level = float(np.interp(0.0, volts, pair["sa"]))
     lna = result["lna"]
-    columns = int(round((steps[1] - steps[0]) / (4 * steps[2]))) + 1
-    tails = np.arange(grid[0], grid[1] + grid[2] / 2, grid[2])
-    values = result["grid"]["fd"]
-    if values.size != columns * tails.size:
-        raise harness.MeasurementError(f"tail grid has {values.size} points, expected {columns * tails.size}")
-    grid_volts = result["grid"]["v-sweep"][:columns]
     levels = np.arange(SOURCE_GRID_V[0], SOURCE_GRID_V[1] + SOURCE_GRID_V[2] / 2, SOURCE_GRID_V[2])
     tanks = np.arange(steps[0], steps[1] + steps[2], 2 * steps[2])
     currents = result["device"]["ie"]
@@ -295,8 +284,7 @@ def sweeps(op, stack):
     body_gain = (currents - result["device"]["if"]) / BODY_STEP_V
     device_grid = frontend.Grid(source=levels, tank=tanks, current=currents.reshape(tanks.size, levels.size).T,
                                 body=body_gain.reshape(tanks.size, levels.size).T)
-    return (sweep, source_level, (lna["v-sweep"], lna["ilna"]), (grid_volts, tails, values.reshape(tails.size, columns)),
-            device_grid)
+    return sweep, source_level, (lna["v-sweep"], lna["ilna"]), device_grid
 
 
 # MISMATCH
@@ -350,7 +338,7 @@ def build(vdd, code, lo_hz, rf_hz, if_hz, temperature):
     op = operating_point(vdd, code)
     core = core_runs(vdd, op, code, rf_hz, lo_hz)
     stack = core["stack"]
-    sweep, source_level, lna, grid, device_grid = sweeps(op, stack)
+    sweep, source_level, lna, device_grid = sweeps(op, stack)
     blocks = block_runs(vdd, op, code, lo_hz, rf_hz, if_hz, source_level)
     match = frontend.Match(series=-core["y21"], shunt_in=core["y11"] + core["y21"], lna=core["y22"] + core["y12"],
                            coil=1 / blocks["ycoil_m"])
@@ -378,7 +366,7 @@ def build(vdd, code, lo_hz, rf_hz, if_hz, temperature):
     v_in, v_lna = lna_in_place(vdd, code, rf_hz)
     match.lna = (match.series * (v_in - v_lna) - v_lna / match.coil) / v_lna
     return {"device_grid": device_grid, "sources": sources,
-            "op": op, "stack": stack, "sweep": sweep, "lna": lna, "grid": grid, "match": match, "tank": tank,
+            "op": op, "stack": stack, "sweep": sweep, "lna": lna, "match": match, "tank": tank,
             "network": network, "noise": noise, "source_level": source_level}
 
 
@@ -413,11 +401,11 @@ def main():
                                                  if_hz, parts["noise"]["load_current_psd"],
                                                  parts["noise"]["source_current_psd"], parts["noise"]["follower_psd"],
                                                  temperature)
-        change = frontend.compression(match, *parts["lna"], parts["grid"], amplitude, COMPRESSION_DBM)
+        change, first_clip = frontend.compression(match, *parts["lna"], grid, tank, network, stack, COMPRESSION_DBM)
         try:
             p1db = frontend.one_db_point(COMPRESSION_DBM[:len(change)], change)
         except frontend.ModelError as error:
-            # the LNA's and the pair's sweeps alone may not compress; no figure is printed then
+            # a curve that ends before it is 1 dB down prints no figure
             p1db, unreached = None, error
         loads, halves, offsets = mismatch(parts["op"], stack, parts["source_level"])
         offset = frontend.if_offset(sweep, network, amplitude, stack, loads, halves, offsets)
@@ -449,6 +437,8 @@ def main():
           f"{lo_hz / 1e6:.3f} MHz, IF {if_hz / 1e6:.4f} MHz")
     print("* the model's figures (cg_db, lo_mv, if_offset_mv as the sigma of "
           f"{MISMATCH_SAMPLES} fixed-seed samples, nf_dsb_db as an estimate, p1db_dbm):")
+    print(f"* model: the IF first clips at {first_clip:g} dBm" if first_clip is not None else
+          f"* model: the IF does not clip up to {COMPRESSION_DBM[len(change) - 1]:g} dBm")
     if p1db is None:
         print(f"* model: no 1 dB compression point from the LNA's and the pair's sweeps: {unreached}")
     for name, value in figures.items():

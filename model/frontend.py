@@ -295,24 +295,6 @@ def lna_fundamental(volts, current, amplitude):
     return abs(np.mean(drain * np.cos(theta)) * 2)
 
 
-def pair_conversion(grid_volts, grid_tail, grid_current, amplitude, tail):
-    """IF current of the pair for a tail current sampled over one RF cycle: 2 <(i1 - i2) sin(LO) cos(RF)>."""
-    theta = (np.arange(PHASES // 4) + 0.5) * 2 * np.pi / (PHASES // 4)
-    phi = ((np.arange(len(tail)) + 0.5) * 2 * np.pi / len(tail))[:, None]
-    tail = np.asarray(tail, dtype=float)[:, None] * np.ones_like(theta)[None, :]
-    if tail.min() < grid_tail[0] or tail.max() > grid_tail[-1]:
-        raise ModelError(f"tail current of {tail.max() * 1e6:.0f} uA is outside the pair's tail sweep")
-    volts = amplitude * np.sin(theta)[None, :] * np.ones_like(phi)
-    column = np.interp(volts.ravel(), grid_volts, np.arange(grid_volts.size)).reshape(volts.shape)
-    row = np.interp(tail.ravel(), grid_tail, np.arange(grid_tail.size)).reshape(tail.shape)
-    left = np.floor(column).astype(int).clip(0, grid_volts.size - 2)
-    down = np.floor(row).astype(int).clip(0, grid_tail.size - 2)
-    across, up = column - left, row - down
-    value = (grid_current[down, left] * (1 - across) * (1 - up) + grid_current[down, left + 1] * across * (1 - up)
-             + grid_current[down + 1, left] * (1 - across) * up + grid_current[down + 1, left + 1] * across * up)
-    return abs(2 * np.mean(value * np.sin(theta)[None, :] * np.cos(phi)))
-
-
 def available_dbm(emf):
     return 10 * math.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3)
 
@@ -321,44 +303,212 @@ def emf_for_dbm(dbm):
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
-def compression(match, lna_volts, lna_current, grid, amplitude, powers_dbm):
-    """Conversion gain against available input power, less its small-signal value [dB].
+def lna_large_signal(match, lna_volts, lna_current, emf):
+    """Both halves' RF current (fundamental) and their mean current for a source EMF, over their swept sources.
 
     The halves' large-signal conductance (the fundamental of their drain current over the drive, Section 3.1.4)
-    replaces their small-signal one in the match, and the pair commutates the halves' whole drain current
-    waveform, clipped where they cut off, through its swept tail. The curve ends where the tail leaves the sweep.
+    replaces their small-signal one in the match. Their square law also lifts their mean current with the drive,
+    which the stack then carries. Both are scaled from the sweep's small-signal conductance to the in-place R_in.
     """
     lna_volts = np.asarray(lna_volts, dtype=float)
     lna_current = np.asarray(lna_current, dtype=float)
     small = -np.gradient(lna_current, lna_volts)[np.argmin(np.abs(lna_volts))] * 2
     rest = 2 * float(np.interp(0.0, lna_volts, lna_current))
-    grid_volts, grid_tail, grid_current = grid
-    phi = (np.arange(PHASES // 4) + 0.5) * 2 * np.pi / (PHASES // 4)
-    probe = 1e-4
-    linear = pair_conversion(grid_volts, grid_tail, grid_current, amplitude, rest + 2 * probe * np.cos(phi))
-    linear /= 2 * probe
+    conductance = small
+    for _ in range(60):
+        trial = Match(match.series, match.shunt_in, match.lna - small + conductance, match.coil)
+        _, v_lna = match_voltages(trial, emf)
+        drive = max(abs(v_lna), 1e-9)
+        updated = 2 * lna_fundamental(lna_volts, lna_current, drive) / drive
+        if abs(updated - conductance) < 1e-7 * small:
+            break
+        conductance = 0.5 * (conductance + updated)
+    scale = match.lna.real / small
+    theta = (np.arange(PHASES) + 0.5) * 2 * np.pi / PHASES
+    mean = 2 * float(np.mean(np.interp(drive * np.cos(theta), lna_volts, lna_current)))
+    return scale * conductance * drive, scale * (mean - rest)
+
+
+def pair_state(grid, amplitude, stack_ampere, tank_offset, source_offset, phases=64):
+    """The pair over one LO cycle with a slow IF on it: tank_offset (tank_p - tank_n, on gates and drains through
+    the coils) and source_offset (sa - sb, across R_s), the halves holding the stack current.
+
+    Returns the slow part of i1 - i2, the LO fundamental of i1 - i2 and the LO fundamental of the steering
+    d(i1 - i2)/d(tail), which commutates the halves' RF current. At each phase the joined sources sit where
+    the two devices carry the stack current (the quasi-static cycle of Grid.trajectory).
+    """
+    theta = (np.arange(phases) + 0.5) * 2 * np.pi / phases
+    tank = amplitude * np.sin(theta) + tank_offset
+    if np.abs(tank).max() >= min(-grid.tank[0], grid.tank[-1]):
+        raise ModelError(f"tank of {np.abs(tank).max() * 1e3:.0f} mV is outside the pair's 2-D sweep")
+    first = _rows(_columns(grid, tank), grid.source, grid.source + source_offset / 2)
+    second = _rows(_columns(grid, -tank), grid.source, grid.source - source_offset / 2)
+    total = first + second
+    # the sources fall as the devices carry more: the first row below the stack current brackets the level
+    below = total < stack_ampere
+    upper = np.argmax(below, axis=0)
+    if not np.all(below.any(axis=0)) or np.any(upper == 0):
+        raise ModelError("the stack current is outside the pair's 2-D sweep")
+    lower = upper - 1
+    span = np.arange(phases)
+    step = total[upper, span] - total[lower, span]
+    fraction = (stack_ampere - total[lower, span]) / step
+    difference = first - second
+    current = difference[lower, span] + fraction * (difference[upper, span] - difference[lower, span])
+    steering = (difference[upper, span] - difference[lower, span]) / step
+    return (float(np.mean(current)), float(abs(2 * np.mean(current * np.sin(theta)))),
+            float(abs(2 * np.mean(steering * np.sin(theta)))))
+
+
+def _columns(grid, tank):
+    """grid.current at each tank voltage, one column per voltage (uniform tank steps)."""
+    where = (tank - grid.tank[0]) / (grid.tank[1] - grid.tank[0])
+    left = np.clip(np.floor(where).astype(int), 0, grid.tank.size - 2)
+    weight = where - left
+    return grid.current[:, left] * (1 - weight) + grid.current[:, left + 1] * weight
+
+
+def _rows(values, axis, points):
+    """values (rows on a uniform axis) at the points; rows outside the axis are NaN."""
+    where = (points - axis[0]) / (axis[1] - axis[0])
+    inside = (where >= 0) & (where <= axis.size - 1)
+    low = np.clip(np.floor(where).astype(int), 0, axis.size - 2)
+    weight = (where - low)[:, None]
+    out = values[low] * (1 - weight) + values[low + 1] * weight
+    out[~inside] = np.nan
+    return out
+
+
+def lo_with_offset(grid, tank, stack_ampere, tank_offset, source_offset):
+    """LO peak where R_p of a half returns the pair's fundamental, with a slow IF on the pair; 0 if it stops."""
+    resistance = parallel_ohm(tank)
+    limit = 0.98 * min(-grid.tank[0], grid.tank[-1]) - abs(tank_offset)
+
+    def excess(amplitude):
+        return resistance * pair_state(grid, amplitude, stack_ampere, tank_offset, source_offset)[1] - amplitude
+
+    low = 1e-3
+    if limit <= low or excess(low) <= 0:
+        return 0.0
+    try:
+        beyond = excess(limit) > 0
+    except ModelError:
+        # the sources leave the sweep first: the largest LO that it holds, to 0.1%
+        inside, outside = low, limit
+        while outside - inside > 1e-3 * inside:
+            middle = (inside + outside) / 2
+            try:
+                excess(middle)
+                inside = middle
+            except ModelError:
+                outside = middle
+        limit = inside
+        beyond = excess(limit) > 0
+    if beyond:
+        raise ModelError("the LO would swing beyond the pair's 2-D sweep")
+    high = limit
+    for _ in range(18):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+def if_loop(grid, tank, network, stack_ampere, points=61):
+    """The pair's IF loop in large signal, as a table over its slow current X = i1 - i2.
+
+    The loads turn X into -R_A X between the tank halves and R_s into R_s X / 2 between the sources (the IF
+    return). The pair answers with its own slow current at the LO that these offsets leave, so the RF must
+    supply X less that answer through the steering's fundamental: X - D(X) = (i_rf / 2) S(X) cos(IF phase).
+    The table ends on each side at the largest X that the pair can carry with its LO (found to 0.1% of the
+    stack), which is where the IF swing stops. Returns X, X - D(X), S(X) and the LO peak at each X.
+    """
+    rest = pair_state(grid, lo_with_offset(grid, tank, stack_ampere, 0.0, 0.0), stack_ampere, 0.0, 0.0)[0]
+
+    def state(current):
+        tank_offset, source_offset = -network.load_ohm * current, network.source_ohm * current / 2
+        try:
+            amplitude = lo_with_offset(grid, tank, stack_ampere, tank_offset, source_offset)
+            slow, _, steer = pair_state(grid, amplitude, stack_ampere, tank_offset, source_offset)
+        except ModelError:
+            return None
+        return current - (slow - rest), steer, amplitude
+
+    edges = []
+    for sign in (1, -1):
+        # walk out in steps of 5% of the stack to the first X without a state, then close in on the edge
+        low = 0.0
+        high = sign * 0.05 * stack_ampere
+        while abs(high) <= stack_ampere and state(high) is not None:
+            low, high = high, high + sign * 0.05 * stack_ampere
+        while abs(high - low) > 1e-3 * stack_ampere:
+            middle = (low + high) / 2
+            low, high = (middle, high) if state(middle) is not None else (low, middle)
+        edges.append(low)
+    currents = np.linspace(edges[1], edges[0], points)
+    if not currents[0] < 0 < currents[-1]:
+        raise ModelError("the pair carries no IF current at this stack")
+    rows = [state(current) for current in currents]
+    if any(row is None for row in rows):
+        raise ModelError("the pair's IF loop has a gap inside its range")
+    needed, steering, peaks = (np.array(column) for column in zip(*rows))
+    return currents, needed, steering, peaks
+
+
+def if_response(loop, rf_ampere, phases=64):
+    """Fundamental of the slow current X over one IF period for an RF current of this peak.
+
+    At each IF phase X is the first root of X - D(X) = (i_rf / 2) S(X) cos(phase) along the branch that starts at
+    X = 0. Where the branch reaches the end of the table first, the pair carries no more: X stays at that end,
+    so the IF is clipped. Returns the fundamental and whether it was clipped.
+    """
+    currents, needed, steering, _ = loop
+    middle = int(np.argmin(np.abs(currents)))
+    psi = (np.arange(phases) + 0.5) * 2 * np.pi / phases
+    values = np.empty(phases)
+    clipped = False
+    for index, angle in enumerate(psi):
+        residual = needed - rf_ampere / 2 * steering * math.cos(angle)
+        path = list(range(middle, currents.size)) if math.cos(angle) >= 0 else list(range(middle, -1, -1))
+        values[index] = currents[path[-1]]
+        for previous, k in zip(path, path[1:]):
+            if np.sign(residual[k]) != np.sign(residual[previous]):
+                a, b = residual[previous], residual[k]
+                values[index] = currents[previous] - a / (b - a) * (currents[k] - currents[previous])
+                break
+        else:
+            clipped = True
+    return float(abs(2 * np.mean(values * np.cos(psi)))), clipped
+
+
+def compression(match, lna_volts, lna_current, grid, tank, network, stack_ampere, powers_dbm):
+    """Conversion gain against available input power, less its value at the first power [dB].
+
+    The halves' RF current and their mean current come from the LNA's sweep in the match (lna_large_signal).
+    The mean current is the stack that the pair carries; the pair's IF loop (if_loop) is solved in large signal
+    at each IF phase with the LO that its slow offsets leave, and the IF clips where the pair carries no more.
+    The IF network is taken at DC here (its poles are in the small-signal gain) and the halves' drains are taken
+    to stay above saturation. Returns the change at each power up to the first that is 1.5 dB down, and the
+    first power at which the IF clipped (None if it did not).
+    """
+    loops = {}
     out = []
+    reference = None
+    first_clip = None
     for dbm in powers_dbm:
         emf = emf_for_dbm(dbm)
-        conductance = small
-        for _ in range(40):
-            trial = Match(match.series, match.shunt_in, match.lna - small + conductance, match.coil)
-            _, v_lna = match_voltages(trial, emf)
-            drive = max(abs(v_lna), 1e-9)
-            updated = 2 * lna_fundamental(lna_volts, lna_current, drive) / drive
-            if abs(updated - conductance) < 1e-6 * small:
-                break
-            conductance = 0.5 * (conductance + updated)
-        # the halves' drain current over one RF cycle at this drive, scaled to the in-place R_in
-        scale = match.lna.real / small
-        tail = rest + scale * (2 * np.interp(drive * np.cos(phi), lna_volts, lna_current) - rest)
-        if tail.max() > grid_tail[-1] or drive >= min(-lna_volts[0], lna_volts[-1]):
-            break
-        pair = pair_conversion(grid_volts, grid_tail, grid_current, amplitude, tail)
-        out.append(20 * math.log10(pair / (abs(rf_current(match, emf)) * linear)))
+        rf, lift = lna_large_signal(match, lna_volts, lna_current, emf)
+        key = round(lift / stack_ampere / 0.02) * 0.02   # one table for each 2% that the halves lift the stack
+        if key not in loops:
+            loops[key] = if_loop(grid, tank, network, stack_ampere * (1 + key))
+        response, clipped = if_response(loops[key], abs(rf))
+        if clipped and first_clip is None:
+            first_clip = float(dbm)
+        response /= emf
+        reference = reference or response
+        out.append(20 * math.log10(response / reference))
         if out[-1] <= -1.5:
             break
-    return np.array(out)
+    return np.array(out), first_clip
 
 
 def one_db_point(powers_dbm, change_db):

@@ -6,7 +6,8 @@ import math
 import sys
 from pathlib import Path
 
-COLUMNS = ("if_mhz", "pin_dbm", "transistor_db", "model_db", "error_db")
+COLUMNS = ("if_mhz", "pin_dbm", "lo_mhz", "transistor_db", "model_db", "error_db", "note")
+OPTIONAL = ("lo_mhz", "transistor_db", "model_db", "error_db")
 
 
 class TableError(RuntimeError):
@@ -24,7 +25,8 @@ def number(text, where):
 
 
 def read_rows(path):
-    """Rows of model_check.csv; a model figure may be empty (the model gave none), a transistor figure may not."""
+    """Rows of model_check.csv. A record without a transistor figure (the LO pulled or stopped) and a row without a
+    model figure each need a note that says why."""
     if not path.exists():
         raise TableError(f"{path}: missing")
     with open(path, newline="") as source:
@@ -36,11 +38,16 @@ def read_rows(path):
             where = f"{path}:{line}"
             if None in row.values() or None in row:
                 raise TableError(f"{where}: wrong number of fields")
-            parsed = {name: number(row[name], where) for name in COLUMNS[:3]}
-            for name in COLUMNS[3:]:
+            parsed = {name: number(row[name], where) for name in ("if_mhz", "pin_dbm")}
+            for name in OPTIONAL:
                 parsed[name] = number(row[name], where) if row[name] else None
+            parsed["note"] = row["note"].strip()
             if (parsed["model_db"] is None) != (parsed["error_db"] is None):
                 raise TableError(f"{where}: a model figure without its error, or the reverse")
+            if parsed["model_db"] is not None and parsed["transistor_db"] is None:
+                raise TableError(f"{where}: a model figure without a transistor figure")
+            if parsed["model_db"] is None and not parsed["note"]:
+                raise TableError(f"{where}: a row without a model figure and without a note")
             if parsed["model_db"] is not None and abs(parsed["model_db"] - parsed["transistor_db"]
                                                       - parsed["error_db"]) > 2e-3:
                 raise TableError(f"{where}: error is not model less transistors")
@@ -57,15 +64,17 @@ def render(rows, commit, command, limit=1.0):
              "extracted core. Each transistor figure is a transient of the whole front end at the trimmed code, read "
              "by DFT over two whole IF periods; the model's figure is built from block runs at the same corner and "
              "code. A row marked missed differs by more than the 1.0 dB that the model agreement row allows.", "",
-             "| IF [MHz] | input [dBm] | transistors [dB] | model [dB] | model less transistors [dB] | |",
-             "|---|---|---|---|---|---|"]
+             "| IF [MHz] | input [dBm] | LO [MHz] | transistors [dB] | model [dB] | model less transistors [dB] | |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
+        lo = "none" if row["lo_mhz"] is None else f"{row['lo_mhz']:.3f}"
+        transistors = "none" if row["transistor_db"] is None else f"{row['transistor_db']:.2f}"
         if row["model_db"] is None:
-            lines.append(f"| {row['if_mhz']:.3f} | {row['pin_dbm']:g} | {row['transistor_db']:.2f} | none | | "
-                         "no model figure |")
+            lines.append(f"| {row['if_mhz']:.3f} | {row['pin_dbm']:g} | {lo} | {transistors} | none | | "
+                         f"{row['note']} |")
             continue
         verdict = "missed" if abs(row["error_db"]) > limit else "within 1.0 dB"
-        lines.append(f"| {row['if_mhz']:.3f} | {row['pin_dbm']:g} | {row['transistor_db']:.2f} | "
+        lines.append(f"| {row['if_mhz']:.3f} | {row['pin_dbm']:g} | {lo} | {transistors} | "
                      f"{row['model_db']:.2f} | {row['error_db']:+.2f} | {verdict} |")
     lines += ["", f"Largest difference: {worst:.2f} dB." if worst is not None else "No row has a model figure.", ""]
     return "\n".join(lines)

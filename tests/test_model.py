@@ -85,3 +85,121 @@ def test_harmonics_known_answer():
     assert coefficients[-1] == pytest.approx(1)
     assert coefficients[2] == pytest.approx(-0.5j)
     assert coefficients[-2] == pytest.approx(0.5j)
+
+
+# COMPRESSION
+def square_law_grid(k=0.01, ct=1.0, threshold=0.4):
+    """One pair device as i = k (v_gs - V_t)^2, gate at ct - v/2, source on the grid's axis."""
+    source = np.arange(0.0, 1.2 + 1e-9, 0.005)
+    tank = np.linspace(-0.8, 0.8, 201)
+    overdrive = np.maximum(ct - tank[None, :] / 2 - source[:, None] - threshold, 0.0)
+    current = k * overdrive ** 2
+    return frontend.Grid(source=source, tank=tank, current=current, body=np.zeros_like(current))
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.1])
+def test_pair_state_slow_current_known_answer(offset):
+    # square-law pair: i1 - i2 = k v_d sqrt(2 I / k - v_d^2), v_d = gate1 - gate2 = -tank offset
+    k, stack = 0.01, 0.5e-3
+    grid = square_law_grid(k)
+    expected = k * (-offset) * math.sqrt(2 * stack / k - offset ** 2)
+    slow, fundamental, _ = frontend.pair_state(grid, 0.0, stack, offset, 0.0)
+    assert slow == pytest.approx(expected, rel=0.01)
+    assert fundamental == pytest.approx(0.0, abs=1e-12)
+    # the sources split by the same amount move the pair the same way: sa up is gate 1 down
+    assert frontend.pair_state(grid, 0.0, stack, 0.0, offset)[0] == pytest.approx(expected, rel=0.01)
+
+
+def test_pair_state_outside_grid_fails():
+    with pytest.raises(frontend.ModelError):
+        frontend.pair_state(square_law_grid(), 0.5, 0.5e-3, 0.4, 0.0)
+    with pytest.raises(frontend.ModelError):
+        frontend.pair_state(square_law_grid(), 0.1, 50e-3, 0.0, 0.0)
+
+
+def test_lo_starts_only_above_the_pair_loss():
+    # small-signal gain of the square-law pair d(i1 - i2)/dv = sqrt(2 I k); the LO needs R_p above its inverse
+    k, stack = 0.01, 0.5e-3
+    gain = math.sqrt(2 * stack * k)
+    grid = square_law_grid(k)
+
+    def tank(r_p):
+        # a lossless coil with only the trim bank's conductance across it
+        return frontend.Tank(inductance=20e-9, series_ohm=1e-9, capacitance=6.7e-12, trim_siemens=1 / r_p)
+
+    assert frontend.lo_with_offset(grid, tank(0.8 / gain), stack, 0.0, 0.0) == 0.0
+    amplitude = frontend.lo_with_offset(grid, tank(1.5 / gain), stack, 0.0, 0.0)
+    assert 0.05 < amplitude < 0.6
+    _, fundamental, _ = frontend.pair_state(grid, amplitude, stack, 0.0, 0.0)
+    assert fundamental * 1.5 / gain == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_if_loop_small_signal_bracket():
+    # without an LO the loop is X (1 - g R_A + g R_s / 2), g the pair's gain at balance
+    k, stack = 0.01, 0.5e-3
+    gain = math.sqrt(2 * stack * k)
+    dead = frontend.Tank(inductance=20e-9, series_ohm=1e-9, capacitance=6.7e-12, trim_siemens=gain / 0.5)
+    network = frontend.IfNetwork(load_ohm=1600.0, source_ohm=2880.0, bypass_farad=11.5e-12, hertz=np.array([1e6]),
+                                 ct=np.zeros(1), source=np.zeros(1), follower=np.ones(1))
+    currents, needed, _, peaks = frontend.if_loop(square_law_grid(k), dead, network, stack)
+    assert np.all(peaks == 0.0)
+    middle = np.argmin(np.abs(currents))
+    slope = (needed[middle + 1] - needed[middle - 1]) / (currents[middle + 1] - currents[middle - 1])
+    assert slope == pytest.approx(1 - gain * 1600 + gain * 2880 / 2, rel=0.02)
+
+
+def linear_loop(reach=1e-3, slope=1.1, steering=1.2, points=401):
+    currents = np.linspace(-reach, reach, points)
+    return currents, slope * currents, np.full(points, steering), np.full(points, 0.3)
+
+
+def test_if_response_linear_known_answer():
+    # X = (i_rf / 2) S / slope
+    response, clipped = frontend.if_response(linear_loop(), 100e-6)
+    assert response == pytest.approx(100e-6 / 2 * 1.2 / 1.1, rel=1e-3)
+    assert not clipped
+
+
+def test_if_response_clips_at_the_end_of_the_table():
+    # a cosine of peak 2c clipped at c: fundamental (2 A / pi) (asin(c / A) + (c / A) sqrt(1 - (c / A)^2))
+    reach = 1e-3
+    peak = 2 * reach
+    rf = peak * 2 * 1.1 / 1.2
+    response, clipped = frontend.if_response(linear_loop(reach), rf, phases=720)
+    expected = 2 * peak / math.pi * (math.asin(0.5) + 0.5 * math.sqrt(0.75))
+    assert clipped
+    assert response == pytest.approx(expected, rel=5e-3)
+
+
+def test_lna_large_signal_linear_and_square_law():
+    match = matched()
+    volts = np.linspace(-1.5, 1.5, 3001)
+    # a linear half of 2 mS: both halves are the 250 ohm of the match and the mean does not move
+    rf, lift = frontend.lna_large_signal(match, volts, 0.25e-3 - 2e-3 * volts, frontend.emf_for_dbm(-30))
+    assert rf == pytest.approx(abs(frontend.rf_current(match, frontend.emf_for_dbm(-30))), rel=1e-3)
+    assert lift == pytest.approx(0.0, abs=1e-12)
+    # a square-law half i = c (v0 - v)^2 with 2 c v0 = 2 mS: its fundamental stays linear, both halves' mean
+    # rises by c a^2 for a drive of peak a
+    c, v0 = 0.02, 0.05
+    square = c * np.clip(v0 - volts, 0, None) ** 2
+    emf = frontend.emf_for_dbm(-30)
+    rf, lift = frontend.lna_large_signal(match, volts, square, emf)
+    drive = abs(frontend.match_voltages(match, emf)[1])
+    assert rf == pytest.approx(abs(frontend.rf_current(match, emf)), rel=2e-3)
+    assert lift == pytest.approx(c * drive ** 2, rel=2e-3)
+
+
+def test_lo_beyond_a_short_source_sweep_fails():
+    # the sources rise with the LO; a sweep that ends at 0.6 V cannot hold an LO that wants to exceed 0.45 V
+    k, stack = 0.01, 0.5e-3
+    full = square_law_grid(k)
+    rows = full.source <= 0.6
+    short = frontend.Grid(source=full.source[rows], tank=full.tank, current=full.current[rows], body=full.body[rows])
+    tank = frontend.Tank(inductance=20e-9, series_ohm=1e-9, capacitance=6.7e-12, trim_siemens=1 / 20e3)
+    with pytest.raises(frontend.ModelError):
+        frontend.lo_with_offset(short, tank, stack, 0.0, 0.0)
+    small = frontend.Tank(inductance=20e-9, series_ohm=1e-9, capacitance=6.7e-12,
+                          trim_siemens=math.sqrt(2 * stack * k) / 1.5)
+    amplitude = frontend.lo_with_offset(full, small, stack, 0.0, 0.0)
+    assert 0.05 < amplitude < 0.4
+    assert frontend.lo_with_offset(short, small, stack, 0.0, 0.0) == pytest.approx(amplitude, rel=1e-3)

@@ -18,29 +18,36 @@ def write(tmp_path, text):
 
 def test_rows_and_verdicts():
     rows = table.read_rows(CASES / "model_check.csv")
-    assert [row["error_db"] for row in rows] == [-0.5, 1.3, None]
+    assert [row["error_db"] for row in rows] == [-0.5, 1.3, None, None]
     page = table.render(rows, "abc", "make model-check")
-    assert "| 0.500 | -50 | 9.50 | 9.00 | -0.50 | within 1.0 dB |" in page
-    assert "| 1.000 | -50 | 9.30 | 10.60 | +1.30 | missed |" in page
-    assert "no model figure" in page
+    assert "| 0.500 | -50 | 435.441 | 9.50 | 9.00 | -0.50 | within 1.0 dB |" in page
+    assert "| 1.000 | -50 | 435.441 | 9.30 | 10.60 | +1.30 | missed |" in page
+    assert "| 1.000 | -20 | 435.440 | 8.00 | none | | the model's compression curve ends below this input |" in page
+    assert "| 96.700 | -10 | 339.700 | none | none | | LO pulled to 339.7 MHz" in page
     assert "Largest difference: 1.30 dB." in page
 
 
 def test_worst_in_either_order(tmp_path):
-    header = "if_mhz,pin_dbm,transistor_db,model_db,error_db\n"
-    for body in ("1,-50,9,8,-1\n1,-40,9,9.5,0.5\n", "1,-40,9,9.5,0.5\n1,-50,9,8,-1\n"):
+    header = "if_mhz,pin_dbm,lo_mhz,transistor_db,model_db,error_db,note\n"
+    for body in ("1,-50,434,9,8,-1,\n1,-40,434,9,9.5,0.5,\n", "1,-40,434,9,9.5,0.5,\n1,-50,434,9,8,-1,\n"):
         rows = table.read_rows(write(tmp_path, header + body))
         assert "Largest difference: 1.00 dB." in table.render(rows, "abc", "x")
 
 
+HEADER = "if_mhz,pin_dbm,lo_mhz,transistor_db,model_db,error_db,note\n"
+
+
 @pytest.mark.parametrize("text", [
     "",
-    "if_mhz,pin_dbm,transistor_db,model_db\n1,-50,9,9\n",
-    "if_mhz,pin_dbm,transistor_db,model_db,error_db\n1,-50,nine,9,0\n",
-    "if_mhz,pin_dbm,transistor_db,model_db,error_db\n1,-50,9,9.5,-0.5\n",
-    "if_mhz,pin_dbm,transistor_db,model_db,error_db\n1,-50,9,9.5\n",
-    "if_mhz,pin_dbm,transistor_db,model_db,error_db\n1,-50,,9.5,0.5\n",
-    "if_mhz,pin_dbm,transistor_db,model_db,error_db\n",
+    "if_mhz,pin_dbm,transistor_db,model_db,error_db\n1,-50,9,9,0\n",
+    HEADER + "1,-50,434,nine,9,0,\n",
+    HEADER + "1,-50,434,9,9.5,-0.5,\n",
+    HEADER + "1,-50,434,9,9.5,0.5\n",
+    HEADER + "1,-50,434,,9.5,0.5,\n",
+    HEADER + "1,-50,434,9,,,\n",
+    HEADER + "1,-50,,,,,\n",
+    HEADER + "nan,-50,434,9,9,0,\n",
+    HEADER,
 ])
 def test_garbled_fails(tmp_path, text):
     with pytest.raises(table.TableError):
