@@ -272,10 +272,13 @@ separate reader.
        note "Model's conversion gain far above the transistors'").
      - row model_agreement at every corner (model bench).
    * - M2
-     - The model's compression leaves out the centre taps' headroom and the follower, so its 1 dB point is
-       optimistic.
-     - None in the model; the transient comparison is the record.
-     - make model-check (built, not run; on the pending list).
+     - The model's compression from the LNA's and the pair's sweeps alone found no 1 dB point below +15 dBm at
+       three corners, because the IF swing that the pair can carry was left out.
+     - The pair's IF loop in large signal, clipped where one device carries no more of the stack (failure note
+       "Model finds no compression point"). Still left out: the LNA drains' headroom, the IF poles in large
+       signal, the follower, and the LO pulled by a strong tone, which the transients show at -10 dBm.
+     - row compression at every corner (model bench); make model-check rows at -15 and -10 dBm;
+       tests/test_model.py known answers for the pair's slow current, the clipped IF and the lifted stack.
    * - M3
      - A slip in the match coil moves the model and the front end together, so only a row on the transistors
        catches it.

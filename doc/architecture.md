@@ -133,11 +133,25 @@ at the trim code that its own transistor gain run finds. Its stages are:
 - The IF network: loads from the core's DC drop, the bypass, the trim banks' IF admittance and the follower, each
   from block .ac runs over 0.1 to 10 MHz.
 - IF offset from 20 fixed-seed mismatch copies of the loads, the LNA halves and the pair; noise from .noise of
-  match and LNA at the RF and of the loads, R_s and follower at the IF (an estimate); compression from the LNA's
-  and the pair's large-signal sweeps.
+  match and LNA at the RF and of the loads, R_s and follower at the IF (an estimate).
+- Compression from the LNA's sweep and the pair's 2-D sweep. The halves' large-signal conductance sets the RF
+  current in the match, and their square law lifts the stack current with the drive. The pair's IF loop is then
+  solved in large signal at each IF phase: its slow current X puts -R_A X between the tank halves and R_s X / 2
+  between the sources, the LO settles where R_p returns the pair's fundamental with those offsets, and the RF
+  must supply X less the pair's own answer. Because R_s is near 2 R_A, the offsets on gate and source nearly
+  cancel and the LO barely moves. The IF stops where one device, its drain pulled down and its source pushed up,
+  can carry no more of the stack, near X = 0.3 mA (about 0.5 V peak between the centre taps at tt). Past that
+  the IF is clipped. The large-signal part takes the IF network at DC and the halves' drains above saturation.
 
 In the clean-clone CI run of commit f050791 the model was within 0.21 to 0.81 dB of the transistors over the five
 corners, worst at ss_1v62_85.
+
+Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on commit 90a4070) the
+model's gain is within 1.0 dB from 0.5 to 4 MHz of IF and up to -25 dBm, and again at -15 dBm. At -20 dBm the
+transistors' gain has risen 1.1 dB above its -50 dBm figure, which the model does not show. The tone pulls the LO
+by 75 kHz at -20 dBm and by 1.3 MHz at -15 dBm, and at -10 dBm the LO runs at 340 MHz, so the front end has no IF
+there. The model's 1 dB point in that run is -14.1 dBm, with the IF first clipped at -15 dBm. Neither the
+expansion nor the pulling is in the model.
 
 ## Budgets (typical unless named)
 
