@@ -195,10 +195,14 @@ def lo_amplitude(sweep, tank):
         raise ModelError("the pair's gain does not start the LO")
     if excess(limit) > 0:
         raise ModelError("the LO would swing beyond the pair sweep")
-    high = limit
-    for _ in range(60):
+    return crossing(excess, low, limit, 60)
+
+
+def crossing(function, low, high, steps):
+    """Bisection for the point where function falls through zero, positive at low and not at high."""
+    for _ in range(steps):
         middle = (low + high) / 2
-        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+        low, high = (middle, high) if function(middle) > 0 else (low, middle)
     return (low + high) / 2
 
 
@@ -406,11 +410,7 @@ def lo_with_offset(grid, tank, stack_ampere, tank_offset, source_offset):
         beyond = excess(limit) > 0
     if beyond:
         raise ModelError("the LO would swing beyond the pair's 2-D sweep")
-    high = limit
-    for _ in range(18):
-        middle = (low + high) / 2
-        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
-    return (low + high) / 2
+    return crossing(excess, low, limit, 18)
 
 
 def if_loop(grid, tank, network, stack_ampere, points=61):

@@ -45,7 +45,7 @@ corners of that run; the run's own tables are build/signoff/*/spec/table.md.
 | model: LO peak | | 300.4 mV | 279.8 mV (ss_1v62_85), 316.8 mV (ff_1v98_m40) | model | model |
 | model: IF offset, sigma of 20 fixed-seed samples | | 19.2 mV | 15.2 mV (ff_1v62_85), 23.7 mV (ss_1v62_m40) | model | model |
 | double-sideband noise figure (stretch, estimate) | <= 8 dB | 18.9 dB | 18.4 to 20.2 dB, missed at all five | model | model |
-| input 1 dB compression (stretch) | >= -35 dBm | none below 15 dBm | found at two corners, above 0 dBm | model | model |
+| input 1 dB compression (stretch) | >= -35 dBm | -14.1 dBm | -15.2 dBm (ss_1v62_m40), -12.3 dBm (ff_1v62_85) | model | model |
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
@@ -66,20 +66,20 @@ Outside CI, ten fixed-seed mismatch samples of the gain bench at tt on the extra
 -41.5 to 33.1 mV (sigma 19.9 mV). The LO figure is the smallest half-cycle peak, so the IF offset, which also
 sits across the tank, takes its full size off it.
 
-The model and sequencer rows come from the clean-clone CI run of commit f050791, in which every binding row was
-met at every corner and the four faults of the front end were caught; its only failure was a pending row for the
-noise figure, a stretch row that gates nothing and so must not be pending. The clean-clone CI run of commit
-400721c, which removed that row, ended in SIGNOFF PASS for both configurations (281 tests passed, CI wall 1381 s
-on 8 cores), and doc/datasheet.md was generated from it by `make datasheet`. The model's figures are the model's
-own and are labelled so in its output. The expected 0.5 dB agreement holds at tt and the ff corners; the ss corners
-read 0.68 and 0.81 dB. Its compression comes from the LNA's and the pair's large-signal sweeps alone, which leave
-out the centre taps' headroom and the follower, so it is optimistic and at three corners finds no 1 dB point below
-15 dBm (printed as not measured); the comparison with transients (`make model-check`) is built but was not run.
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis, and it misses the
-stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB").
+The model and sequencer rows come from the clean-clone CI run of commit 9c41be9, which ended in SIGNOFF PASS for
+both configurations with every binding row met at every corner and the four faults of the front end caught (293
+tests passed, CI wall 1673 s on 8 cores). doc/datasheet.md was generated from it by `make datasheet`. The model's
+figures are the model's own and are labelled so in its output. The expected 0.5 dB agreement holds at tt and the
+ff corners; the ss corners read 0.68 and 0.81 dB. Its compression solves the pair's IF loop in large signal, and
+the IF clips where one device can carry no more of the stack (failure note "Model finds no compression point").
+Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on commit 90a4070) the
+model's gain is within 1.0 dB from 0.5 to 4 MHz of IF and at every input level but -20 dBm, where the transistors'
+gain has risen 1.1 dB. The tone pulls the LO by 1.3 MHz at -15 dBm and to 340 MHz at -10 dBm, which the model does
+not hold. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis, and it
+misses the stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB").
 
-Known gaps: the model check has not been run (on the pending list), and the noise figure and compression
-stretch rows are printed unmet or unmeasured. The drawn core
+Known gaps: the noise figure stretch row is printed unmet, and the model leaves out the LO pulled by a strong
+tone and the gain's rise near -20 dBm. The drawn core
 leaves area unused beside the pair and the LNA, and the pair's dummies reach vss only through their substrate
 ties.
 
@@ -89,7 +89,7 @@ ties.
 
 ![Drawn core](doc/plots/core_layout.png)
 
-The first two plots were redrawn by `make datasheet` from the CI run of commit 400721c. The layout picture is drawn by layout/plot.py (`make layout`).
+The first two plots were redrawn by `make datasheet` from the CI run of commit 9c41be9. The layout picture is drawn by layout/plot.py (`make layout`).
 
 ## Use
 

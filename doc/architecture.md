@@ -143,7 +143,7 @@ at the trim code that its own transistor gain run finds. Its stages are:
   can carry no more of the stack, near X = 0.3 mA (about 0.5 V peak between the centre taps at tt). Past that
   the IF is clipped. The large-signal part takes the IF network at DC and the halves' drains above saturation.
 
-In the clean-clone CI run of commit f050791 the model was within 0.21 to 0.81 dB of the transistors over the five
+In the clean-clone CI run of commit 9c41be9 the model was within 0.21 to 0.81 dB of the transistors over the five
 corners, worst at ss_1v62_85.
 
 Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on commit 90a4070) the

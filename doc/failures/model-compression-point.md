@@ -18,6 +18,7 @@ device whose drain falls and whose source rises runs out of drain voltage and ca
 
 The pair's IF loop is solved in large signal on the device's 2-D sweep, with the LO at each slow offset, and the
 IF clips at the largest slow current that the pair carries. The model bench now prints p1db_dbm at every corner
-(-15.2 to -12.4 dBm over the five corners in the model runs on the block data of that CI run, -14.1 dBm at tt).
+(-15.2 dBm at ss_1v62_m40 to -12.3 dBm at ff_1v62_85, -14.1 dBm at tt, in the clean-clone CI run of commit
+9c41be9).
 The source axis of the 2-D sweep was raised from 1.2 V to 1.6 V, because at ff_1v98_m40 the sources sit near
 1.2 V and left the sweep once the LO swung.
