@@ -440,7 +440,7 @@ def main():
     print(f"* model: the IF first clips at {first_clip:g} dBm" if first_clip is not None else
           f"* model: the IF does not clip up to {COMPRESSION_DBM[len(change) - 1]:g} dBm")
     if p1db is None:
-        print(f"* model: no 1 dB compression point from the LNA's and the pair's sweeps: {unreached}")
+        print(f"* model: no 1 dB compression point: {unreached}")
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.3f}")

@@ -355,6 +355,9 @@ def pair_state(grid, amplitude, stack_ampere, tank_offset, source_offset, phases
         raise ModelError("the stack current is outside the pair's 2-D sweep")
     lower = upper - 1
     span = np.arange(phases)
+    if not np.all(np.isfinite(total[lower, span])):
+        # a source shifted by the offset has left the sweep next to the level
+        raise ModelError("the sources leave the pair's 2-D sweep")
     step = total[upper, span] - total[lower, span]
     fraction = (stack_ampere - total[lower, span]) / step
     difference = first - second

@@ -203,3 +203,11 @@ def test_lo_beyond_a_short_source_sweep_fails():
     amplitude = frontend.lo_with_offset(full, small, stack, 0.0, 0.0)
     assert 0.05 < amplitude < 0.4
     assert frontend.lo_with_offset(short, small, stack, 0.0, 0.0) == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_pair_state_with_sources_split_off_the_sweep_fails():
+    # split by 1 V, both sources are inside the sweep only from 0.5 V up, where the pair already carries less
+    # than the stack: the level lies where one source is off the sweep
+    grid = square_law_grid(threshold=0.6)
+    with pytest.raises(frontend.ModelError, match="leave the pair's 2-D sweep"):
+        frontend.pair_state(grid, 0.0, 0.5e-3, -0.7, 1.0)
