@@ -27,3 +27,13 @@ the capacitance of the sources to ground and to the gates from two held runs, an
 front end at its operating point. The pair is a time-varying conductance along its periodic LO cycle with those
 capacitances. The difference was 0.38 dB at tt_1v80_27 and 0.37 dB at ff_1v62_85 while it was written, and 0.21
 to 0.81 dB over the five corners in the clean-clone CI run of commit f050791.
+
+## Against transients at tt
+
+The model check (doc/model_check.md, `make model-check` on commit 90a4070) shows what is still missing. The
+model's gain falls more slowly with the IF than the transistors' does: 0.49 dB low at 0.5 MHz and 0.99 dB high at
+4 MHz. Scaling the pair's gains in the conversion matrix moves the whole curve without changing its shape, so the
+difference lies in the IF network or in the pair's IF loop, not in the commutation. At -20 dBm the transistors'
+gain is 1.1 dB above its -50 dBm figure and the model misses by 1.48 dB, while the tone has pulled the LO by 75
+kHz. Neither has a fix yet. Both stay inside the model agreement row at 1 MHz and -50 dBm, which is where the row
+is judged.
