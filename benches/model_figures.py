@@ -55,6 +55,17 @@ def element(cell, name, nodes):
     return " ".join([nodes[0], nodes[1], *(["0"] if count == 3 else []), *words[count:]])
 
 
+def chain(cell, prefix, nodes, tag):
+    """Lines for the units prefix1, prefix2, ... of a schematic block in series between two new nodes."""
+    text = (harness.ROOT / "design" / f"{cell}.spice").read_text()
+    count = len(re.findall(rf"(?im)^{prefix}\d+\s", text))
+    if count == 0:
+        raise harness.SimulationError(f"no units {prefix}1... in design/{cell}.spice")
+    joints = [nodes[0], *[f"{tag}_{index}" for index in range(1, count)], nodes[1]]
+    return [f"{prefix}{index}_{tag} {element(cell, f'{prefix}{index}', joints[index - 1:index + 1])}"
+            for index in range(1, count + 1)]
+
+
 def coil(name):
     """The coil instance's parameters in the front end."""
     text = (harness.ROOT / "design" / "frontend.spice").read_text()
@@ -201,7 +212,7 @@ def block_runs(vdd, op, code, lo_hz, rf_hz, if_hz, source_level):
             "* BYPASS", f"vbyp byp 0 dc {ct} ac 1", f"vbyp_n byp_n 0 dc {ct}",
             f"xcb1 {element('som', 'xcb1', ('byp', 'byp_n'))}", f"xcb2 {element('som', 'xcb2', ('byp_n', 'byp'))}",
             "* SOURCE TIE", f"vsa sa 0 dc {source_level} ac 1", f"vsb sb 0 dc {source_level}",
-            f"xrs {element('som', 'xrs', ('sa', 'sb'))}",
+            *chain("som", "xrs", ("sa", "sb"), "tie"),
             f"xcd1 {element('som', 'xcd1', ('sa', 'sb'))}", f"xcd2 {element('som', 'xcd2', ('sb', 'sa'))}",
             "* FOLLOWER", f"vfp fp 0 dc {ct} ac 0.5", f"vfn fn 0 dc {ct} ac 0.5 180", f"vvbn vbn 0 {op['vbn']}",
             "xifbuf fp fn op on vbn vdd 0 ifbuf",
@@ -210,9 +221,9 @@ def block_runs(vdd, op, code, lo_hz, rf_hz, if_hz, source_level):
             "xifbuf_n np nn nop non vbn vdd 0 ifbuf",
             "cnop nop 0 10p", "rnop nop 0 100k", "cnon non 0 10p", "rnon non 0 100k",
             "* ONE LOAD FOR ITS NOISE", "iload 0 lct dc 0 ac 1",
-            f"xra1 {element('som', 'xra1', ('lct', 'lmid'))}", f"xra2 {element('som', 'xra2', ('lmid', 'vdd'))}",
+            *chain("som", "xra", ("lct", "vdd"), "load"),
             "* R_S FOR ITS NOISE", "irs 0 rsa dc 0 ac 1", f"vrsb rsb 0 dc {source_level}",
-            f"xrs_n {element('som', 'xrs', ('rsa', 'rsb'))}"]
+            *chain("som", "xrs", ("rsa", "rsb"), "noisy")]
     lo = ["let ycoil_t = -i(vcoil_t)", "let ytrim = -i(vtop)"]
     rf = ["let ycoil_m = -i(vcoil_m)"]
     at_if = ["let ytrim_if = -i(vtop_if) - i(vbot_if)", "let ybyp = -i(vbyp)", "let zsource = 1 / (-i(vsa))",
@@ -305,10 +316,8 @@ def mismatch(op, stack, source_level):
     lets = []
     for sample in range(1, MISMATCH_SAMPLES + 1):
         body += [f"* SAMPLE {sample}",
-                 f"vla{sample} ct la{sample} 0", f"xra1_{sample} {element('som', 'xra1', (f'la{sample}', f'ma{sample}'))}",
-                 f"xra2_{sample} {element('som', 'xra2', (f'ma{sample}', 'vdd'))}",
-                 f"vlb{sample} ct lb{sample} 0", f"xrb1_{sample} {element('som', 'xrb1', (f'lb{sample}', f'mb{sample}'))}",
-                 f"xrb2_{sample} {element('som', 'xrb2', (f'mb{sample}', 'vdd'))}",
+                 f"vla{sample} ct la{sample} 0", *chain("som", "xra", (f"la{sample}", "vdd"), f"a{sample}"),
+                 f"vlb{sample} ct lb{sample} 0", *chain("som", "xrb", (f"lb{sample}", "vdd"), f"b{sample}"),
                  f"vha{sample} ha{sample} 0 0", f"xm0a_{sample} ld lg ha{sample} 0 {half}",
                  f"vhb{sample} hb{sample} 0 0", f"xm0b_{sample} ld lg hb{sample} 0 {half}",
                  *pair_copy(f"p{sample}", stack)]

@@ -22,7 +22,7 @@ SWEEP_V = 0.8
 # PROBES
 # zero-volt sources in series with the device terminals that the split reads
 TERMINALS = {"lna": {"xm0a": (1, 3), "xm0b": (1, 3)},
-             "som": {"xm1": (1, 3), "xm2": (1, 3), "xra1": (1,), "xrs": (1,)}}
+             "som": {"xm1": (1, 3), "xm2": (1, 3), "xra1": (1,), "xrs1": (1,)}}
 PATHS = {"lna": "xfe.xcore.xlna", "som": "xfe.xcore.xsom"}
 
 
@@ -70,7 +70,7 @@ LETS = [f"id_m0 = {probe('lna', 'xm0a', 1)} + {probe('lna', 'xm0b', 1)}",
         f"is_pair = {probe('som', 'xm1', 3)} + {probe('som', 'xm2', 3)}",
         f"id_diff = {probe('som', 'xm1', 1)} - {probe('som', 'xm2', 1)}",
         f"i_ra = {probe('som', 'xra1', 1)}",
-        f"i_rs = {probe('som', 'xrs', 1)}",
+        f"i_rs = {probe('som', 'xrs1', 1)}",
         "v_lna = v(xfe.rf_lna)",
         "v_ct = v(xfe.ct_p) - v(xfe.ct_n)",
         "v_ctp = v(xfe.ct_p)",
