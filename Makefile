@@ -81,16 +81,38 @@ corners: sequencer deps layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS)
 
 # MATCHING OUTSIDE CI
-# Ten fixed-seed mismatch samples of the gain bench at tt on the extracted core, tabulated in doc/matching.md.
+# Ten fixed-seed mismatch samples of the gain bench on the extracted core at tt and at the LO's worst corner,
+# tabulated in doc/matching_CORNER.md.
 MATCHING_SAMPLES ?= 10
+MATCHING_CORNERS ?= tt_1v80_27 ff_1v62_85
 matching: deps layout
 	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
-	signoff sim $(CONFIG) gain --corner tt_1v80_27 --samples $(MATCHING_SAMPLES) -j $(JOBS) --out build/matching; \
-	[ $$? -le 1 ] || exit 1; \
-	$(PYTHON) scripts/matching_table.py --runs build/matching/spec/gain --corner tt_1v80_27 \
-	  --figures "cg_db lo_mv if_offset_mv code" --netlist "extracted core (build/layout/core.spice)" \
-	  --command "make matching MATCHING_SAMPLES=$(MATCHING_SAMPLES)" --commit "$$commit" \
-	  --output doc/matching.md && cat doc/matching.md
+	for corner in $(MATCHING_CORNERS); do \
+	  signoff sim $(CONFIG) gain --corner $$corner --samples $(MATCHING_SAMPLES) -j $(JOBS) \
+	    --out build/matching/$$corner; \
+	  [ $$? -le 1 ] || exit 1; \
+	  $(PYTHON) scripts/matching_table.py --runs build/matching/$$corner/spec/gain --corner $$corner \
+	    --figures "cg_db lo_mv if_offset_mv code" --netlist "extracted core (build/layout/core.spice)" \
+	    --command "make matching MATCHING_SAMPLES=$(MATCHING_SAMPLES)" --commit "$$commit" \
+	    --output doc/matching_$$corner.md && cat doc/matching_$$corner.md || exit 1; \
+	done
+
+# TRIM CODES OUTSIDE CI
+# The LO's smallest peak and frequency at every trim code at the two hot corners, in doc/trim_codes.md. A code
+# that no corner trims to still shows what the bank's loss costs the LO there.
+CODE_CORNERS ?= ss_1v62_85 ff_1v62_85
+ALL_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+.PHONY: trim-codes
+trim-codes: deps layout
+	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
+	for corner in $(CODE_CORNERS); do \
+	  signoff sim $(CONFIG) lo_code --corner $$corner --samples 0 --at code=$(ALL_CODES) -j $(JOBS) \
+	    --out build/trim_codes/$$corner; \
+	  [ $$? -le 1 ] || exit 1; \
+	done; \
+	$(PYTHON) scripts/codes_table.py --runs build/trim_codes --command "make trim-codes" --commit "$$commit" \
+	  --netlist "extracted core (build/layout/core.spice), the other blocks as schematics" \
+	  --output doc/trim_codes.md $(CODE_CORNERS) && cat doc/trim_codes.md
 
 # Each crossing gets its own run folder, so that its table.md judges that crossing alone. signoff sim
 # exits 1 on a missed row, which still goes into the table, and 2 when it cannot run at all.

@@ -136,13 +136,15 @@ def lo_frequency(vdd, code):
     return oscillator.frequency(time, lo, *SEARCH_WINDOW_S)
 
 
-def search(vdd, report=print):
-    """The trim code whose LO lies nearest 433.92 MHz, from as few runs as the bank's steps allow."""
+def search(vdd, report=print, measure=None):
+    """The trim code whose LO lies nearest 433.92 MHz, from as few runs as the bank's steps allow. measure(code)
+    gives a code's LO frequency, by default from its own search run."""
+    measure = measure or (lambda code: lo_frequency(vdd, code))
     measured = {}
     code = MID_CODE
     for _ in range(MAX_SEARCH_RUNS):
         try:
-            measured[code] = lo_frequency(vdd, code)
+            measured[code] = measure(code)
         except MeasurementError as error:
             if not measured:
                 raise NoOscillation(f"no LO at code {code}: {error}") from None

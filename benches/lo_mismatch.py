@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""LO mismatch bench: smallest differential LO peak at the part's own trimmed code, read in that code's search run."""
+import harness
+from measure import mixer, oscillator
+
+runs = {}
+
+
+def search_run(vdd, code):
+    data = harness.simulate(f"search_code{code}", harness.fixture(vdd, code), harness.SEARCH_STOP_S,
+                            ["lo", "ifd"], [harness.LO_LET, "ifd = v(if_p) - v(if_n)"],
+                            [*harness.LO_SAVES, "v(if_p)", "v(if_n)"])
+    runs[code] = data
+    return oscillator.frequency(data["time"], data["lo"], *harness.SEARCH_WINDOW_S)
+
+
+try:
+    vdd = harness.environment()["vdd"]
+    code, frequency, _ = harness.search(vdd, measure=lambda code: search_run(vdd, code))
+    data = runs[code]
+    time, lo = data["time"], data["lo"]
+    amplitude = oscillator.smallest_peak(time, lo, *harness.SEARCH_WINDOW_S)
+
+    # offsets over the whole LO periods of the window
+    edges = oscillator.crossings(time, lo)
+    edges = edges[(edges >= harness.SEARCH_WINDOW_S[0]) & (edges <= harness.SEARCH_WINDOW_S[1])]
+    if edges.size < 3:
+        raise harness.MeasurementError(f"{edges.size} rising LO crossings in the window, need 3")
+    tank_offset = mixer.average(time, lo, edges[0], edges[-1])
+    if_offset = mixer.average(time, data["ifd"], edges[0], edges[-1])
+except (harness.SimulationError, harness.MeasurementError) as error:
+    harness.fail(error)
+
+print(f"code = {code}")
+print(f"lo_mhz = {frequency / 1e6:.4f}")
+print(f"amp_mv = {amplitude * 1e3:.2f}")
+print(f"tank_offset_mv = {tank_offset * 1e3:.3f}")
+print(f"if_offset_mv = {if_offset * 1e3:.3f}")
