@@ -628,6 +628,9 @@ def page(sheet, pictures, output, root=ROOT):
              "| NF, DSB estimate (dB) | P1dB (dBm) |",
              "|---|---|---|---|---|---|---|---|", *model_rows(sheet.models, corners), "",
              link("model_gain_vs_if", "Conversion gain against IF frequency at every corner, model"), "",
+             "The model's IF response is flatter than the transistors'. Against transients of the whole front end "
+             f"at {TYPICAL} (doc/model_check.md, which names its run) the model read low at 0.5 MHz and high at "
+             "4 MHz of IF, within 1.0 dB, so the curve's slope across the band is the model's alone.", "",
              link("model_compression_tt", f"IF output against input power at {TYPICAL}, model"), "",
              "## Waveforms and sweeps", "",
              f"The LO start-up and IF output are from the lo and gain benches at {TYPICAL}, at the corner's "

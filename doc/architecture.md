@@ -16,16 +16,20 @@ differential, so LO leakage cancels at the input.
 
 ## Operation
 
-- M0a and M0b (nfet_01v8) share source and gate. Each is 25 fingers of 1 um and copies a single such finger, the
-  reference, which carries the 10 uA bench current, so each half carries 0.25 mA. The reference finger is drawn
-  with the halves in the core, and the bias block's cascode holds its drain (ref) near the halves' VDS. Their
-  drains feed the pair's sources sa and sb.
+- M0a and M0b (nfet_01v8) share source and gate. Each is 25 single fingers of 2 um at L 1 um and copies five
+  such fingers, the reference, which carry 52.5 uA from the bias block, so each half carries 0.25 mA. The
+  reference fingers are drawn among the halves in the core, and the bias block's cascode holds their drain (ref)
+  near the halves' VDS. The drains feed the pair's sources sa and sb. The gate area is four times that of
+  1 um by 0.5 um fingers at the same W/L, because the halves' current difference is the IF offset (below).
 - C_diff (cap_mim_m3_1, 15 pF as two anti-parallel halves) ties sa to sb at the LO. Its 41 mS is far above the
   pair's Gm (about 5 to 10 mS), so the pair oscillates as if its sources were joined.
 - Over a LO period the whole RF current flows through whichever pair device is on. Each side's IF current is
-  (eta/pi) i_rf with eta about 0.9, and it flows in its 1.6 kohm res_high_po load (two segments, drawn interleaved with the other load's). The IF is taken differentially at
-  ct_p and ct_n and buffered by nfet source followers into the IF load (10 pF in parallel with 100 kohm on each pin
-  to vss).
+  (eta/pi) i_rf with eta about 0.9, and it flows in its 1.57 kohm res_high_po load. The IF is taken
+  differentially at ct_p and ct_n and buffered by nfet source followers into the IF load (10 pF in parallel with
+  100 kohm on each pin to vss).
+- The loads and R_s are built from one unit, a 314 ohm res_high_po segment (l 1.617 um at the 2.85 um width):
+  five units a load and nine for R_s, drawn in one array. Their ratio is then a count, whatever the contact
+  heads and the body do over corners and temperature.
 - That IF current must return between sa and sb, where the LNA halves are current sources and C_diff is 10.6 kohm
   at 1 MHz. Without a path the pair's duty cycle shifts and cancels it (15 dB lost). R_s (res_high_po, the loads'
   width so the ratio tracks) across C_diff is that path. The IF voltage across R_s still moves the duty cycle
@@ -47,7 +51,10 @@ differential, so LO leakage cancels at the input.
   resonant current would cut R_p by up to a third and the LO with it.
 - Each trim bit is unit MIM, nfet switch, unit MIM across its coil half. The switch channel is held at vss through
   res_high_po (equal R C for every bit, 0.13 to 0.3 us), so the gate sees the full vdd. A switch with its channel at
-  ct would see 0.3 V of gate drive and never turn on.
+  ct would see 0.3 V of gate drive and never turn on. Every bit has 20 um of switch for each unit of MIM, so all
+  bits have the same Q and the bank's loss grows with the code. The cap-low corners trim near the top of the bank,
+  so the switch width is set there (table "LO against trim code" in doc/trim_codes.md). Wider switches than
+  20 um a unit add off capacitance without raising the LO at the trimmed frequency.
 - Every coil is a lumped model outside the core, L in series with R = 2 pi 433.92 MHz L / 10 (design/coil.spice).
   The series-R form carries the DC current of the shunt coil and the tank feed.
 - Test mode is run by the sequencer at 1 MHz. It first strobes the comparator once with the detector disabled
