@@ -14,31 +14,35 @@ import klayout.db as db
 # there. A MIM wider than the generator's 30 um is drawn as equal units of the same total area.
 SIZES = {
     "c_s": {"w": 31.6, "l": 31.6, "count": 2},                    # rf_in to rf_lna
-    "m0": {"w": 1.0, "l": 0.5, "m": 25},                          # each LNA half, single fingers
-    "m_ref": {"w": 1.0, "l": 0.5, "count": 5},                    # mirror reference, separate fingers
+    "m0": {"w": 2.0, "l": 1.0, "m": 25},                          # each LNA half, single fingers
+    "m_ref": {"w": 2.0, "l": 1.0, "count": 5},                    # mirror reference, separate fingers
     "c_gate": {"w": 30.0, "l": 30.0, "count": 3},                 # vg to vss
     "pair": {"w": 300.0, "l": 0.5, "nf": 30, "device": "nfet_01v8_lvt"},  # M1, M2 each
     "c_diff": {"w": 61.2, "l": 61.2},                             # each anti-parallel half
-    "r_s": {"l": 24.03},                                          # res_high_po_2p85
-    "r_load": {"l": 5.766},                                       # each segment of R_A, R_B, res_high_po_2p85
+    "r_unit": {"l": 1.617},                                       # res_high_po_2p85 unit of R_A, R_B and R_s
+    "r_count": {"A": 5, "B": 5, "S": 9},                          # units in series: R_A, R_B, R_s
     "c_byp": {"w": 53.6, "l": 53.6},                              # each anti-parallel half
     "c_tank": {"w": 42.4, "l": 42.4},                             # each coil half
     "trim": [                                                     # bit: MIM side and count a side, switch, R
-        {"c": 12.6, "units": 1, "sw_w": 10, "sw_nf": 2, "r": 620},
-        {"c": 17.9, "units": 1, "sw_w": 20, "sw_nf": 4, "r": 310},
-        {"c": 25.3, "units": 1, "sw_w": 40, "sw_nf": 8, "r": 155},
-        {"c": 25.3, "units": 2, "sw_w": 80, "sw_nf": 16, "r": 77},
+        {"c": 12.6, "units": 1, "sw_w": 20, "sw_nf": 4, "r": 620},
+        {"c": 17.9, "units": 1, "sw_w": 40, "sw_nf": 8, "r": 310},
+        {"c": 25.3, "units": 1, "sw_w": 80, "sw_nf": 16, "r": 155},
+        {"c": 25.3, "units": 2, "sw_w": 160, "sw_nf": 32, "r": 77},
     ],
     "sw_l": 0.15,
 }
 
 # DRAWING CHOICES
-PAIR_UNITS = 6            # units of each pair device, in ABBA order
+PAIR_UNITS = 6            # units of each pair device, in ABBA order, all of one orientation
 LNA_ISLANDS = ["aSbSaSbSa", "bSaSbSaSb", "aSbSaSbSaS"]  # left of the centre reference: drains a, b, sources S
 LNA_GAP = 1.0             # diffusion to diffusion between islands
+# R_A, R_B and R_s units in one row, a dummy at each end. A and B mirror each other about the axis and each of
+# A, B and S has its centroid on it, so a linear gradient moves all three alike; no two neighbours are of one
+# resistor, and the units of each are at most six apart, so the straps stay short.
+R_ORDER = "SBASASBSBSASASBSBAS"
+R_PITCH = 4.5             # unit to unit; the implants of neighbours stay apart
 MIM_MAX = 30.0            # the generator's largest side
 TRIM_SEGMENT = 31.0       # longest body of one trim resistor segment
-GAP = 3.5                 # capm to capm
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
@@ -112,10 +116,9 @@ class Drawing:
         cell = self.devices[key]
         return [s.dbox for s in cell.shapes(self.layer(name)).each() if not s.is_text()]
 
-    def place(self, key, x, y, mirror=False, cell=None, turn=False):
-        """Place a device with its origin at (x, y); mirror flips it left to right, turn by half a turn."""
-        trans = db.DCplxTrans(1, 180, mirror, x, y) if turn else \
-            db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(1, 0, False, x, y)
+    def place(self, key, x, y, mirror=False, cell=None):
+        """Place a device with its origin at (x, y); mirror flips it left to right."""
+        trans = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(1, 0, False, x, y)
         (cell or self.top).insert(db.DCellInstArray(self.devices[key].cell_index(), trans))
         return trans
 
@@ -189,22 +192,17 @@ class Mim:
         m4 = [self.trans * b for b in d.shapes(self.key, "m4")]
         self.top = max((b for b in m4 if b.overlaps(self.capm)), key=lambda b: b.area())
 
-    def via4_top(self, cell=None):
-        t = self.top
-        self.d.cuts("m4", t.left, t.bottom, t.right, t.top, cell or self.cell)
-
 
 class Mos:
     """One nfet placed with its diffusion centred at (x, y). Strips are the source and drain metal1 columns."""
 
-    def __init__(self, d, w, l, nf, x, y, topc=1, botc=1, cell=None, mirror=False, turn=False, device="nfet_01v8"):
+    def __init__(self, d, w, l, nf, x, y, topc=1, botc=1, cell=None, mirror=False, device="nfet_01v8"):
         self.key = Mos.generate(d, w, l, nf, topc, botc, device)
         self.d, self.x, self.y, self.cell, self.mirror = d, x, y, cell, mirror
         d = self.d
         diff = d.shapes(self.key, "diff")[0]
-        probe = (db.DCplxTrans(1, 180, mirror, 0, 0) if turn else
-                 db.DCplxTrans(1, 180, True, 0, 0) if mirror else db.DCplxTrans()) * diff.center()
-        self.trans = d.place(self.key, self.x - probe.x, self.y - probe.y, mirror, self.cell, turn)
+        probe = (db.DCplxTrans(1, 180, True, 0, 0) if mirror else db.DCplxTrans()) * diff.center()
+        self.trans = d.place(self.key, self.x - probe.x, self.y - probe.y, mirror, self.cell)
         self.diff = self.trans * diff
         m1 = [self.trans * b for b in d.shapes(self.key, "m1")]
         self.strips = sorted((b for b in m1 if b.bottom >= self.diff.bottom - 0.01 and b.top <= self.diff.top + 0.01),
@@ -363,7 +361,8 @@ def tank_half(d, cell, x_inner, y_top):
         d.box("m2", riser[0], top_bar.top, riser[1], t_lines[bit][1], cell)
         d.cuts("m1", connector[0] - 0.02, top_bar.top + 0.05, connector[1] + 0.02, top_bar.top + 0.6, cell)
         d.cuts("m1", riser[0], t_lines[bit][0], riser[1], t_lines[bit][1], cell)
-        d.ptap(switch.diff.right + 0.4, y_switch + 0.6, switch.diff.right + 1.0, y_switch + 2.4, cell, metal=False)
+        for x in (switch.diff.left - 1.0, switch.diff.right + 0.4):  # taps on both sides, for the widest (LU.2)
+            d.ptap(x, y_switch + 0.6, x + 0.6, y_switch + 2.4, cell, metal=False)
         # lines to the bias resistors
         a_line = connector[0] - 1.2
         b_line = b_x[1] + 1.2
@@ -416,30 +415,33 @@ def tank_half(d, cell, x_inner, y_top):
 # ANTI-PARALLEL PAIR OF MIM HALVES
 # Left group: top plates on net N, bottom plates on net P; right group mirrored, top on P, bottom on N. So each
 # net carries one half's bottom plate. Top plates reach metal5 tracks in the gaps between rows: P's upper track
-# from a spine on the left, N's lower track from a spine on the right.
+# from a spine on the left, N's lower track from a spine on the right. Units of a half stand two a row, or all in
+# one row.
 GAP_ROWS = 9.0
 
 
-def anti_parallel_width(area):
+def anti_parallel_width(area, one_row=False):
     count, side = mim_units(area)
-    count += count % 2
-    side = round(math.sqrt(area / count), 2)
-    return count, side, 2 * (2 * side + CGAP) + 2 * M3_RIGHT + 1.5 + 2 * 7.0
+    if not one_row:
+        count += count % 2
+        side = round(math.sqrt(area / count), 2)
+    per_row = count if one_row else 2
+    return count, per_row, side, 2 * (per_row * side + (per_row - 1) * CGAP) + 2 * M3_RIGHT + 1.5 + 2 * 7.0
 
 
-def anti_parallel(d, area, x_centre, y_top):
-    count, side, width = anti_parallel_width(area)
-    rows = count // 2
-    x_left = x_centre - (2 * side + CGAP + M3_RIGHT + 0.75)
-    columns = [(x_left, False), (x_left + side + CGAP, False),
-               (x_centre + M3_RIGHT + 0.75 + side + CGAP, True), (x_centre + M3_RIGHT + 0.75, True)]
+def anti_parallel(d, area, x_centre, y_top, one_row=False):
+    count, per_row, side, width = anti_parallel_width(area, one_row)
+    rows = count // per_row
+    x_left = x_centre - (per_row * side + (per_row - 1) * CGAP + M3_RIGHT + 0.75)
+    columns = [(x_left + k * (side + CGAP), False) for k in range(per_row)]
+    columns += [(x_centre + M3_RIGHT + 0.75 + k * (side + CGAP), True) for k in range(per_row)]
     units = {"left": [], "right": []}
     tracks = []
     y = y_top - GAP_ROWS
     for row in range(rows):
         for index, (x, mirror) in enumerate(columns):
             unit = Mim(d, side, x, y - side, mirror)
-            units["left" if index < 2 else "right"].append((row, unit))
+            units["left" if index < per_row else "right"].append((row, unit))
         tracks.append(y)
         y -= side + GAP_ROWS
     y_bottom = y + GAP_ROWS  # capm bottom of the last row
@@ -453,9 +455,9 @@ def anti_parallel(d, area, x_centre, y_top):
     for k, top in enumerate(gaps):
         p_tracks.append((top - 1.0 - 2.4, top - 1.0))
         n_tracks.append((top - GAP_ROWS + 1.0, top - GAP_ROWS + 1.0 + 2.4))
-    for y1, y2 in p_tracks:
+    for y1, y2 in p_tracks[:rows]:  # a P track above each row and an N track below it; others would reach no plate
         d.box("m5", left_edge, y1, right_edge - 5.0, y2)
-    for y1, y2 in n_tracks:
+    for y1, y2 in n_tracks[1:]:
         d.box("m5", left_edge + 5.0, y1, right_edge, y2)
     d.box("m5", left_edge, n_tracks[-1][0], left_edge + 3.0, p_tracks[0][1])
     d.box("m5", right_edge - 3.0, n_tracks[-1][0], right_edge, p_tracks[0][1])
@@ -478,66 +480,132 @@ def anti_parallel(d, area, x_centre, y_top):
             "plane_top": y_top - GAP_ROWS + 0.2, "plane_bottom": y_bottom - 0.2, "y_mid": y_mid}
 
 
+def flank(sign, xs):
+    """An x range (near, far) from the axis, on the side of sign, in increasing order."""
+    return sorted((sign * xs[0], sign * xs[1]))
+
+
+# RESISTOR ARRAY
+# Each resistor's units join in series from left to right (B from right to left, mirroring A), the straps taking
+# turns above and below the row on metal2 tracks that metal1 risers reach. Above: vdd outermost, then the A and B
+# straps (which never overlap) with sb, then the S straps. Below: S, A, then B with sa. ct_p and ct_n drop on
+# metal3 from the first unit of A and of B straight into the bypass planes.
+TRACK, TRACK_PITCH = 1.0, 1.4
+
+
+def resistor_array(d, y_top, x_s, x_vss):
+    order = "D" + R_ORDER + "D"
+    if {k: order.count(k) for k in "ABS"} != SIZES["r_count"]:
+        sys.exit(f"resistor order {R_ORDER} does not give {SIZES['r_count']}")
+    xs = [(k - (len(order) - 1) / 2) * R_PITCH for k in range(len(order))]
+    top = [(y_top - 0.4 - k * TRACK_PITCH - TRACK, y_top - 0.4 - k * TRACK_PITCH) for k in range(3)]
+    tracks = {("top", "vdd"): top[0], ("top", "A"): top[1], ("top", "B"): top[1], ("top", "S"): top[2]}
+    y_r = top[2][0] - 0.5 - 3.09
+    units = [Res(d, 2.85, SIZES["r_unit"]["l"], x, y_r) for x in xs]
+    bottom = [(units[0].box.bottom - 0.5 - k * TRACK_PITCH - TRACK, units[0].box.bottom - 0.5 - k * TRACK_PITCH)
+              for k in range(3)]
+    tracks.update({("bottom", "S"): bottom[0], ("bottom", "A"): bottom[1], ("bottom", "B"): bottom[2]})
+
+    def riser(k, side, track):
+        pad = units[k].top if side == "top" else units[k].bottom
+        y1, y2 = tracks[track]
+        x = xs[k]
+        d.box("m1", x - 0.5, min(pad.center().y, y1), x + 0.5, max(pad.center().y, y2))
+        d.cuts("m1", x - 0.5, y1, x + 0.5, y2)
+
+    ends = {}
+    for kind in "ABS":
+        chain = [k for k, c in enumerate(order) if c == kind][::-1 if kind == "B" else 1]
+        for n in range(1, len(chain)):
+            side = "top" if n % 2 else "bottom"
+            a, b = chain[n - 1], chain[n]
+            y1, y2 = tracks[(side, kind)]
+            d.box("m2", min(xs[a], xs[b]) - 0.5, y1, max(xs[a], xs[b]) + 0.5, y2)
+            riser(a, side, (side, kind))
+            riser(b, side, (side, kind))
+        ends[kind] = (chain[0], chain[-1])  # odd counts: each starts below (ct_p, ct_n, sa), ends above (vdd, sb)
+    # vdd: the last units of A and B
+    a_end, b_end = ends["A"][1], ends["B"][1]
+    riser(a_end, "top", ("top", "vdd"))
+    riser(b_end, "top", ("top", "vdd"))
+    y1, y2 = tracks[("top", "vdd")]
+    d.box("m2", xs[b_end] - 0.5, y1, xs[a_end] + 0.5, y2)
+    d.box("m2", -1.0, y1, 1.0, y_top)
+    d.label("m2", "vdd", 0.0, (y1 + y2) / 2)
+    # sa below on the B track to the left, sb above on the A and B track to the right, each to its side line
+    first, last = ends["S"]
+    riser(first, "bottom", ("bottom", "B"))
+    y1, y2 = tracks[("bottom", "B")]
+    d.box("m2", -x_s[1], y1, xs[first] + 0.5, y2)
+    riser(last, "top", ("top", "B"))
+    y1, y2 = tracks[("top", "B")]
+    d.box("m2", xs[last] - 0.5, y1, x_s[1], y2)
+    # ct_p, ct_n: metal3 down from the first units of A and B
+    ct = {}
+    for kind, net in (("A", "ct_p"), ("B", "ct_n")):
+        pad = units[ends[kind][0]].bottom
+        d.stack("m1", "m3", pad.left + 0.2, pad.bottom + 0.2, pad.right - 0.2, pad.top - 0.2)
+        ct[net] = (pad.left + 0.2, pad.right - 0.2, pad.top - 0.2)
+    # dummies: both ends shorted and on the vss side lines
+    for k, sign in ((0, -1), (len(order) - 1, 1)):
+        r = units[k]
+        d.box("m1", r.top.left, r.bottom.bottom, r.top.right, r.top.top)
+        d.box("m1", min(sign * x_vss[1], r.top.left), y_r - 0.5, max(sign * x_vss[1], r.top.right), y_r + 0.5)
+        x1, x2 = flank(sign, x_vss)
+        d.cuts("m1", x1, y_r - 0.5, x2, y_r + 0.5)
+    return {"bottom": bottom[2][0], "ct": ct, "sa": tracks[("bottom", "B")], "sb": tracks[("top", "B")],
+            "y_r": y_r}
+
+
 def build(folder):
     d = Drawing(folder)
-    _, _, byp_width = anti_parallel_width(SIZES["c_byp"]["w"] * SIZES["c_byp"]["l"])
+    _, _, _, byp_width = anti_parallel_width(SIZES["c_byp"]["w"] * SIZES["c_byp"]["l"])
     x_centre = byp_width / 2 + 8.0
     half = d.layout.create_cell("tank_half")
     info = tank_half(d, half, -x_centre, 0.0)
     d.top.insert(db.DCellInstArray(half.cell_index(), db.DCplxTrans(1, 0, False, 0, 0)))
     d.top.insert(db.DCellInstArray(half.cell_index(), db.DCplxTrans(1, 180, True, 0, 0)))
     x_edge = -info["x_outer"]
+    # Side lines between the bypass and each drain's channel, on metal2 (the trim lines cross on metal1): the
+    # source (sa left, sb right) from R_s down to the pair, and vss from the resistor dummies down to the halves'
+    # supply return, which the pair and the LNA tie onto.
+    x_s = (x_centre - 7.2, x_centre - 6.2)
+    x_vss = (x_centre - 4.7, x_centre - 3.7)
+    half_bottom = half.dbbox().bottom
 
-    # CENTRE-TAP BYPASS AND LOADS
-    byp = anti_parallel(d, SIZES["c_byp"]["w"] * SIZES["c_byp"]["l"], 0.0, -22.0)
+    # LOADS AND SOURCE RESISTOR, THEN THE CENTRE-TAP BYPASS
+    res = resistor_array(d, 0.0, x_s, x_vss)
+    byp = anti_parallel(d, SIZES["c_byp"]["w"] * SIZES["c_byp"]["l"], 0.0, res["bottom"] - 1.0)
+    for net, (x1, x2, y) in res["ct"].items():
+        d.box("m3", x1, byp["plane_top"] - 1.0, x2, y)
     for sign in (-1, 1):  # bottom planes to the centre-tap planes of row B
         x1, x2 = sign * (x_centre + 1.6), sign * (x_centre - 9.5)
         d.box("m3", x1, max(info["y_b_bottom"], byp["plane_bottom"]), x2, min(info["y_b"] + 0.2, byp["plane_top"]))
-    # Two segments a load in ABBA order. Tops carry the ends (ct or vdd), bottoms the mid nodes: rb_mid on
-    # metal1 between the inner pair, ra_mid on metal2 across it.
-    load_l = SIZES["r_load"]["l"]
-    loads = {}
-    for name, x in (("dummy_l", -12.5), ("r_a1", -7.5), ("r_b2", -2.5), ("r_b1", 2.5), ("r_a2", 7.5),
-                    ("dummy_r", 12.5)):
-        loads[name] = Res(d, 2.85, load_l, x, -11.0)
-    top_y = max(r.top.top for r in loads.values())
-    d.box("m1", loads["r_b2"].top.left, top_y + 0.5, loads["r_a2"].top.right, 0.0)
-    for name in ("r_b2", "r_a2"):
-        pad = loads[name].top
-        d.box("m1", pad.left, pad.bottom, pad.right, top_y + 0.5)
-    for name in ("r_a1", "r_b1"):
-        pad = loads[name].top
-        d.stack("m1", "m3", pad.left, pad.bottom, pad.right, pad.top)
-        d.box("m3", pad.left, byp["plane_top"] - 1.0, pad.right, pad.top)
-    pad_b, pad_a = loads["r_b2"].bottom, loads["r_a1"].bottom
-    d.box("m1", pad_b.left, pad_b.bottom, loads["r_b1"].bottom.right, pad_b.top)
-    d.box("m2", pad_a.left, pad_a.bottom, loads["r_a2"].bottom.right, pad_a.top)
-    for name in ("r_a1", "r_a2"):
-        pad = loads[name].bottom
-        d.stack("m1", "m2", pad.left, pad.bottom, pad.right, pad.top)
-    for name, sign in (("dummy_l", -1), ("dummy_r", 1)):
-        r = loads[name]
-        d.box("m1", r.top.left, r.bottom.bottom, r.top.right, r.top.top)
-        tap_x = r.box.center().x + sign * 3.2
-        y = round(r.bottom.center().y, 2)
-        d.ptap(tap_x - 0.3, y - 1.5, tap_x + 0.3, y + 1.5, metal=False)
-        d.box("li", min(tap_x, r.x), y - 0.1, max(tap_x, r.x), y + 0.1)
-    y_low = min(info["y_bottom"], byp["bottom"]) - 8.0
+    for sign in (-1, 1):
+        x1, x2 = flank(sign, x_vss)
+        d.box("m2", x1, res["y_r"] + 0.5, x2, info["y_vss"][0])
+        d.cuts("m1", x1, info["y_vss"][0], x2, info["y_vss"][1])
+        x1, x2 = flank(sign, (x_vss[0], x_centre + 2.0))  # onto the end of the half's return
+        d.box("m1", x1, info["y_vss"][0], x2, info["y_vss"][1])
 
     # CROSS-COUPLED PAIR
+    # Every unit in one orientation, so M1 and M2 have their fingers alike (18 one way, 12 the other). M1's units
+    # take their gate contacts above the row and M2's below, so each gate bar stays on its own side. The tank
+    # buses keep 1.4 um from the bypass planes (capm.11).
     pair = SIZES["pair"]
     finger = pair["w"] / pair["nf"]
     unit_nf = pair["nf"] // PAIR_UNITS
     order = "ABBA" * (PAIR_UNITS // 2)
     pitch = 6.5
-    y_pair = y_low - 8.0
+    buses = {"tank_p": (2.7, 4.6), "sa": (0.3, 2.2), "sb": (-2.2, -0.3), "tank_n": (-4.6, -2.7)}
+    y_pair = byp["plane_bottom"] - 1.4 - buses["tank_p"][1]
     units = []
     for index, kind in enumerate(order):
         x = (index - (len(order) - 1) / 2) * pitch
-        units.append((kind, Mos(d, finger, pair["l"], unit_nf, x, y_pair, topc=1, botc=0, turn=kind == "B",
+        top = kind == "A"
+        units.append((kind, Mos(d, finger, pair["l"], unit_nf, x, y_pair, topc=int(top), botc=int(not top),
                                device=pair["device"])))
     span = (units[0][1].xs[0] - 0.3, units[-1][1].xs[-1] + 0.3)
-    buses = {"tank_p": (2.7, 4.6), "sa": (0.3, 2.2), "sb": (-2.2, -0.3), "tank_n": (-4.6, -2.7)}
     for name, (y1, y2) in buses.items():
         d.box("m2", span[0], y_pair + y1, span[1], y_pair + y2)
     for name in ("sa", "sb"):  # inner nets that benches probe
@@ -549,9 +617,9 @@ def build(folder):
     pads_top = [p for kind, mos in units for p in mos.top_pads]
     pads_bottom = [p for kind, mos in units for p in mos.bottom_pads]
     x_conn = span[1] + 1.5
-    d.box("m1", min(p.left for p in pads_top), pads_top[0].bottom, x_conn + 0.5, pads_top[0].top)  # tank_n gates
+    d.box("m1", min(p.left for p in pads_top), pads_top[0].bottom, x_conn + 0.5, pads_top[0].top)  # M1 gates
     d.box("m1", -x_conn - 0.5, pads_bottom[0].bottom, max(p.right for p in pads_bottom), pads_bottom[0].top)
-    # cross-coupling at the row ends
+    # cross-coupling at the row ends: M2's gates to tank_p on the left, M1's to tank_n on the right
     d.box("m2", -x_conn - 0.5, pads_bottom[0].bottom - 0.3, -x_conn + 0.5, y_pair + buses["tank_p"][1])
     d.box("m2", -x_conn - 0.5, y_pair + buses["tank_p"][0], span[0], y_pair + buses["tank_p"][1])
     d.box("m1", -x_conn - 0.5, pads_bottom[0].bottom - 0.3, -x_conn + 0.5, pads_bottom[0].top)
@@ -560,49 +628,38 @@ def build(folder):
     d.box("m2", span[1], y_pair + buses["tank_n"][0], x_conn + 0.5, y_pair + buses["tank_n"][1])
     d.box("m1", x_conn - 0.5, pads_top[0].bottom, x_conn + 0.5, pads_top[0].top + 0.3)
     d.cuts("m1", x_conn - 0.5, pads_top[0].bottom, x_conn + 0.5, pads_top[0].top + 0.3)
-    # dummies at both ends, every terminal on the substrate tie
+    # substrate tie under the row on metal1, out to the vss side lines; the dummies at both ends sit on it
+    tie = (y_pair - 8.0, y_pair - 7.4)
+    d.ptap(-x_conn - 6.5, tie[0], x_conn + 6.5, tie[1])
+    d.box("m1", -x_vss[1], tie[1] + 0.2, x_vss[1], tie[1] + 0.7)
     for sign in (-1, 1):
+        x1, x2 = flank(sign, x_vss)
+        d.cuts("m1", x1, tie[1] + 0.2, x2, tie[1] + 0.7)
         dummy = Mos(d, finger, pair["l"], unit_nf, sign * (x_conn + 4.5), y_pair, topc=1, botc=0,
                     device=pair["device"])
-        d.box("m1", dummy.xs[0] - 0.145, dummy.ys[1] - 1.0, dummy.xs[-1] + 0.145, dummy.top_pads[0].top)
-        tap_x = sign * (x_conn + 4.5) + sign * 4.0
-        d.ptap(tap_x - 0.4, y_pair - 5.0, tap_x + 0.4, y_pair + 4.0, metal=False)
-        d.box("li", min(tap_x, dummy.xs[0]), dummy.ys[1] - 0.6, max(tap_x, dummy.xs[-1]), dummy.ys[1] - 0.4)
-    d.ptap(-x_conn - 8.9, y_pair - 8.0, x_conn + 8.9, y_pair - 7.4)
-    # drains to the tank nodes through the channels beside the bypass
+        d.box("m1", dummy.xs[0] - 0.145, tie[1] + 0.2, dummy.xs[-1] + 0.145, dummy.top_pads[0].top)
+    # drains on metal3 out to the channels, then metal4 up to the tank nodes
     for sign, name in ((-1, "tank_p"), (1, "tank_n")):
-        y1, y2 = buses[name]
-        x_stack = sign * (x_conn + 0.0)
-        d.stack("m2", "m4", x_stack - 0.5 if sign < 0 else x_stack - 0.5, y_pair + y1, x_stack + 0.5, y_pair + y2)
+        y1, y2 = y_pair + buses[name][0], y_pair + buses[name][1]
         channel = sorted((sign * (x_centre - CHANNEL[0]), sign * (x_centre - CHANNEL[1])))
-        d.box("m4", min(channel[0], x_stack - 0.5), y_pair + y1, max(channel[1], x_stack + 0.5), y_pair + y2)
-        d.box("m4", channel[0], y_pair + y1, channel[1], -0.5)
+        d.stack("m2", "m3", sign * x_conn - 0.5, y1, sign * x_conn + 0.5, y2)
+        d.box("m3", min(channel[0], sign * x_conn), y1, max(channel[1], sign * x_conn), y2)
+        d.stack("m3", "m4", channel[0], y1, channel[1], y2)
+        d.box("m4", channel[0], y1, channel[1], -0.5)
         d.cuts("m4", channel[0], info["y_a"] + 1.0, channel[1], -0.5)
-
-    # SOURCE TIE
-    cdiff = anti_parallel(d, SIZES["c_diff"]["w"] * SIZES["c_diff"]["l"], 0.0, y_pair - 12.0)
+    # R_s's ends from the side lines into the source buses on metal3
     for sign, name in ((-1, "sa"), (1, "sb")):
-        y1, y2 = buses[name]
-        x = sign * 20.0
-        d.stack("m2", "m3", x - 1.0, y_pair + y1, x + 1.0, y_pair + y2)
-        d.box("m3", x - 1.0, cdiff["plane_top"] - 1.0, x + 1.0, y_pair + y2)
-    r_s = Res(d, 2.85, SIZES["r_s"]["l"], -4.0, cdiff["bottom"] - 4.0 - SIZES["r_s"]["l"] / 2 - 4.0)
-    pad = r_s.top
-    d.stack("m1", "m3", pad.left, pad.bottom, pad.right, pad.top)
-    d.box("m3", pad.left, pad.bottom, pad.right, cdiff["plane_bottom"] + 1.0)
-    pad = r_s.bottom
-    d.box("m1", pad.left, pad.bottom, pad.right, pad.top)
-    d.stack("m1", "m2", pad.left, pad.bottom, pad.right, pad.top)
-    d.box("m2", pad.left, pad.bottom, 4.0, pad.top)
-    d.stack("m2", "m3", 2.5, pad.bottom, 4.0, pad.top)
-    d.box("m3", 2.5, pad.bottom, 4.0, cdiff["plane_bottom"] + 1.0)
+        y1, y2 = y_pair + buses[name][0], y_pair + buses[name][1]
+        xs = flank(sign, x_s)
+        d.box("m2", xs[0], y1, xs[1], res[name][1])
+        d.stack("m2", "m3", xs[0], y1, xs[1], y2)
+        d.box("m3", min(xs[0], sign * 20.0), y1, max(xs[1], sign * 20.0), y2)
 
     # LNA HALVES AND MIRROR REFERENCE
     # Islands of single fingers with the five reference fingers between them, one at the centre. Inside an
     # island the drain strips alternate sa and sb; the right side mirrors the left with sa and sb exchanged, so
     # each half gets 25 fingers. Every strip rises above the diffusion to the bus of its net.
     lna = SIZES["m0"]
-    y_lna = r_s.box.bottom - 12.0
     swap = {"a": "b", "b": "a", "S": "S"}
     left = [LNA_ISLANDS[0], "r", LNA_ISLANDS[1], "r", LNA_ISLANDS[2]]
     right = ["".join(swap[c] for c in reversed(part)) if part != "r" else "v" for part in reversed(left)]
@@ -610,6 +667,7 @@ def build(folder):
     parts = [nets[part] if part in "rv" else [nets[c] for c in part] for part in left + ["r"] + right]
     widths = [Mos.width(d, lna["w"], lna["l"], len(part) - 1, topc=0, botc=1) for part in parts]
     x = -(sum(widths) + LNA_GAP * (len(parts) - 1)) / 2
+    y_lna = tie[0] - 0.6 - 6.2 - lna["w"] / 2  # the top bus 0.6 under the pair's tie
     devices = []
     for part, width in zip(parts, widths):
         devices.append((part, Mos(d, lna["w"], lna["l"], len(part) - 1, x + width / 2, y_lna, topc=0, botc=1)))
@@ -629,77 +687,80 @@ def build(folder):
             y1, y2 = lna_buses[net]
             d.box("m1", mos.xs[index] - 0.145, mos.ys[0], mos.xs[index] + 0.145, y2)
             mos.vias({index}, y1, y2)
-    for sign, name in ((-1, "sa"), (1, "sb")):
-        y1, y2 = lna_buses[name]
-        x = sign * 20.0
-        d.stack("m2", "m3", x - 1.0, y1, x + 1.0, y2)
-        d.box("m3", x - 1.0, y1, x + 1.0, cdiff["plane_bottom"] + 1.0)
-    ref_label = (x_first + 2.0, sum(lna_buses["ref"]) / 2)
+    d.label("m2", "ref", x_first + 2.0, sum(lna_buses["ref"]) / 2)
     pads = [pad for _, mos in devices for pad in mos.bottom_pads]
-    bottom_bar = db.DBox(pads[0].left - 0.3, pads[0].bottom, pads[-1].right + 0.3, pads[0].top)
-    d.box("m1", bottom_bar.left, bottom_bar.bottom, bottom_bar.right, bottom_bar.top)
-    # substrate tie under the gate bar, on the supply return through the centre reference's source
-    tie = (bottom_bar.left + 1.5, bottom_bar.bottom - 1.6, bottom_bar.right, bottom_bar.bottom - 1.0)
-    d.ptap(*tie)
-    centre = devices[len(devices) // 2][1]
-    x_vss = centre.xs[1]
-    y_vss_lna = lna_buses["vss"]
-    d.cuts("m1", x_vss - 0.3, tie[3] + 0.2, x_vss + 0.3, tie[3] + 0.7)
+    bar = db.DBox(pads[0].left - 0.3, pads[0].bottom, pads[-1].right + 0.3, pads[0].top)
+    d.box("m1", bar.left, bar.bottom, bar.right, bar.top)
+    # substrate tie under the gate bar, on metal1 out to the vss side lines, and on the centre reference's source
+    tie_lna = (bar.bottom - 2.4, bar.bottom - 1.8)
+    x_tie = (devices[0][1].diff.left - 5.0, devices[-1][1].diff.right + 5.0)
+    d.ptap(x_tie[0], tie_lna[0], x_tie[1], tie_lna[1])
+    d.box("m1", -x_vss[1], tie_lna[1] + 0.2, x_vss[1], tie_lna[1] + 0.7)
+    x_vss_lna = devices[len(devices) // 2][1].xs[1]
+    d.box("m2", x_vss_lna - 0.3, tie_lna[1] + 0.2, x_vss_lna + 0.3, lna_buses["vss"][1])
+    d.cuts("m1", x_vss_lna - 0.3, tie_lna[1] + 0.2, x_vss_lna + 0.3, tie_lna[1] + 0.7)
     for sign, mos in ((-1, devices[0][1]), (1, devices[-1][1])):
+        x1, x2 = flank(sign, x_vss)
+        d.cuts("m1", x1, tie_lna[1] + 0.2, x2, tie_lna[1] + 0.7)
         edge = mos.diff.left - 1.6 if sign < 0 else mos.diff.right + 1.6
         dummy_width = Mos.width(d, lna["w"], lna["l"], 2, topc=0, botc=1)
         dummy = Mos(d, lna["w"], lna["l"], 2, edge + sign * dummy_width / 2, y_lna, topc=0, botc=1)
-        d.box("m1", dummy.xs[0] - 0.145, dummy.bottom_pads[0].bottom, dummy.xs[-1] + 0.145, dummy.ys[1])
-        tap = dummy.diff.left - 1.0 if sign < 0 else dummy.diff.right + 0.4
-        d.ptap(tap, dummy.diff.bottom, tap + 0.6, dummy.diff.top, metal=False)
-        d.box("li", min(tap, dummy.xs[0]), dummy.diff.top - 0.17, max(tap + 0.6, dummy.xs[-1]), dummy.diff.top)
-        lna_edge = max(abs(tap), abs(tap + 0.6), abs(bottom_bar.left))
+        d.box("m1", dummy.xs[0] - 0.145, tie_lna[1] + 0.2, dummy.xs[-1] + 0.145, dummy.ys[1])
+    # sa and sb: metal3 from the pair's source buses through the LNA's down to C_diff
+    for sign, name in ((-1, "sa"), (1, "sb")):
+        d.stack("m2", "m3", sign * 20.0 - 1.0, y_pair + buses[name][0], sign * 20.0 + 1.0, y_pair + buses[name][1])
+        d.stack("m2", "m3", sign * 20.0 - 1.0, lna_buses[name][0], sign * 20.0 + 1.0, lna_buses[name][1])
+    # vg from the gate bar's left end and rf_lna from its bus's right end, down to metal3 routes below the LNA
+    route = (tie_lna[0] - 2.0, tie_lna[0] - 1.0)
+    x_vg = bar.left + 0.6
+    d.box("m1", x_vg - 0.3, bar.bottom - 0.6, x_vg + 0.3, bar.top)
+    d.cuts("m1", x_vg - 0.3, bar.bottom - 0.6, x_vg + 0.3, bar.top)
+    d.box("m2", x_vg - 0.3, route[0], x_vg + 0.3, bar.top)
+    d.stack("m2", "m3", x_vg - 0.3, route[0], x_vg + 0.3, route[1])
+    y1, y2 = lna_buses["rf_lna"]
+    d.stack("m2", "m3", x_last - 0.8, y1, x_last + 0.2, y2)
+    d.box("m3", x_last - 0.8, route[0], x_last + 0.2, y2)
 
-    # SERIES MATCH CAPACITOR: rf_lna on the bottom plane, rf_in on metal5 below the units
-    # Both capacitor banks sit beside R_s and the LNA, clear of C_diff's bottom tracks.
-    y_caps = cdiff["bottom"] - 2.0
+    # BOTTOM ROW: C_GATE, C_DIFF AND C_S
+    # C_diff stands in one row under the LNA, centred; the gate decoupling left of it and the match capacitor right,
+    # all under the tank halves.
+    y_band = half_bottom - 0.6  # capm top of the row
+    cdiff = anti_parallel(d, SIZES["c_diff"]["w"] * SIZES["c_diff"]["l"], 0.0, y_band + GAP_ROWS, one_row=True)
+    for sign in (-1, 1):
+        d.box("m3", sign * 20.0 - 1.0, cdiff["plane_top"] - 1.0, sign * 20.0 + 1.0, y_pair + buses["sa"][1])
+    x_drop = cdiff["right"] + 2.5  # vg and rf_lna come down beside C_diff
+    # series match capacitor: rf_lna on the bottom plane, rf_in on metal5 below the units
     count, side = mim_units(SIZES["c_s"]["w"] * SIZES["c_s"]["l"] * SIZES["c_s"]["count"])
-    x0 = 30.0
-    cs_units = [Mim(d, side, x0 + k * (side + CGAP), y_caps - side) for k in range(count)]
-    cs_left = min(u.m3.left for u in cs_units)
+    x0 = x_drop + 4.0
+    cs_units = [Mim(d, side, x0 + k * (side + CGAP), y_band - side) for k in range(count)]
     cs_right = max(u.m3.right for u in cs_units)
     cs_bottom = min(u.capm.bottom for u in cs_units)
-    d.box("m3", cs_left, cs_bottom - 0.2, cs_right, y_caps + 0.2)
-    y1, y2 = lna_buses["rf_lna"]
-    d.stack("m2", "m3", 22.0, y1, 24.0, y2)
-    d.box("m3", 22.0, y1, 24.0, cs_bottom + 2.0)
-    d.box("m3", 22.0, cs_bottom, cs_left + 1.0, cs_bottom + 2.0)
+    d.box("m3", x_drop, cs_bottom - 0.2, cs_right, y_band + 0.2)
+    d.box("m3", x_last - 0.8, route[0], x_drop + 1.5, route[1])
+    d.box("m3", x_drop, y_band, x_drop + 1.5, route[1])
     y_rf = (cs_bottom - 7.0, cs_bottom - 3.0)
     for unit in cs_units:
         d.box("m4", unit.top.left, y_rf[0], unit.top.right, unit.top.bottom + 1.0)
         d.cuts("m4", unit.top.left, y_rf[0], unit.top.right, y_rf[1])
-    d.box("m5", cs_left, y_rf[0], cs_right, y_rf[1])
-
-    # GATE DECOUPLING: vss on the bottom plane, vg from the top plates through a landing below
-    count = SIZES["c_gate"]["count"]
-    side = SIZES["c_gate"]["w"]
-    x0 = -lna_edge - 4.0 - M3_RIGHT
-    cg_units = [Mim(d, side, x0 - (k + 1) * side - k * CGAP, y_caps - side) for k in range(count)]
+    d.box("m5", x0, y_rf[0], cs_right, y_rf[1])
+    # gate decoupling: vss on the bottom plane, vg from the top plates up to a landing under the tank half
+    count, side = SIZES["c_gate"]["count"], SIZES["c_gate"]["w"]
+    x0 = -x_drop - 4.0 - M3_RIGHT
+    cg_units = [Mim(d, side, x0 - (k + 1) * side - k * CGAP, y_band - side) for k in range(count)]
     cg_left = min(u.m3.left for u in cg_units)
-    cg_right = max(u.m3.right for u in cg_units)
     cg_bottom = min(u.capm.bottom for u in cg_units) - 0.2
-    d.box("m3", cg_left, cg_bottom, cg_right, y_caps + 0.2)
-    y_vg = (cg_bottom - 3.4, cg_bottom - 1.8)
+    d.box("m3", cg_left, cg_bottom, max(u.m3.right for u in cg_units), y_band + 0.2)
+    y_vg = (y_band + 1.0, y_band + 2.4)
     for unit in cg_units:
-        d.box("m4", unit.top.left, y_vg[0], unit.top.right, unit.top.bottom + 1.0)
-    d.stack("m2", "m4", cg_left + 6.0, y_vg[0], cg_right, y_vg[1])
-    x_vg = cg_right - 1.0
-    d.box("m2", x_vg, bottom_bar.bottom - 0.6, cg_right, y_vg[1])
-    d.box("m2", x_vg, bottom_bar.bottom - 0.6, bottom_bar.left + 0.5, bottom_bar.top)
-    d.box("m1", bottom_bar.left, bottom_bar.bottom - 0.6, bottom_bar.left + 0.5, bottom_bar.top)
-    d.cuts("m1", bottom_bar.left, bottom_bar.bottom - 0.6, bottom_bar.left + 0.5, bottom_bar.top, margin_x=0.06)
-    d.label("m2", "ref", *ref_label)
+        d.box("m4", unit.top.left, unit.top.top - 1.0, unit.top.right, y_vg[1])
+    d.box("m4", min(u.top.left for u in cg_units), y_vg[0], -x_drop, y_vg[1])
+    d.stack("m3", "m4", -x_drop - 1.5, y_vg[0], -x_drop, y_vg[1])
+    d.box("m3", -x_drop - 1.5, y_vg[0], -x_drop, route[1])
+    d.box("m3", -x_drop - 1.5, route[0], x_vg + 0.3, route[1])
 
-    # SUPPLY RETURN: metal2 bus along the bottom edge
-    y_bottom = min(tie[1], y_rf[0], y_vg[0]) - 4.0
+    # SUPPLY RETURN: metal1 and metal2 bus along the bottom edge, to the halves' returns at the outer edges
+    y_bottom = min(cdiff["bottom"], y_rf[0], cg_bottom) - 4.0
     vss = (y_bottom, y_bottom + 3.0)
-    d.box("m1", -x_edge, vss[0], x_edge, vss[1])
-    d.box("m2", x_vss - 0.3, vss[0], x_vss + 0.3, y_vss_lna[1])
     d.stack("m1", "m2", -x_edge, vss[0], x_edge, vss[1])
     d.stack("m2", "m3", cg_left, vss[0], cg_left + 4.0, vss[1])
     d.box("m3", cg_left, vss[0], cg_left + 4.0, cg_bottom + 1.0)
@@ -708,9 +769,6 @@ def build(folder):
         d.box("m2", x - 0.5, vss[0], x + 0.5, info["y_vss"][1])
         d.box("m1", x - 0.5, info["y_vss"][0], x + 0.5, info["y_vss"][1])
         d.cuts("m1", x - 0.5, info["y_vss"][0], x + 0.5, info["y_vss"][1])
-        x = sorted((sign * (x_centre + 1.5), sign * (x_centre + 2.5)))
-        d.box("m1", x[0], y_pair - 7.4 + 0.2, x[1], info["y_vss"][1])
-        d.box("m1", sign * x_conn, y_pair - 7.4 + 0.2, sign * (x_centre + 2.0), y_pair - 7.4 + 0.7)
 
     # TRIM LINES ACROSS THE AXIS
     for y1, y2 in info["t_lines"]:
@@ -724,11 +782,10 @@ def build(folder):
         d.label("m5", f"tank_{suffix}", sign * info["tank_units"][1].capm.center().x, tank[3] - 1.0)
     for bit, (y1, y2) in enumerate(info["t_lines"]):
         d.label("m1", f"t{bit}", -x_edge + 1.0, mid(y1, y2))
-    d.label("m1", "vdd", 0.0, -0.5)
     d.label("m2", "vss", 0.0, mid(*vss))
-    d.label("m5", "rf_in", mid(cs_left, cs_right), mid(*y_rf))
-    d.label("m3", "rf_lna", mid(cs_left, cs_right), mid(cs_bottom, y_caps))
-    d.label("m2", "vg", cg_right - 1.5, mid(*y_vg))
+    d.label("m5", "rf_in", mid(cs_units[0].capm.left, cs_right), mid(*y_rf))
+    d.label("m3", "rf_lna", mid(cs_units[0].capm.left, cs_right), mid(cs_bottom, y_band))
+    d.label("m3", "vg", -x_drop - 0.75, mid(*route))
     d.box("boundary", -x_edge, y_bottom, x_edge, 0.0)
     return d, info
 
@@ -772,6 +829,8 @@ if __name__ == "__main__":
     drawing, info = build(out / "devices")
     drawing.layout.write(str(out / "core.gds"))
     print(f"wrote {out / 'core.gds'}")
+    box = drawing.top.dbbox()
+    print(f"core {box.width():.1f} um by {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
     tank, centre_tap = strap_resistance(drawing, info)
     print(f"coil straps a half, pins to the farthest tank MIM unit: tank pin {tank * 1e3:.0f} mohm, "
           f"centre-tap pin {centre_tap * 1e3:.0f} mohm, series {(tank + centre_tap) * 1e3:.0f} mohm (budget 500)")

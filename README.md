@@ -79,9 +79,7 @@ not hold. The noise figure is an estimate from .noise, because ngspice has no pe
 misses the stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB").
 
 Known gaps: the noise figure stretch row is printed unmet, and the model leaves out the LO pulled by a strong
-tone and the gain's rise near -20 dBm. The drawn core
-leaves area unused beside the pair and the LNA, and the pair's dummies reach vss only through their substrate
-ties.
+tone and the gain's rise near -20 dBm.
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 
