@@ -47,8 +47,8 @@ xcb2 ct_n ct_p sky130_fd_pr__cap_mim_m3_1 w=53.6 l=53.6
 * TANK CAPACITORS
 * fixed MIM across each coil half; with the pair, the extracted wiring and mid-scale trim the half resonates at
 * 433.92 MHz at tt
-xct_p tank_p ct_p sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
-xct_n tank_n ct_n sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
+xct_p tank_p ct_p sky130_fd_pr__cap_mim_m3_1 w=41.45 l=41.45
+xct_n tank_n ct_n sky130_fd_pr__cap_mim_m3_1 w=41.45 l=41.45
 xtrim_p tank_p ct_p t0 t1 t2 t3 vss trim_bank
 xtrim_n tank_n ct_n t0 t1 t2 t3 vss trim_bank
 

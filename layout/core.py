@@ -22,7 +22,7 @@ SIZES = {
     "r_unit": {"l": 1.617},                                       # res_high_po_2p85 unit of R_A, R_B and R_s
     "r_count": {"A": 5, "B": 5, "S": 9},                          # units in series: R_A, R_B, R_s
     "c_byp": {"w": 53.6, "l": 53.6},                              # each anti-parallel half
-    "c_tank": {"w": 42.4, "l": 42.4},                             # each coil half
+    "c_tank": {"w": 41.45, "l": 41.45},                             # each coil half
     "trim": [                                                     # bit: MIM side and count a side, switch, R
         {"c": 12.6, "units": 1, "sw_w": 20, "sw_nf": 4, "r": 620},
         {"c": 17.9, "units": 1, "sw_w": 40, "sw_nf": 8, "r": 310},
