@@ -226,6 +226,10 @@ def test_page_names_the_run_and_keeps_its_order():
            "| met |" in text
     assert "![Drawn core](plots/core_layout.png)" in text
     assert "0.200 mm2 with 5.00 pF" in text
+    # the model's IF response carries the model check's caveat right under its curve
+    lines = text.splitlines()
+    curve = lines.index("![Conversion gain against IF frequency at every corner, model](plots/model_gain_vs_if.png)")
+    assert lines[curve + 2].startswith("The model's IF response is flatter than the transistors'.")
 
 
 def png_size(path):
