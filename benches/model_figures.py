@@ -418,6 +418,11 @@ def main():
             p1db, unreached = None, error
         loads, halves, offsets = mismatch(parts["op"], stack, parts["source_level"])
         offset = frontend.if_offset(sweep, network, amplitude, stack, loads, halves, offsets)
+        # each source of the offset on its own, the others held at zero
+        none = np.zeros_like(loads)
+        offset_parts = {name: frontend.if_offset(sweep, network, amplitude, stack, *alone) for name, alone in
+                        (("loads", (loads, none, none)), ("halves", (none, halves, none)),
+                         ("pair", (none, none, offsets)))}
         curve = [20 * math.log10(frontend.conversion_gain(match, path, sources, tank, network, lo_hz + f, lo_hz))
                  for f in IF_CURVE_HZ]
         codes = [frontend.tank_frequency(frontend.Tank(tank.inductance, tank.series_ohm, farad, tank.trim_siemens))
@@ -441,6 +446,10 @@ def main():
           f"{result.return_db:.3f} dB (G {gate * 1e3:.3f} mS, G_s {source * 1e3:.3f} mS)")
     print(f"* model: follower {20 * math.log10(abs(network.at('follower', if_hz))):.3f} dB, load pole "
           f"{20 * math.log10(abs(frontend.load_impedance(network, if_hz)) / network.load_ohm):.3f} dB")
+    print("* model: IF offset sigma from " + ", ".join(f"the {name} alone {np.std(part, ddof=1) * 1e3:.2f} mV"
+                                                    for name, part in offset_parts.items()) +
+          f" (sigma of R_A - R_B {np.std(loads, ddof=1):.1f} ohm, of the halves' difference "
+          f"{np.std(halves, ddof=1) * 1e6:.2f} uA, of the pair's offset {np.std(offsets, ddof=1) * 1e3:.2f} mV)")
     print(f"* model: RF noise factor to the pair {10 * math.log10(parts['noise']['match_factor']):.2f} dB (estimate)")
     print(f"* transistors: {transistors_db:.3f} dB at code {code}, LO {record['lo_peak'] * 1e3:.1f} mV at "
           f"{lo_hz / 1e6:.3f} MHz, IF {if_hz / 1e6:.4f} MHz")

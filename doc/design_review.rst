@@ -301,3 +301,73 @@ separate reader.
      - Tester inputs may change at the clock edge, so hold fails at the fast corner without repair.
      - HOLD_SLACK_MARGIN of 0.1 ns; the flow delays rst_n, test_en and flag.
      - row sequencer_hold_slack (0.177 ns).
+
+Review of the signed-off front end
+----------------------------------
+
+The signed-off tree was read again against its own sign-off run, the matching and crossings tables and the
+failure notes. V1 to V5 are serious, V6 to V9 minor. V1 was confirmed by running the lo bench over 20 mismatch
+samples at ff_1v62_85 before the fix (244.8 to 305.7 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - The LO had 34 mV of margin at ff_1v62_85, and the halves' current mismatch sits across the tank as an
+       IF offset that takes its full size off the smallest peak (sigma 19.9 mV at tt). One of 20 mismatch
+       samples there read below 250 mV.
+     - Halves at four times the gate area (2 um by 1 um fingers); loads and R_s from one 5.73 um unit, which
+       halves the loads' mismatch; trim switches twice as wide and the tank recentred, which lifts the trimmed
+       LO at ff_1v62_85 (failure note "LO under mismatch at the hot, low-supply corner").
+     - Row lo_amplitude_mismatch (lo_mismatch bench, 20 fixed-seed samples at ff_1v62_85, each at its own
+       trimmed code); `make matching` at tt_1v80_27 and ff_1v62_85 (doc/matching_*.md); the model bench prints
+       the offset's sigma from the loads, the halves and the pair alone.
+   * - V2
+     - The noise estimate leaves out the halves and the pair at the IF, takes signal and noise from two pair
+       models, and refers the source to the corner's temperature.
+     - Not taken up yet. The noise figure stays an estimate, printed unmet against the stretch row.
+     - Not covered yet; the work on the noise figure (a complete estimate and a check with the LO running)
+       takes it up.
+   * - V3
+     - The noise failure note names the pair's IF loop as the cost, where the degeneration through R_s is, and
+       the 8 dB row has a floor in this architecture.
+     - Not taken up yet.
+     - Not covered yet; the same work rewrites the note with the floor and three recorded attempts.
+   * - V4
+     - The ratio of R_s to the loads, which holds the pair out of latch, was drawn from unlike segments far apart
+       without dummies, so heads, bodies and gradients moved it.
+     - R_A, R_B and R_s are 5, 5 and 9 units of one segment in one array with end dummies, interleaved with
+       their centroids on the core's axis; the ratio is a count.
+     - signoff/core.toml (DRC, LVS); rows pair_no_latch at every corner and pair_no_latch_mismatch. A gradient
+       across the array is not simulated, because the extraction holds capacitance only.
+   * - V5
+     - The cap-low corners trim near the top of the bank, where every switch loads its coil half and the LO
+       falls with the code; code 15 at ff_1v62_85 read 256 mV.
+     - Switches 20 um a unit of MIM, the tank MIM one bank step smaller (failure note "LO falling with the
+       trim code at the hot corners").
+     - Row lo_amplitude_top_code (code 15 at ff_1v62_85, at least 275 mV); `make trim-codes` records every
+       code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
+   * - V6
+     - The pair's units sat in two orientations, so any direction-dependent asymmetry became a pair offset.
+     - Every unit in one orientation.
+     - signoff/core.toml LVS; the core picture (doc/plots/core_layout.png).
+   * - V7
+     - The datasheet's model gain against IF had no caveat, while the model check found it 0.49 dB low at
+       0.5 MHz and 0.99 dB high at 4 MHz.
+     - The caveat stands under the curve.
+     - tests/test_datasheet.py checks that the page carries it.
+   * - V8
+     - The sign-off cost 166 CPU-minutes, about an hour and a half on a machine of two cores, and grows with
+       every row.
+     - .ci/run prints its wall and CPU time; benches reach their figures with fewer and shorter transients,
+       and the tank-lead fault is aimed at the one-run top-code bench.
+     - The clean-clone CI run's printed wall and CPU time.
+   * - V9
+     - The plan's text lagged the design (one reference finger at 10 uA).
+     - doc/architecture.md follows the design.
+     - doc/architecture.md.
