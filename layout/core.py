@@ -19,7 +19,7 @@ SIZES = {
     "c_gate": {"w": 30.0, "l": 30.0, "count": 3},                 # vg to vss
     "pair": {"w": 300.0, "l": 0.5, "nf": 30, "device": "nfet_01v8_lvt"},  # M1, M2 each
     "c_diff": {"w": 61.2, "l": 61.2},                             # each anti-parallel half
-    "r_unit": {"l": 1.617},                                       # res_high_po_2p85 unit of R_A, R_B and R_s
+    "r_unit": {"w": 5.73, "l": 4.356},                            # res_high_po_5p73 unit of R_A, R_B and R_s
     "r_count": {"A": 5, "B": 5, "S": 9},                          # units in series: R_A, R_B, R_s
     "c_byp": {"w": 53.6, "l": 53.6},                              # each anti-parallel half
     "c_tank": {"w": 41.45, "l": 41.45},                             # each coil half
@@ -40,7 +40,7 @@ LNA_GAP = 1.0             # diffusion to diffusion between islands
 # A, B and S has its centroid on it, so a linear gradient moves all three alike; no two neighbours are of one
 # resistor, and the units of each are at most six apart, so the straps stay short.
 R_ORDER = "SBASASBSBSASASBSBAS"
-R_PITCH = 4.5             # unit to unit; the implants of neighbours stay apart
+R_PITCH = 7.0             # unit to unit, 0.87 um between the neighbours' rpm (rpm.2 asks 0.84)
 MIM_MAX = 30.0            # the generator's largest side
 TRIM_SEGMENT = 31.0       # longest body of one trim resistor segment
 ROOT = Path(__file__).resolve().parent.parent
@@ -251,12 +251,10 @@ class Mos:
 
 
 class Res:
-    """A poly resistor body of the kit's width, placed with its centre at (x, y)."""
+    """A poly resistor body of one of the kit's widths (0.35 to 5.73 um), placed with its centre at (x, y)."""
 
     def __init__(self, d, width, length, x, y, cell=None):
-        name = {0.35: "0p35", 2.85: "2p85"}[width]
-        self.key = d.need(f"res{name}_{length:g}".replace(".", "p"), f"sky130_fd_pr__res_high_po_{name}",
-                          l=length, guard=0)
+        self.key = Res.generate(d, width, length)
         self.d, self.x, self.y, self.cell = d, x, y, cell
         d = self.d
         poly = d.shapes(self.key, "poly")[0]
@@ -264,6 +262,17 @@ class Res:
         pads = sorted((self.trans * b for b in d.shapes(self.key, "m1")), key=lambda b: b.center().y)
         self.bottom, self.top = pads[0], pads[-1]
         self.box = self.trans * self.d.devices[self.key].dbbox()
+
+    @staticmethod
+    def generate(d, width, length):
+        name = f"{width:.2f}".replace(".", "p")
+        return d.need(f"res{name}_{length:g}".replace(".", "p"), f"sky130_fd_pr__res_high_po_{name}",
+                      l=length, guard=0)
+
+    @staticmethod
+    def height(d, width, length):
+        """Outline height of a unit, generating it on first use."""
+        return d.devices[Res.generate(d, width, length)].dbbox().height()
 
 
 # TANK HALF
@@ -500,8 +509,9 @@ def resistor_array(d, y_top, x_s, x_vss):
     xs = [(k - (len(order) - 1) / 2) * R_PITCH for k in range(len(order))]
     top = [(y_top - 0.4 - k * TRACK_PITCH - TRACK, y_top - 0.4 - k * TRACK_PITCH) for k in range(3)]
     tracks = {("top", "vdd"): top[0], ("top", "A"): top[1], ("top", "B"): top[1], ("top", "S"): top[2]}
-    y_r = top[2][0] - 0.5 - 3.09
-    units = [Res(d, 2.85, SIZES["r_unit"]["l"], x, y_r) for x in xs]
+    unit = SIZES["r_unit"]
+    y_r = top[2][0] - 0.5 - Res.height(d, unit["w"], unit["l"]) / 2
+    units = [Res(d, unit["w"], unit["l"], x, y_r) for x in xs]
     bottom = [(units[0].box.bottom - 0.5 - k * TRACK_PITCH - TRACK, units[0].box.bottom - 0.5 - k * TRACK_PITCH)
               for k in range(3)]
     tracks.update({("bottom", "S"): bottom[0], ("bottom", "A"): bottom[1], ("bottom", "B"): bottom[2]})
@@ -546,7 +556,7 @@ def resistor_array(d, y_top, x_s, x_vss):
         pad = units[ends[kind][0]].bottom
         d.stack("m1", "m3", pad.left + 0.2, pad.bottom + 0.2, pad.right - 0.2, pad.top - 0.2)
         ct[net] = (pad.left + 0.2, pad.right - 0.2, pad.top - 0.2)
-    # dummies: both ends shorted and on the vss side lines
+    # dummies: both ends shorted, under the vss side lines and tied to them
     for k, sign in ((0, -1), (len(order) - 1, 1)):
         r = units[k]
         d.box("m1", r.top.left, r.bottom.bottom, r.top.right, r.top.top)

@@ -27,7 +27,7 @@ differential, so LO leakage cancels at the input.
   (eta/pi) i_rf with eta about 0.9, and it flows in its 1.57 kohm res_high_po load. The IF is taken
   differentially at ct_p and ct_n and buffered by nfet source followers into the IF load (10 pF in parallel with
   100 kohm on each pin to vss).
-- The loads and R_s are built from one unit, a 314 ohm res_high_po segment (l 1.617 um at the 2.85 um width):
+- The loads and R_s are built from one unit, a 314 ohm res_high_po segment (l 4.356 um at the 5.73 um width):
   five units a load and nine for R_s, drawn in one array. Their ratio is then a count, whatever the contact
   heads and the body do over corners and temperature.
 - That IF current must return between sa and sb, where the LNA halves are current sources and C_diff is 10.6 kohm
@@ -103,28 +103,33 @@ differential, so LO leakage cancels at the input.
 
 The core (lna and som with both trim banks) is drawn by layout/core.py, which places the kit's device
 generators from Magic and wires them with klayout.db. `make layout` writes build/layout/core.gds, our own
-capacitance extraction build/layout/core.spice and the picture doc/plots/core_layout.png. The core is 555.7 um
-by 179.8 um, 0.0999 mm2 (layout/core.py prints it): the two tank halves along the top edge, the resistor array,
+capacitance extraction build/layout/core.spice and the picture doc/plots/core_layout.png. The core is 553.0 um
+by 179.2 um, 0.0991 mm2 (layout/core.py prints it): the two tank halves along the top edge, the resistor array,
 C_byp, the pair and the LNA down the axis between them, and C_gate, C_diff and C_s in one row along the bottom.
 
-- R_A, R_B and R_s are 5, 5 and 9 units of one res_high_po_2p85 segment (l 1.617 um) in one row at the top of
-  the axis, in the order S B A S A S B S B S A S A S B S B A S with a dummy at each end. A and B mirror each
-  other about the axis and all three have their centroid on it, so a linear gradient moves them alike; no two
-  neighbours belong to one resistor. Metal2 straps above and below the row join each resistor's units in series.
-  ct_p and ct_n drop on metal3 into the bypass planes, and vdd leaves at the top edge.
+- R_A, R_B and R_s are 5, 5 and 9 units of one res_high_po_5p73 segment (l 4.356 um) in one row at the top of
+  the axis, in the order S B A S A S B S B S A S A S B S B A S with a dummy at each end. The units stand at a
+  7.0 um pitch, which keeps the rpm spacing between neighbours, so the row is 146.1 um wide and 17.5 um tall
+  with its straps. A and B mirror each other about the axis and all three have their centroid on it, so a
+  linear gradient moves them alike; no two neighbours belong to one resistor. Metal2 straps above and below the
+  row join each resistor's units in series. ct_p and ct_n drop on metal3 into the bypass planes, and vdd leaves
+  at the top edge.
+- The straps, risers and vias add about 26 ohm to R_A and to R_B and 38 ohm to R_s (1.6% and 1.4%), estimated
+  from the drawn lengths and the kit's sheet and via resistances in Magic. The capacitance-only extraction leaves
+  them out. They are equal for A and B, and they move R_s / R_A by 0.3%.
 - The pair is twelve units in ABBA order about the core's axis, all in one orientation, so M1 and M2 each have
   18 fingers one way and 12 the other. M1's gate contacts are above the row and M2's below.
 - The LNA is one diffusion in six islands of 8, 8, 9, 9, 8 and 8 fingers (2 um by 1 um), with the five
   reference fingers between the islands and one at the centre, and dummies at both ends.
 - Every dummy (resistor array, pair and LNA) is tied to vss by metal: metal2 lines beside the bypass run from the
   resistor array down to the tank halves' supply return, and the pair's and the LNA's substrate ties join them
-  on metal1.
+  on metal1. The array's end dummies lie under those lines and reach them through via1.
 - C_diff and C_byp are anti-parallel halves, so sa, sb, ct_p and ct_n each carry one bottom plate. C_byp stands
   in two rows under the resistor array, C_diff in one row under the LNA.
 - The two tank halves with their trim banks are one cell, mirrored, so tank_p and tank_n route as a pair. The
   coil pins are on metal5 at the top edge beside their capacitors. Each trim switch has a substrate tap on both
   sides, because the widest (160 um as 32 fingers) is too long for one.
-- The straps from the coil pins to the tank MIM and trim bank come to at most 0.195 ohm a half (layout/core.py
+- The straps from the coil pins to the tank MIM and trim bank come to at most 0.193 ohm a half (layout/core.py
   prints it from the drawn widths and lengths), against a budget of 0.5 ohm. The coil model carries 0.2 ohm in
   its lead, because the extraction is capacitance only.
 
