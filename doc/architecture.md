@@ -30,6 +30,13 @@ differential, so LO leakage cancels at the input.
 - The loads and R_s are built from one unit, a 314 ohm res_high_po segment (l 4.356 um at the 5.73 um width):
   five units a load and nine for R_s, drawn in one array. Their ratio is then a count, whatever the contact
   heads and the body do over corners and temperature.
+- The IF loop carries the DC mismatch as well. The loads' difference, the halves' current difference and the pair's
+  offset sit across the centre taps as an IF offset, and because each coil half carries its own side's DC, the same
+  offset lies across the tank and comes off the smallest half-cycle peak of the LO. The model bench at tt on the
+  schematic of commit 27eb929 gives a sigma of 6.9 mV over its 20 fixed-seed samples: 4.6 mV from the loads alone,
+  4.9 mV from the halves and 1.4 mV from the pair. The same split on the schematic of commit a748b8a, before the
+  halves and the loads were enlarged, gave 19.7 mV, 14.2 mV of it from the halves. The halves' gate area and the
+  loads' unit width are set by this, and the row lo_amplitude_mismatch holds the LO with it at ff_1v62_85.
 - That IF current must return between sa and sb, where the LNA halves are current sources and C_diff is 10.6 kohm
   at 1 MHz. Without a path the pair's duty cycle shifts and cancels it (15 dB lost). R_s (res_high_po, the loads'
   width so the ratio tracks) across C_diff is that path. The IF voltage across R_s still moves the duty cycle
