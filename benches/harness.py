@@ -12,9 +12,10 @@ from measure import MeasurementError, mixer, oscillator, waveform  # noqa: E402
 
 TARGET_HZ = 433.92e6
 ENABLE_S = 10e-9
-# signoff sim --at step_ps=N runs the front end on another step limit, to compare steps. Sign-off runs set no
-# step_ps and keep the default.
-STEP_S = float(os.environ.get("SIGNOFF_STEP_PS", 23)) / 1e12
+# The trapezoidal rule reads the LO 0.056% low at 30 ps ((w h)^2/12), against 0.033% at 23 ps, and no corner's
+# gain moved by more than 0.04 dB (failure note "Front-end step limit"). signoff sim --at step_ps=N runs another
+# step, to compare steps; sign-off runs set no step_ps.
+STEP_S = float(os.environ.get("SIGNOFF_STEP_PS", 30)) / 1e12
 IMBALANCE_A = 0.33e-6
 IMBALANCE_HOLD_S = 0.6e-6
 # The window opens 0.4 us after the slowest start of the four corners (0.70 us, ss_1v62_85). In the lo records

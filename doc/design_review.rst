@@ -125,12 +125,13 @@ Minor findings
      - Save only the nets that each bench reads.
      - CI prints its wall time; every bench saves only the vectors it reads.
    * - T7
-     - Every front-end run uses a 23 ps trapezoidal step, which reads the LO about 0.03% low ((w h)^2/12), so
+     - Every front-end run uses a 30 ps trapezoidal step, which reads the LO about 0.06% low ((w h)^2/12), so
        each trim error figure carries that bias.
-     - None. The bias is 0.03% against a 1% limit, and the search, the tone and the record share the one
-       step, so the IF still sits at 1 MHz. A longer step would quadruple the bias.
-     - An 11.5 ps run of the tt search at code 8 read 0.024% higher (failure note "Self-test and gain
-       benches over their five-minute run time").
+     - None. The bias is 0.06% against a 1% limit, and the search, the tone and the record share the one
+       step, so the IF still sits at 1 MHz. A 46 ps step would more than double the bias.
+     - An 11.5 ps run of the tt search at code 8 read 0.024% higher than 23 ps (failure note "Self-test and
+       gain benches over their five-minute run time"); 30 ps read 0.023% lower than 23 ps at tt_1v80_27 and
+       ff_1v62_85, with the same trim codes (failure note "Front-end step limit").
 
 Review of the first circuit on transistors
 ------------------------------------------

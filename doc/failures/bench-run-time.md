@@ -41,7 +41,8 @@ lo_drift_pct (now 1.5 to 2.5 us against 2.5 to 3.5 us) by under 0.00002%. The ga
 A longer fixed step would have cut every front-end run, but it moves the LO. Halving the step to 11.5 ps raised
 the LO of the tt search run at code 8 from 433.910 MHz to 434.012 MHz (0.024%) with the amplitude unchanged
 (327.3 and 327.2 mV). The trapezoidal rule reads an LC period long by about (w h)^2/12, which is 0.03% at 23 ps
-and four times that at 46 ps, so the step stays at 23 ps (design review T7).
+and four times that at 46 ps, so the step stays at 23 ps (design review T7). It was later lengthened to 30 ps
+after a comparison on the benches (failure note "Front-end step limit").
 
 ## In CI
 

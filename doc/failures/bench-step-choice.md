@@ -1,0 +1,60 @@
+# Front-end step limit
+
+Every front-end transient runs on a fixed step limit, which sets most of its cost. At 23 ps a 1.4 us search run
+took about 55 s and a 3 us record about 2 minutes, and the gain, lo, trim and model benches each ran two to four
+search runs a corner. The step only moves the figures through the trapezoidal rule, which reads an LC period long
+by about (w h)^2/12 (0.033% at 23 ps, 0.056% at 30 ps, 0.13% at 46 ps), so we compared steps on the benches
+themselves.
+
+## Comparison
+
+The gain, lo and trim benches ran at tt_1v80_27 and ff_1v62_85 on commit 08f8268, with everything but the step
+equal, by `signoff sim signoff/downmix.toml BENCH --corner CORNER --samples 0 --at step_ps=N` (23 ps without
+`--at`), three runs at a time. CPU is user and system time of each `signoff sim` from bash's `time`.
+
+| corner | step | code | cg_db | lo_mv (gain) | amp_mv (lo) | start_us | f_mhz | error_pct | CPU gain, lo, trim |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 23 ps | 8 | 9.335 | 311.4 | 317.53 | 0.2091 | 435.44 | 0.3507 | 219, 208, 231 s |
+| tt_1v80_27 | 30 ps | 8 | 9.301 | 311.4 | 317.45 | 0.2114 | 435.34 | 0.3278 | 190, 163, 164 s |
+| tt_1v80_27 | 35 ps | 8 | 9.400 | 311.3 | 317.39 | 0.2114 | 435.26 | 0.3079 | 136, 149, 160 s |
+| tt_1v80_27 | 46 ps | 8 | 9.495 | 311.1 | 317.21 | 0.2115 | 435.02 | 0.2532 | 115, 103, 99 s |
+| ff_1v62_85 | 23 ps | 12 | 7.695 | 279.1 | 284.15 | 0.2437 | 434.62 | 0.1619 | 275, 295, 269 s |
+| ff_1v62_85 | 30 ps | 12 | 7.727 | 279.0 | 284.09 | 0.2437 | 434.52 | 0.1391 | 232, 204, 196 s |
+| ff_1v62_85 | 35 ps | 12 | 7.768 | 278.9 | 284.02 | 0.2437 | 434.44 | 0.1191 | 180, 197, 187 s |
+| ff_1v62_85 | 46 ps | 12 | 7.765 | 278.8 | 283.86 | 0.2438 | 434.20 | 0.0646 | 134, 127, 121 s |
+
+We held a step to these tolerances against 23 ps: the same trim code, the gain within 0.05 dB, the smallest LO
+peak within 1% and the trim error within 0.1 percentage point. The code and the LO peak hold at every step. The
+trim error falls by 0.023 points at 30 ps and 0.097 points at 46 ps, as the bias predicts. The gain moves by
+0.065 and 0.073 dB at 35 ps and by 0.16 dB at tt at 46 ps, so only 30 ps meets every tolerance.
+
+The gain does not move smoothly with the step. At tt it read 9.362, 9.279 and 9.251 dB at 22, 25 and 28 ps, so
+25 and 28 ps would have failed the 0.05 dB tolerance where 30 ps passed. We therefore ran the gain bench at the
+other three corners as well.
+
+| corner | cg_db at 23 ps | cg_db at 30 ps | change | CPU at 23 and 30 ps |
+|---|---|---|---|---|
+| tt_1v80_27 | 9.335 | 9.301 | -0.034 dB | 219, 190 s |
+| ss_1v62_m40 | 10.680 | 10.655 | -0.025 dB | 323, 237 s |
+| ss_1v62_85 | 8.968 | 8.989 | +0.021 dB | 333, 245 s |
+| ff_1v98_m40 | 9.578 | 9.539 | -0.039 dB | 323, 237 s |
+| ff_1v62_85 | 7.695 | 7.727 | +0.032 dB | 275, 232 s |
+
+## Cause of the scatter
+
+The scatter comes from ngspice's default reltol of 1e-3, not from the step. ngspice accepts a time point once no
+node moves by more than reltol times its voltage between Newton iterations, which is 1 to 2 mV on these nodes
+against an IF of about 6 mV peak. With `[spice] options = "reltol=1e-4"` in a
+configuration outside signoff/ that includes signoff/downmix.toml, the gain bench at tt read 9.460 dB at 23, 28,
+30 and 35 ps and 9.461 dB at 46 ps, and took 244 s at 23 ps and 109 s at 46 ps.
+
+The sign-off's gain figures therefore carry about 0.1 dB of solver error at the default reltol (9.335 against
+9.460 dB at tt), far inside the 1.7 dB margin of the gain row. A tighter reltol with a 46 ps step would make the
+gain independent of the step at less CPU than today, but it moves every gain figure by about 0.1 dB and the trim
+error by 0.1 point, so it is left for a separate decision.
+
+## Choice
+
+The front end runs at 30 ps. The LO reads 0.056% low there (0.023% below 23 ps), which the trim error carries
+against its 1% limit. The search, the tone and the record still share the one step, so the IF stays at 1 MHz
+(design review T7). The lo bench's start-up moved from 0.2091 to 0.2114 us at tt.
