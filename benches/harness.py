@@ -25,6 +25,9 @@ SEARCH_WINDOW_S = (1.1e-6, 1.4e-6)
 MID_CODE = 8
 NOMINAL_STEP = 0.012
 MAX_SEARCH_RUNS = 6
+# A code within a quarter step of the target is taken without running its neighbour. The neighbour could only be
+# nearer where the bank's step on that side is under half the estimate.
+EARLY_STOP_FRACTION = 0.5
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|could not find", re.I | re.M)
@@ -139,13 +142,23 @@ def lo_frequency(vdd, code):
     return oscillator.frequency(time, lo, *SEARCH_WINDOW_S)
 
 
-def search(vdd, report=print):
-    """The trim code whose LO lies nearest 433.92 MHz, from as few runs as the bank's steps allow."""
+def local_step(measured, code):
+    """Fractional LO step per code near code, from the nearest other measured code, else the nominal step."""
+    others = [c for c in measured if c != code]
+    if not others:
+        return NOMINAL_STEP
+    toward = 1 if measured[code] >= TARGET_HZ else -1
+    other = min(others, key=lambda c: (abs(c - code), (c - code) * toward < 0))
+    return abs(measured[code] - measured[other]) / abs(code - other) / TARGET_HZ
+
+
+def nearest_code(measure, report=print):
+    """The trim code whose LO lies nearest 433.92 MHz, from as few calls of measure(code) as the bank allows."""
     measured = {}
     code = MID_CODE
     for _ in range(MAX_SEARCH_RUNS):
         try:
-            measured[code] = lo_frequency(vdd, code)
+            measured[code] = measure(code)
         except MeasurementError as error:
             if not measured:
                 raise NoOscillation(f"no LO at code {code}: {error}") from None
@@ -153,11 +166,18 @@ def search(vdd, report=print):
         report(f"* code {code}: {measured[code] / 1e6:.3f} MHz")
         above = [c for c, f in measured.items() if f >= TARGET_HZ]
         below = [c for c, f in measured.items() if f < TARGET_HZ]
+
+        # STOP
         # more code is more capacitance, so a lower LO
         if above and below and min(below) - max(above) == 1:
             break
         if not below and max(measured) == 15 or not above and min(measured) == 0:
             break
+        best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
+        if abs(measured[best] / TARGET_HZ - 1) <= EARLY_STOP_FRACTION * local_step(measured, best) / 2:
+            break
+
+        # NEXT CODE
         codes = sorted(measured)
         if len(codes) >= 2:
             low, high = (max(above), min(below)) if above and below else (codes[0], codes[-1])
@@ -176,6 +196,11 @@ def search(vdd, report=print):
         code = step
     best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
     return best, measured[best], measured
+
+
+def search(vdd, report=print):
+    """Trim search on the front end, one LO run a code."""
+    return nearest_code(lambda code: lo_frequency(vdd, code), report)
 
 
 # CONVERSION GAIN RECORD

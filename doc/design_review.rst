@@ -108,7 +108,7 @@ Minor findings
      - det bench.
    * - m6
      - CPU: every ngspice call pays the kit load, trim searches repeat.
-     - signoff loads the kit once; the search takes two to four runs of 1.4 us.
+     - signoff loads the kit once; the search takes one to four runs of 1.4 us.
      - CI prints its wall time.
    * - T4
      - An offset source in series between lodet and strongarm is an ideal source between blocks.

@@ -58,3 +58,31 @@ error by 0.1 point, so it is left for a separate decision.
 The front end runs at 30 ps. The LO reads 0.056% low there (0.023% below 23 ps), which the trim error carries
 against its 1% limit. The search, the tone and the record still share the one step, so the IF stays at 1 MHz
 (design review T7). The lo bench's start-up moved from 0.2091 to 0.2114 us at tt.
+
+## Trim search
+
+The search starts at code 8 and stopped only when two adjacent codes bracketed 433.92 MHz or the target lay off
+an end of the bank, so most corners took three runs. It now also stops when the nearest code measured lies within
+a quarter of the local step from the target. The local step is read from the nearest other measured code, or is
+the nominal 1.2% while only one code is measured. A neighbour can then be nearer only where its own step is under
+half of that estimate. The bank's bits are MIM areas in ratios within 1% of binary, and its step changes across
+the bank mainly because f goes as the inverse square root of C, so a step under half its estimate would mean a
+broken bit. On a bank of 1.1% steps with one step at half the others, a sweep of 4965 target positions and
+places of the odd step gave a farther code once. With the odd step at 0.6 or 1.8 times the others it never did,
+which the unit tests check.
+
+The 23 ps trim runs above show what the rule saves. The estimated step is the one the rule reads at the code it
+stops on, and the actual step is to the neighbour on the target's side.
+
+| corner | codes run before | codes run now | distance at the stop | estimated step | actual step |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 8, 9 | 8, 9 | (bracket) | | 1.12% |
+| ss_1v62_m40 | 8, 5, 6 | 8, 5 | 0.18% | 1.44% | 1.43% |
+| ss_1v62_85 | 8, 4, 5 | 8, 4, 5 | (bracket) | | 1.31% |
+| ff_1v98_m40 | 8, 13, 12 | 8, 13 | 0.06% | 1.18% | 0.99% |
+| ff_1v62_85 | 8, 12, 13 | 8, 12 | 0.16% | 1.19% | 0.97% |
+
+tests/test_trim_search.py runs the search on a frequency for each code in place of ngspice: banks of equal steps
+with the target at several places between codes, a bank with one odd step, the target at and beyond either end,
+and no LO at the first code (NoOscillation, which the lo bench reports as a dead LO) or at a later one (a
+failure).
