@@ -137,9 +137,9 @@ def lo_record(name, vdd, code, stop, imbalance=True):
     return data["time"], data["lo"]
 
 
-def lo_frequency(vdd, code):
-    time, lo = lo_record(f"search_code{code}", vdd, code, SEARCH_STOP_S)
-    return oscillator.frequency(time, lo, *SEARCH_WINDOW_S)
+def lo_frequency(vdd, code, stop=SEARCH_STOP_S, window=SEARCH_WINDOW_S, name="search"):
+    time, lo = lo_record(f"{name}_code{code}", vdd, code, stop)
+    return oscillator.frequency(time, lo, *window)
 
 
 def local_step(measured, code):

@@ -86,3 +86,21 @@ tests/test_trim_search.py runs the search on a frequency for each code in place 
 with the target at several places between codes, a bank with one odd step, the target at and beyond either end,
 and no LO at the first code (NoOscillation, which the lo bench reports as a dead LO) or at a later one (a
 failure).
+
+## Span runs of the trim bench
+
+The trim bench also runs codes 0 and 15, only to print the bank's span (design review R2), and these runs took
+half of its CPU. They now stop at 0.9 us and read the LO over 0.6 to 0.9 us. The LO at code 15, ss_1v62_85, the
+latest to start, reaches 99% of its amplitude at 0.42 us. Read from the 1.4 us code 0 and 15 runs of the trim
+bench at 23 ps (commit 08f8268), the shorter window moves each end and the span by no more than this:
+
+| corner | code 0 | code 15 | span_pct, 1.1 to 1.4 us | span_pct, 0.6 to 0.9 us |
+|---|---|---|---|---|
+| tt_1v80_27 | -0.012% | -0.004% | 21.563 | 21.553 |
+| ss_1v62_m40 | -0.022% | -0.007% | 22.359 | 22.340 |
+| ss_1v62_85 | -0.022% | -0.004% | 22.044 | 22.023 |
+| ff_1v98_m40 | -0.005% | -0.002% | 21.104 | 21.101 |
+| ff_1v62_85 | -0.003% | -0.001% | 20.477 | 20.475 |
+
+R2 asks for codes 0 and 15 at least 15% apart at the ss and ff corners, which the span meets by more than 5 points
+either way.
