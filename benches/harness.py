@@ -12,7 +12,10 @@ from measure import MeasurementError, mixer, oscillator, waveform  # noqa: E402
 
 TARGET_HZ = 433.92e6
 ENABLE_S = 10e-9
-STEP_S = 23e-12
+# The trapezoidal rule reads the LO 0.056% low at 30 ps ((w h)^2/12), against 0.033% at 23 ps, and no corner's
+# gain moved by more than 0.04 dB (failure note "Front-end step limit"). signoff sim --at step_ps=N runs another
+# step, to compare steps; sign-off runs set no step_ps.
+STEP_S = float(os.environ.get("SIGNOFF_STEP_PS", 30)) / 1e12
 IMBALANCE_A = 0.33e-6
 IMBALANCE_HOLD_S = 0.6e-6
 # The window opens 0.4 us after the slowest start of the four corners (0.70 us, ss_1v62_85). In the lo records
@@ -22,6 +25,9 @@ SEARCH_WINDOW_S = (1.1e-6, 1.4e-6)
 MID_CODE = 8
 NOMINAL_STEP = 0.012
 MAX_SEARCH_RUNS = 6
+# A code within a quarter step of the target is taken without running its neighbour. The neighbour could only be
+# nearer where the bank's step on that side is under half the estimate.
+EARLY_STOP_FRACTION = 0.5
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|could not find", re.I | re.M)
@@ -131,15 +137,23 @@ def lo_record(name, vdd, code, stop, imbalance=True):
     return data["time"], data["lo"]
 
 
-def lo_frequency(vdd, code):
-    time, lo = lo_record(f"search_code{code}", vdd, code, SEARCH_STOP_S)
-    return oscillator.frequency(time, lo, *SEARCH_WINDOW_S)
+def lo_frequency(vdd, code, stop=SEARCH_STOP_S, window=SEARCH_WINDOW_S, name="search"):
+    time, lo = lo_record(f"{name}_code{code}", vdd, code, stop)
+    return oscillator.frequency(time, lo, *window)
 
 
-def search(vdd, report=print, measure=None):
-    """The trim code whose LO lies nearest 433.92 MHz, from as few runs as the bank's steps allow. measure(code)
-    gives a code's LO frequency, by default from its own search run."""
-    measure = measure or (lambda code: lo_frequency(vdd, code))
+def local_step(measured, code):
+    """Fractional LO step per code near code, from the nearest other measured code, else the nominal step."""
+    others = [c for c in measured if c != code]
+    if not others:
+        return NOMINAL_STEP
+    toward = 1 if measured[code] >= TARGET_HZ else -1
+    other = min(others, key=lambda c: (abs(c - code), (c - code) * toward < 0))
+    return abs(measured[code] - measured[other]) / abs(code - other) / TARGET_HZ
+
+
+def nearest_code(measure, report=print):
+    """The trim code whose LO lies nearest 433.92 MHz, from as few calls of measure(code) as the bank allows."""
     measured = {}
     code = MID_CODE
     for _ in range(MAX_SEARCH_RUNS):
@@ -152,11 +166,18 @@ def search(vdd, report=print, measure=None):
         report(f"* code {code}: {measured[code] / 1e6:.3f} MHz")
         above = [c for c, f in measured.items() if f >= TARGET_HZ]
         below = [c for c, f in measured.items() if f < TARGET_HZ]
+
+        # STOP
         # more code is more capacitance, so a lower LO
         if above and below and min(below) - max(above) == 1:
             break
         if not below and max(measured) == 15 or not above and min(measured) == 0:
             break
+        best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
+        if abs(measured[best] / TARGET_HZ - 1) <= EARLY_STOP_FRACTION * local_step(measured, best) / 2:
+            break
+
+        # NEXT CODE
         codes = sorted(measured)
         if len(codes) >= 2:
             low, high = (max(above), min(below)) if above and below else (codes[0], codes[-1])
@@ -175,6 +196,12 @@ def search(vdd, report=print, measure=None):
         code = step
     best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
     return best, measured[best], measured
+
+
+def search(vdd, report=print, measure=None):
+    """Trim search on the front end. measure(code) gives a code's LO frequency, by default from its own search
+    run."""
+    return nearest_code(measure or (lambda code: lo_frequency(vdd, code)), report)
 
 
 # CONVERSION GAIN RECORD
