@@ -322,9 +322,9 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV).
      - The LO had 34 mV of margin at ff_1v62_85, and the halves' current mismatch sits across the tank as an
        IF offset that takes its full size off the smallest peak (sigma 19.9 mV at tt). One of 20 mismatch
        samples there read below 250 mV.
-     - Halves at four times the gate area (2 um by 1 um fingers); loads and R_s from one 5.73 um unit, which
-       halves the loads' mismatch; trim switches twice as wide and the tank recentred, which lifts the trimmed
-       LO at ff_1v62_85 (failure note "LO under mismatch at the hot, low-supply corner").
+     - Halves at four times the gate area (2 um by 1 um fingers); loads and R_s from one unit 5.73 um wide and
+       4.7 um long, which halves the loads' mismatch; trim switches twice as wide and the tank recentred, which
+       lifts the trimmed LO at ff_1v62_85 (failure note "LO under mismatch at the hot, low-supply corner").
      - Row lo_amplitude_mismatch (lo_mismatch bench, 20 fixed-seed samples at ff_1v62_85, each at its own
        trimmed code); `make matching` at tt_1v80_27 and ff_1v62_85 (doc/matching_*.md); the model bench prints
        the offset's sigma from the loads, the halves and the pair alone.
@@ -365,8 +365,10 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV).
    * - V8
      - The sign-off cost 166 CPU-minutes, about an hour and a half on a machine of two cores, and grows with
        every row.
-     - .ci/run prints its wall and CPU time; benches reach their figures with fewer and shorter transients,
-       and the tank-lead fault is aimed at the one-run top-code bench.
+     - .ci/run prints its wall and CPU time; benches reach their figures with fewer and shorter transients:
+       a 30 ps step limit chosen by a recorded comparison of the figures at 23 to 46 ps (failure note
+       "Front-end step limit"), a trim search that stops at a code within a quarter step of the target, the
+       trim bench's span runs of 0.9 us, and the tank-lead fault aimed at the one-run top-code bench.
      - The clean-clone CI run's printed wall and CPU time.
    * - V9
      - The plan's text lagged the design (one reference finger at 10 uA).

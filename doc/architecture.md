@@ -24,17 +24,19 @@ differential, so LO leakage cancels at the input.
 - C_diff (cap_mim_m3_1, 15 pF as two anti-parallel halves) ties sa to sb at the LO. Its 41 mS is far above the
   pair's Gm (about 5 to 10 mS), so the pair oscillates as if its sources were joined.
 - Over a LO period the whole RF current flows through whichever pair device is on. Each side's IF current is
-  (eta/pi) i_rf with eta about 0.9, and it flows in its 1.57 kohm res_high_po load. The IF is taken
+  (eta/pi) i_rf with eta about 0.9, and it flows in its 1.67 kohm res_high_po load. The IF is taken
   differentially at ct_p and ct_n and buffered by nfet source followers into the IF load (10 pF in parallel with
   100 kohm on each pin to vss).
-- The loads and R_s are built from one unit, a 314 ohm res_high_po segment (l 4.356 um at the 5.73 um width):
+- The loads and R_s are built from one unit, a 333 ohm res_high_po segment (l 4.7 um at the 5.73 um width):
   five units a load and nine for R_s, drawn in one array. Their ratio is then a count, whatever the contact
   heads and the body do over corners and temperature.
 - The IF loop carries the DC mismatch as well. The loads' difference, the halves' current difference and the pair's
   offset sit across the centre taps as an IF offset, and because each coil half carries its own side's DC, the same
   offset lies across the tank and comes off the smallest half-cycle peak of the LO. The model bench at tt on the
-  schematic of commit 27eb929 gives a sigma of 6.9 mV over its 20 fixed-seed samples: 4.6 mV from the loads alone,
-  4.9 mV from the halves and 1.4 mV from the pair. The same split on the schematic of commit a748b8a, before the
+  schematic of commit 1f5c438 gives a sigma of 7.4 mV over its 20 fixed-seed samples: 4.8 mV from the loads alone,
+  5.5 mV from the halves and 1.5 mV from the pair (`signoff sim signoff/downmix.toml model --corner tt_1v80_27
+  --schematic`), and ten samples of the gain bench on the extracted core read 5.5 mV (`make matching`,
+  doc/matching_tt_1v80_27.md). The same split on the schematic of commit a748b8a, before the
   halves and the loads were enlarged, gave 19.7 mV, 14.2 mV of it from the halves. The halves' gate area and the
   loads' unit width are set by this, and the row lo_amplitude_mismatch holds the LO with it at ff_1v62_85.
 - That IF current must return between sa and sb, where the LNA halves are current sources and C_diff is 10.6 kohm
@@ -45,10 +47,11 @@ differential, so LO leakage cancels at the input.
   pair's DC loop gain, gm R_A / (1 + (gm + gmb) R_s / 2), towards 1, where the symmetric operating point stops
   being the only DC state. The pair's body is at vss, and the margin rests on its body effect: with the body at
   the source the loop gain would exceed 1. R_s = 1.8 R_A keeps the loop gain at or below 0.93 at every corner
-  and 0.934 at the ff, -40 C, res-high crossing (latch bench), and costs 1.6 dB of IF at tt, against 4.7 dB at
+  and 0.927 at the ff, 1.98 V, -40 C, res-high crossing (latch bench, `signoff sim dev/dev.toml latch` on
+  commit 1f5c438), and costs 1.6 dB of IF at tt, against 4.7 dB at
   2.2 R_A (split bench, failure note "Conversion gain below its 8 dB budget").
 - The pair is nfet_01v8_lvt. Its lower threshold lifts sa by about 0.1 V, which keeps the LNA halves about
-  0.3 V above VDSsat at ss_1v62_m40 with the 1.6 kohm loads.
+  0.3 V above VDSsat at ss_1v62_m40 with the 1.67 kohm loads.
 - C_byp, 11.5 pF, gives the pole at ct and the pole at the sources about one time constant, C_diff R_s / 2 against
   R_A (2 C_byp + C_trim), where C_trim is the trim banks' MIM reaching vss through their bias resistors at the
   IF (about 2 pF at each ct). The bracket's two terms then stay in phase across the IF band.
@@ -114,14 +117,14 @@ capacitance extraction build/layout/core.spice and the picture doc/plots/core_la
 by 179.2 um, 0.0991 mm2 (layout/core.py prints it): the two tank halves along the top edge, the resistor array,
 C_byp, the pair and the LNA down the axis between them, and C_gate, C_diff and C_s in one row along the bottom.
 
-- R_A, R_B and R_s are 5, 5 and 9 units of one res_high_po_5p73 segment (l 4.356 um) in one row at the top of
+- R_A, R_B and R_s are 5, 5 and 9 units of one res_high_po_5p73 segment (l 4.7 um) in one row at the top of
   the axis, in the order S B A S A S B S B S A S A S B S B A S with a dummy at each end. The units stand at a
-  7.0 um pitch, which keeps the rpm spacing between neighbours, so the row is 146.1 um wide and 17.5 um tall
+  7.0 um pitch, which keeps the rpm spacing between neighbours, so the row is 146.1 um wide and about 18 um tall
   with its straps. A and B mirror each other about the axis and all three have their centroid on it, so a
   linear gradient moves them alike; no two neighbours belong to one resistor. Metal2 straps above and below the
   row join each resistor's units in series. ct_p and ct_n drop on metal3 into the bypass planes, and vdd leaves
   at the top edge.
-- The straps, risers and vias add about 26 ohm to R_A and to R_B and 38 ohm to R_s (1.6% and 1.4%), estimated
+- The straps, risers and vias add about 26 ohm to R_A and to R_B and 38 ohm to R_s (1.6% and 1.3%), estimated
   from the drawn lengths and the kit's sheet and via resistances in Magic. The capacitance-only extraction leaves
   them out. They are equal for A and B, and they move R_s / R_A by 0.3%.
 - The pair is twelve units in ABBA order about the core's axis, all in one orientation, so M1 and M2 each have
@@ -195,11 +198,11 @@ expansion nor the pulling is in the model.
 | LO amplitude | (2/pi) 0.5 mA x 1.0 kohm x 0.9 = 285 mV peak differential, at the corner's trimmed code | >= 250 mV; R_p of a series-R coil falls as f^2, so untrimmed low codes read low |
 | LO start-up | pair gm >= 2.5 x 2/R_p at ss_1v62_85; bias settled <= 1 us after en | growth from 1 mV takes about 30 ns; the mirror charges vg at 52.5 uA, so the LO starts within about 0.3 us |
 | conversion gain | ideal (2/pi) i_rf R_A with i_rf = EMF / (2 sqrt(50 x 250)): 13.2 dB at tt; input +0.2 dB (R_in 190 ohm), LNA drains -0.2 dB, source nodes -0.9 dB, commutation at the LO amplitude -0.4 dB, IF return -1.6 dB, pole at ct -0.5 dB, follower -0.2 dB: 9.6 dB at tt on the schematic (split bench) | >= 6 dB; ff_1v62_85 loses 1.1 dB of R_A (res low, hot) and 0.3 dB of commutation, so it sits about 1.7 dB below tt; the extracted core's wiring costs more |
-| headroom | ct >= 1.17 V (ss, 1.62 V, res high, -40 C) with 1.6 kohm loads; sa about 0.76 V at tt and 0.52 V at ss_1v62_m40 with the low-Vt pair (operating point of the latch bench, schematic); M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
+| headroom | ct about 1.17 V at ss_1v62_m40 with the 1.67 kohm loads (latch bench, extracted core, commit 447fb52); sa about 0.76 V at tt and 0.52 V at ss_1v62_m40 with the low-Vt pair (operating point of the latch bench, schematic); M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
 | supply current | core 500 uA, bias 70 uA (bench reference and the LNA reference's 52.5 uA counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.64 mA | <= 1.2 mA |
 | detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
 | IF band | the pole at ct, 1/(2 pi R_A (2 C_byp + C_trim)), sits near 3.7 MHz (3.0 MHz at ss_1v62_85); follower pole with 10 pF >= 5 MHz | IF = 1 MHz; the model carries both poles and the trim banks' IF admittance |
-| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.927 at ss_1v62_m40 on the extracted core, 0.934 at the ff_1v98_m40_rchigh crossing) | below 1 the symmetric operating point is the only DC state |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.922 at ss_1v62_m40 on the extracted core of commit 447fb52, 0.927 at the ff_1v98_m40_rchigh crossing on commit 1f5c438) | below 1 the symmetric operating point is the only DC state |
 
 The LO budget is the tightest. Every tank loss counts against the coils' 1.10 kohm, so trim switches, bias
 resistors, the pair's output conductance (L about 0.5 um or more) and detector coupling together may cost at most
@@ -212,7 +215,11 @@ and the block benches are plain ngspice decks. The fixture leaves the test pins 
 cmp_clk held low by the sequencer, vref_pk and vref_thr open. Transients start from the enable edge with a
 1 mV differential imbalance that is held until the pair has gain (the tank rings down in 7 ns, the bias takes about
 0.4 us), so the start never rests on round-off. A bench with more than one enable edge holds the imbalance after each of
-them. Benches with the LO running use the corner's trimmed code, found by their own search. Each run simulates
+them. Benches with the LO running use the corner's trimmed code, found by their own search: one 1.4 us run a
+code, the frequency read from 1.1 to 1.4 us, the next code from the slope of the codes run so far, stopping
+once the two codes on either side of 433.92 MHz are run or a code lies within a quarter step of it. The time step
+is at most 30 ps, chosen by a recorded comparison of the figures at 23 to 46 ps (failure note "Front-end step
+limit"). Each run simulates
 one corner and sample on one thread and saves only the vectors it reads. The self-test's comparator offset is a
 bench capacitor on one integrating node of the StrongARM, never a source between blocks.
 
@@ -220,7 +227,9 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 |---|---|---|---|
 | gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct, lo_mv, if_offset_mv | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT at f_RF - f_LO over the whole IF periods in 1.4 to 3.5 us; one tmax for every run | 5 min |
 | lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 4 min |
-| trim (command) | error_pct, code, f_mhz | LO frequency for the codes that the search needs | 3 min |
+| lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample; every figure read from 1.1 to 1.4 us in the trimmed code's own search run, so no run is repeated | CPU_LOMM, ff_1v62_85 only, x 20 samples |
+| lo_code (command) | amp_mv, f_mhz, code | one 1.4 us run at code 15 (or at the code that `--at code=N` names), read from 1.1 to 1.4 us | CPU_LOCODE, ff_1v62_85 only |
+| trim (command) | error_pct, code, f_mhz, span_pct | the search's runs, then 0.9 us runs at codes 0 and 15 where the search did not reach them, read from 0.6 to 0.9 us | 3 min |
 | s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 5 s |
 | idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 20 s, typical only |
 | latch (command) | loop_gain, hysteresis_mv, half_ua | three DC sweeps of a differential current into the tank, up and down with the stack on and once with it off | 10 s, x 5 corners + 20 samples |

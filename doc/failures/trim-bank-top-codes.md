@@ -40,3 +40,7 @@ trimmed LO read 298.6 mV at code 13 and 279.7 mV at code 15 (424.2 MHz), against
 (`signoff sim signoff/downmix.toml lo lo_code --corner ff_1v62_85` on commit 51bba7f). The project row
 lo_amplitude_top_code holds code 15 there at 275 mV or more, and `make trim-codes` writes every code at ss_1v62_85
 and ff_1v62_85 into doc/trim_codes.md.
+
+With the loads and R_s later drawn from a 4.7 um unit (failure note "LO under mismatch at the hot, low-supply
+corner"), `make trim-codes` on commit 9d26e0d read 300.7 mV at code 13 (433.35 MHz) and 281.7 mV at code 15
+(424.61 MHz) at ff_1v62_85 (doc/trim_codes.md).
