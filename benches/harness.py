@@ -18,10 +18,23 @@ ENABLE_S = 10e-9
 STEP_S = float(os.environ.get("SIGNOFF_STEP_PS", 30)) / 1e12
 IMBALANCE_A = 0.33e-6
 IMBALANCE_HOLD_S = 0.6e-6
-# The window opens 0.4 us after the slowest start of the four corners (0.70 us, ss_1v62_85). In the lo records
-# of a sign-off run, 1.1 to 1.4 us reads within 0.001% of 1.1 to 1.6 us.
+# The window opens 0.85 us after the slowest start to 250 mV of the five corners (0.25 us, ss_1v62_85). In the lo
+# records of a sign-off run, 1.1 to 1.4 us read within 0.001% of 1.1 to 1.6 us.
 SEARCH_STOP_S = 1.4e-6
 SEARCH_WINDOW_S = (1.1e-6, 1.4e-6)
+# The search's first run only points it to the next code, so it stops at 0.9 us and reads 0.6 to 0.9 us, which
+# lies within 0.03% of the full window on the search runs of a sign-off run, a tenth of the quarter step that the
+# search stops on (failure note "Front-end step limit"). The trim bench's span runs use the same length.
+PROBE_STOP_S = 0.9e-6
+PROBE_WINDOW_S = (0.6e-6, 0.9e-6)
+# A probed code is run in full unless it lies farther from the target than the nearest code by more than this,
+# three times the largest difference between the windows.
+PROBE_TOLERANCE = 1e-3
+# The top-code and mismatch benches read the LO from one run at a code, over 0.8 to 1.1 us. On the search runs
+# of a sign-off run this read the smallest peak within 0.3 mV, and the tank and IF offsets within 0.2 mV, of
+# 1.1 to 1.4 us.
+PEAK_STOP_S = 1.1e-6
+PEAK_WINDOW_S = (0.8e-6, 1.1e-6)
 MID_CODE = 8
 NOMINAL_STEP = 0.012
 MAX_SEARCH_RUNS = 6
@@ -152,18 +165,30 @@ def local_step(measured, code):
     return abs(measured[code] - measured[other]) / abs(code - other) / TARGET_HZ
 
 
-def nearest_code(measure, report=print):
-    """The trim code whose LO lies nearest 433.92 MHz, from as few calls of measure(code) as the bank allows."""
+def nearest_code(measure, report=print, probe=None):
+    """The trim code whose LO lies nearest 433.92 MHz, from as few calls of measure(code) as the bank allows.
+    probe(code), where given, measures the first code more roughly; a probed code that ends nearest is measured
+    again."""
     measured = {}
+    probed = set()
     code = MID_CODE
     for _ in range(MAX_SEARCH_RUNS):
         try:
-            measured[code] = measure(code)
+            if probe and not measured:
+                try:
+                    measured[code] = probe(code)
+                    probed.add(code)
+                except MeasurementError as error:
+                    # a late start shows in the full run
+                    report(f"* probe at code {code}: {error}")
+                    measured[code] = measure(code)
+            else:
+                measured[code] = measure(code)
         except MeasurementError as error:
             if not measured:
                 raise NoOscillation(f"no LO at code {code}: {error}") from None
             raise
-        report(f"* code {code}: {measured[code] / 1e6:.3f} MHz")
+        report(f"* code {code}: {measured[code] / 1e6:.3f} MHz{' (probe)' if code in probed else ''}")
         above = [c for c, f in measured.items() if f >= TARGET_HZ]
         below = [c for c, f in measured.items() if f < TARGET_HZ]
 
@@ -194,14 +219,24 @@ def nearest_code(measure, report=print):
             if step in measured or not 0 <= step <= 15:
                 break
         code = step
-    best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
-    return best, measured[best], measured
+    # a probed code that ends nearest, or within the probe's tolerance of the nearest, is measured in full
+    while True:
+        best = min(measured, key=lambda c: abs(measured[c] - TARGET_HZ))
+        doubtful = [c for c in sorted(probed)
+                    if abs(measured[c] - TARGET_HZ) <= abs(measured[best] - TARGET_HZ) + PROBE_TOLERANCE * TARGET_HZ]
+        if not doubtful:
+            return best, measured[best], measured
+        for c in doubtful:
+            probed.discard(c)
+            measured[c] = measure(c)
+            report(f"* code {c}: {measured[c] / 1e6:.3f} MHz")
 
 
 def search(vdd, report=print, measure=None):
     """Trim search on the front end. measure(code) gives a code's LO frequency, by default from its own search
-    run."""
-    return nearest_code(measure or (lambda code: lo_frequency(vdd, code)), report)
+    run; the first code is probed with a shorter run."""
+    return nearest_code(measure or (lambda code: lo_frequency(vdd, code)), report,
+                        lambda code: lo_frequency(vdd, code, PROBE_STOP_S, PROBE_WINDOW_S, "probe"))
 
 
 # CONVERSION GAIN RECORD

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""LO mismatch bench: smallest differential LO peak at the part's own trimmed code, read in that code's search run."""
+"""LO mismatch bench: smallest differential LO peak at the part's own trimmed code, read in that code's search run.
+Its search runs stop at 1.1 us and are read over 0.8 to 1.1 us; the other benches' search runs stop at 1.4 us."""
 import harness
 from measure import mixer, oscillator
 
@@ -7,11 +8,11 @@ runs = {}
 
 
 def search_run(vdd, code):
-    data = harness.simulate(f"search_code{code}", harness.fixture(vdd, code), harness.SEARCH_STOP_S,
+    data = harness.simulate(f"search_code{code}", harness.fixture(vdd, code), harness.PEAK_STOP_S,
                             ["lo", "ifd"], [harness.LO_LET, "ifd = v(if_p) - v(if_n)"],
                             [*harness.LO_SAVES, "v(if_p)", "v(if_n)"])
     runs[code] = data
-    return oscillator.frequency(data["time"], data["lo"], *harness.SEARCH_WINDOW_S)
+    return oscillator.frequency(data["time"], data["lo"], *harness.PEAK_WINDOW_S)
 
 
 try:
@@ -19,11 +20,11 @@ try:
     code, frequency, _ = harness.search(vdd, measure=lambda code: search_run(vdd, code))
     data = runs[code]
     time, lo = data["time"], data["lo"]
-    amplitude = oscillator.smallest_peak(time, lo, *harness.SEARCH_WINDOW_S)
+    amplitude = oscillator.smallest_peak(time, lo, *harness.PEAK_WINDOW_S)
 
     # offsets over the whole LO periods of the window
     edges = oscillator.crossings(time, lo)
-    edges = edges[(edges >= harness.SEARCH_WINDOW_S[0]) & (edges <= harness.SEARCH_WINDOW_S[1])]
+    edges = edges[(edges >= harness.PEAK_WINDOW_S[0]) & (edges <= harness.PEAK_WINDOW_S[1])]
     if edges.size < 3:
         raise harness.MeasurementError(f"{edges.size} rising LO crossings in the window, need 3")
     tank_offset = mixer.average(time, lo, edges[0], edges[-1])

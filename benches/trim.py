@@ -2,10 +2,9 @@
 """Trim bench: the code whose LO lies nearest 433.92 MHz, its distance from it, and the bank's span."""
 import harness
 
-# The ends give only the bank's span, so their runs stop sooner. Code 15 at ss_1v62_85 is the latest to reach its
-# full amplitude (0.43 us), and 0.6 to 0.9 us reads either end within 0.03% of the search window at every corner.
-SPAN_STOP_S = 0.9e-6
-SPAN_WINDOW_S = (0.6e-6, 0.9e-6)
+# The ends give only the bank's span, so they run as long as the search's probe. Code 15 at ss_1v62_85 is the
+# latest to reach its full amplitude (0.43 us), and 0.6 to 0.9 us reads either end within 0.03% of the search
+# window at every corner.
 
 try:
     vdd = harness.environment()["vdd"]
@@ -13,7 +12,7 @@ try:
     # the ends of the bank show that the switches turn on at this corner
     for end in (0, 15):
         if end not in measured:
-            measured[end] = harness.lo_frequency(vdd, end, SPAN_STOP_S, SPAN_WINDOW_S, "span")
+            measured[end] = harness.lo_frequency(vdd, end, harness.PROBE_STOP_S, harness.PROBE_WINDOW_S, "span")
 except (harness.SimulationError, harness.MeasurementError) as error:
     harness.fail(error)
 

@@ -3,7 +3,8 @@ import pytest
 
 import measure_signals  # noqa: F401
 from measure import MeasurementError
-from benches.harness import MID_CODE, NOMINAL_STEP, TARGET_HZ, NoOscillation, local_step, nearest_code
+from benches.harness import (MID_CODE, NOMINAL_STEP, PROBE_TOLERANCE, TARGET_HZ, NoOscillation, local_step,
+                             nearest_code)
 
 CODES = np.arange(16)
 
@@ -131,3 +132,98 @@ def test_no_lo_at_a_later_code_is_a_failure():
     with pytest.raises(MeasurementError) as raised:
         nearest_code(dies_after_mid, report=lambda line: None)
     assert not isinstance(raised.value, NoOscillation)
+
+
+# PROBE OF THE FIRST CODE
+PROBE_LOW = 3e-4  # the probe's short window reads up to 0.03% low
+
+
+def run_probed(bank, probe_error=-PROBE_LOW):
+    probes, calls = [], []
+
+    def probe(code):
+        probes.append(code)
+        return float(bank[code]) * (1 + probe_error)
+
+    def measure(code):
+        calls.append(code)
+        return float(bank[code])
+
+    code, frequency, measured = nearest_code(measure, report=lambda line: None, probe=probe)
+    assert frequency == bank[code]
+    return code, probes, calls, measured
+
+
+@pytest.mark.parametrize("probe_error", [-PROBE_LOW, PROBE_LOW])
+@pytest.mark.parametrize("fraction", [-0.45, -0.1, 0.0, 0.2, 0.49])
+@pytest.mark.parametrize("code", [1, 5, 8, 9, 13, 14])
+def test_probed_search_finds_the_nearest_code(code, fraction, probe_error):
+    bank = uniform_bank(code, fraction)
+    found, probes, calls, _ = run_probed(bank, probe_error)
+    assert found == nearest(bank) == code
+    assert probes == [MID_CODE]
+    assert len(calls) <= 3
+
+
+def test_probed_code_that_is_not_nearest_is_not_run_again():
+    bank = uniform_bank(12, 0.2, 0.011)
+    found, probes, calls, measured = run_probed(bank)
+    assert (found, probes, calls) == (12, [MID_CODE], [12])
+    assert measured[MID_CODE] == pytest.approx(bank[MID_CODE] * (1 - PROBE_LOW))
+
+
+def test_probed_code_that_ends_nearest_is_run_in_full():
+    bank = uniform_bank(MID_CODE, 0.2)
+    found, probes, calls, measured = run_probed(bank)
+    assert (found, probes, calls) == (MID_CODE, [MID_CODE], [MID_CODE])
+    assert measured[MID_CODE] == bank[MID_CODE]
+
+
+def test_probed_code_within_the_tolerance_of_the_nearest_is_run_in_full():
+    # code 8 lies 0.49 of a step above the target and code 9 0.51 below; the probe, 0.03% high, puts 9 nearer
+    bank = uniform_bank(MID_CODE, 0.49)
+    found, probes, calls, _ = run_probed(bank, probe_error=PROBE_LOW)
+    assert found == MID_CODE
+    assert calls == [MID_CODE + 1, MID_CODE]
+
+
+def test_probed_code_beyond_the_tolerance_is_not_run_again():
+    # code 12 lies 0.4 of a 1.1% step above the target; code 8, 4.4 steps above, is far beyond the tolerance
+    bank = uniform_bank(12, 0.4, 0.011)
+    assert abs(bank[MID_CODE] / TARGET_HZ - 1) > abs(bank[12] / TARGET_HZ - 1) + PROBE_TOLERANCE
+    found, probes, calls, _ = run_probed(bank)
+    assert found == 12
+    assert MID_CODE not in calls
+
+
+def test_full_run_of_a_probed_code_can_hand_the_choice_to_its_neighbour():
+    # code 8 lies 0.51 of a step above the target and code 9 0.49 below; the probe, 0.05% low, puts 8 nearer
+    bank = uniform_bank(MID_CODE, 0.51)
+    assert nearest(bank) == MID_CODE + 1
+    found, probes, calls, _ = run_probed(bank, probe_error=-5e-4)
+    assert found == MID_CODE + 1
+    assert calls == [MID_CODE + 1, MID_CODE]
+
+
+def test_failed_probe_falls_back_to_a_full_run():
+    bank = uniform_bank(12, 0.0)
+    calls = []
+
+    def probe(code):
+        raise MeasurementError("1 rising crossing")
+
+    def measure(code):
+        calls.append(code)
+        return float(bank[code])
+
+    found, _, _ = nearest_code(measure, report=lambda line: None, probe=probe)
+    assert found == 12
+    assert calls[0] == MID_CODE
+
+
+def test_no_lo_in_probe_and_full_run_is_no_oscillation():
+    def dead(code):
+        raise MeasurementError("0 rising crossings")
+
+    with pytest.raises(NoOscillation, match="code 8"):
+        nearest_code(dead, report=lambda line: None, probe=dead)

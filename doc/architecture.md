@@ -215,9 +215,10 @@ and the block benches are plain ngspice decks. The fixture leaves the test pins 
 cmp_clk held low by the sequencer, vref_pk and vref_thr open. Transients start from the enable edge with a
 1 mV differential imbalance that is held until the pair has gain (the tank rings down in 7 ns, the bias takes about
 0.4 us), so the start never rests on round-off. A bench with more than one enable edge holds the imbalance after each of
-them. Benches with the LO running use the corner's trimmed code, found by their own search: one 1.4 us run a
-code, the frequency read from 1.1 to 1.4 us, the next code from the slope of the codes run so far, stopping
-once the two codes on either side of 433.92 MHz are run or a code lies within a quarter step of it. The time step
+them. Benches with the LO running use the corner's trimmed code, found by their own search. It probes code 8 with
+a 0.9 us run read from 0.6 to 0.9 us, then runs 1.4 us a code, read from 1.1 to 1.4 us, taking the next code from
+the slope of the codes run so far. It stops once the two codes on either side of 433.92 MHz are run or a code lies
+within a quarter step of it, and a probed code that ends nearest is run again in full. The time step
 is at most 30 ps, chosen by a recorded comparison of the figures at 23 to 46 ps (failure note "Front-end step
 limit"). Each run simulates
 one corner and sample on one thread and saves only the vectors it reads. The self-test's comparator offset is a
@@ -227,8 +228,8 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 |---|---|---|---|
 | gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct, lo_mv, if_offset_mv | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT at f_RF - f_LO over the whole IF periods in 1.4 to 3.5 us; one tmax for every run | 5 min |
 | lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 4 min |
-| lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample; every figure read from 1.1 to 1.4 us in the trimmed code's own search run, so no run is repeated | CPU_LOMM, ff_1v62_85 only, x 20 samples |
-| lo_code (command) | amp_mv, f_mhz, code | one 1.4 us run at code 15 (or at the code that `--at code=N` names), read from 1.1 to 1.4 us | CPU_LOCODE, ff_1v62_85 only |
+| lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample; its search runs stop at 1.1 us, and every figure is read from 0.8 to 1.1 us in the trimmed code's own run, so no run is repeated | CPU_LOMM, ff_1v62_85 only, x 20 samples |
+| lo_code (command) | amp_mv, f_mhz, code | one 1.1 us run at code 15 (or at the code that `--at code=N` names), read from 0.8 to 1.1 us; a dead LO gets the largest excursion there | CPU_LOCODE, ff_1v62_85 only |
 | trim (command) | error_pct, code, f_mhz, span_pct | the search's runs, then 0.9 us runs at codes 0 and 15 where the search did not reach them, read from 0.6 to 0.9 us | 3 min |
 | s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 5 s |
 | idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 20 s, typical only |

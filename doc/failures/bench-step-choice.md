@@ -104,3 +104,41 @@ bench at 23 ps (commit 08f8268), the shorter window moves each end and the span 
 
 R2 asks for codes 0 and 15 at least 15% apart at the ss and ff corners, which the span meets by more than 5 points
 either way.
+
+## Probe of the search's first code
+
+The clean-clone CI run of commit 41c9e7f took 155.3 CPU-minutes against a budget of 150, and 88 search runs of
+1.4 us made 69 of them. The search always starts at code 8, and that run only points it to the next code, so it
+now stops at 0.9 us and reads 0.6 to 0.9 us, like the span runs. Read from the code 8 search runs of that CI run,
+the shorter window moves the frequency by no more than this, a tenth of the quarter step that the search stops on,
+and no first guess changes:
+
+| corner | code 8, 0.6 to 0.9 us against 1.1 to 1.4 us |
+|---|---|
+| tt_1v80_27 | -0.015% |
+| ss_1v62_m40 | -0.024% |
+| ss_1v62_85 | -0.027% |
+| ff_1v98_m40 | -0.006% |
+| ff_1v62_85 | -0.006% (24 runs, 20 of them mismatch samples) |
+
+A probed code is run again in full when it ends nearest the target, or within 0.1% of the nearest code's
+distance, so the trim error is always read from a full run. tests/test_trim_search.py runs the probed search with
+the probe reading 0.03% low and high, on banks where the probe alone would pick the wrong neighbour.
+
+## Window of the top-code and mismatch benches
+
+The lo_mismatch bench spent 30 of the same run's CPU-minutes on its 40 search runs. It and the lo_code bench
+read only the LO of one run at a code, so their runs now stop at 1.1 us and are read over 0.8 to 1.1 us. On the
+runs of that CI run the earlier window moves the figures by no more than this:
+
+| figure | 0.8 to 1.1 us against 1.1 to 1.4 us |
+|---|---|
+| smallest LO peak, every search run of the five corners | within 0.29 mV |
+| frequency, the same runs | within 0.012% |
+| lo_mismatch, 20 samples at code 13: smallest peak | -0.17 to +0.24 mV |
+| lo_mismatch: tank and IF offsets | +0.13 to +0.19 mV |
+| lo_code, code 15 at ff_1v62_85 | -0.11 mV |
+
+The gain, lo and trim benches keep their 1.4 us search runs. At ss_1v62_85 the LO still drifts by 0.012% over
+those 0.3 us, and the gain bench places its tone from the search's frequency, so an earlier window would move its
+IF, already 0.973 MHz there, below the 0.95 MHz that its record's two IF periods allow.
