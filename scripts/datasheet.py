@@ -24,7 +24,7 @@ from measure import MeasurementError, match, waveform  # noqa: E402
 TYPICAL = "tt_1v80_27"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
-TRIM_POINT = re.compile(r"^\* code (\d+): (\S+) MHz$")
+TRIM_POINT = re.compile(r"^\* code (\d+): (\S+) MHz( \(probe\))?$")
 TRIM_END = re.compile(r"^f_code(0|15)_mhz = (\S+)$")
 TRIP_ROW = "detector_trip_mismatch"
 LAYOUT_PICTURE = "core_layout.png"
@@ -339,12 +339,13 @@ def _number(value):
 
 
 def read_trim(path):
-    """Codes and LO frequencies that the trim bench printed, its search and both ends of the range."""
+    """Codes and LO frequencies that the trim bench printed, its search (probe included) and both ends of the range."""
     try:
         text = path.read_text()
     except OSError as error:
         raise DatasheetError(f"{path}: {error}") from None
     points = []
+    probes = {}
     ends = set()
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -362,10 +363,16 @@ def read_trim(path):
             raise DatasheetError(f"{path}:{number}: code {code} is outside 0 to 15")
         if found.re is TRIM_END:
             ends.add(code)
-        points.append((code, frequency))
+        if found.re is TRIM_POINT and found.group(3):
+            probes[code] = frequency
+        else:
+            points.append((code, frequency))
     missing = sorted({0, 15} - ends)
     if missing:
         raise DatasheetError(f"{path}: no f_code{missing[0]}_mhz")
+    # a probed code that the search ran again in full keeps only its full run
+    measured = {code for code, _ in points}
+    points += [(code, frequency) for code, frequency in probes.items() if code not in measured]
     return sorted(set(points))
 
 

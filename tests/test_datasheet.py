@@ -194,6 +194,16 @@ def test_trim_points():
         (0, 465.5945), (4, 438.031), (5, 432.347), (8, 413.913), (15, 381.4967)]
 
 
+def test_trim_probe_point_gives_way_to_its_full_run(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("* code 8: 457.972 MHz (probe)\n* code 13: 433.352 MHz\nf_code0_mhz = 488.7602\n"
+                   "f_code15_mhz = 424.6\n")
+    assert read_trim(log) == [(0, 488.7602), (8, 457.972), (13, 433.352), (15, 424.6)]
+    log.write_text("* code 8: 434.100 MHz (probe)\n* code 9: 430.000 MHz\n* code 8: 434.230 MHz\n"
+                   "f_code0_mhz = 488.7602\nf_code15_mhz = 390.0\n")
+    assert read_trim(log) == [(0, 488.7602), (8, 434.23), (9, 430.0), (15, 390.0)]
+
+
 def test_trim_without_an_end_fails(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("* code 8: 435.442 MHz\nf_code0_mhz = 488.7602\n")
