@@ -42,5 +42,5 @@ lo_amplitude_top_code holds code 15 there at 275 mV or more, and `make trim-code
 and ff_1v62_85 into doc/trim_codes.md.
 
 With the loads and R_s later drawn from a 4.7 um unit (failure note "LO under mismatch at the hot, low-supply
-corner"), `make trim-codes` on commit 9d26e0d read 300.7 mV at code 13 (433.35 MHz) and 281.7 mV at code 15
+corner"), `make trim-codes` on commit 0608cb6 read 300.6 mV at code 13 (433.35 MHz) and 281.6 mV at code 15
 (424.61 MHz) at ff_1v62_85 (doc/trim_codes.md).
