@@ -308,7 +308,7 @@ Review of the signed-off front end
 
 The signed-off tree was read again against its own sign-off run, the matching and crossings tables and the
 failure notes. V1 to V5 are serious, V6 to V9 minor. V1 was confirmed by running the lo bench over 20 mismatch
-samples at ff_1v62_85 before the fix (244.8 to 305.7 mV).
+samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found in the sign-off run of the fixes.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +374,10 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV).
      - The plan's text lagged the design (one reference finger at 10 uA).
      - doc/architecture.md follows the design.
      - doc/architecture.md.
+   * - V10
+     - The LNA half current ran with mismatch at tt only. At ss_1v62_m40 it reads 241.7 uA, 2.4 mismatch sigmas
+       (7.1 uA) above its 225 uA bound, and the pair's loop gain is highest there.
+     - No design change. The latch bench's two mismatch rows also run at ss_1v62_m40, where the worst of 20
+       samples read 228 uA and a loop gain of 0.930 (`signoff sim signoff/downmix.toml latch --corner
+       ss_1v62_m40 --samples 20` on commit 6720ecf).
+     - Rows lna_half_current_mismatch and pair_no_latch_mismatch at tt_1v80_27 and ss_1v62_m40.
