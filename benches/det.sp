@@ -64,9 +64,20 @@ cflag flag_buf 0 5f
 
 .save v(clk) v(flag) v(lo_p) v(lo_n)
 .tran 20p {t_stop} 0 150p
+.csparam t_stop={t_stop}
 
+* The run ends three strobe periods after the flag first rises, which is all that the trip needs. Strobes
+* that clear the latch at the start are done by 0.2 us, and a flag high during the hold still ends it.
 .control
+stop when v(flag) > 1.2 when time > 0.2u
 run
+let t_trip = time[length(time) - 1]
+if t_trip < t_stop
+  let t_end = t_trip + 60n
+  delete all
+  stop when time > $&t_end
+  resume
+end
 let lo = v(lo_p) - v(lo_n)
 set wr_singlescale
 set wr_vecnames

@@ -235,7 +235,7 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 | idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 20 s, typical only |
 | latch (command) | loop_gain, hysteresis_mv, half_ua | three DC sweeps of a differential current into the tank, up and down with the stack on and once with it off | CPU_LATCH |
 | startup (command) | shift_us | two 3 us starts at mid-scale, with and without the held imbalance, on the schematic core | 2 min, ss_1v62_85 only |
-| det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz | 45 s, x 5 corners + 20 samples |
+| det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz, ending three strobe periods after the flag first rises | 45 s, x 5 corners + 20 samples |
 | selftest | pass | frontend with the sequencer co-simulated (d_cosim, Icarus) through kit buffer cells, the sequence run twice without a power cycle, with comparator offset of each sign held at its inputs, LO running for about 10 us in each sequence | 2 x 2 min |
 | model (command) | cg_error_db, nf_dsb_db, p1db_dbm | block .op/.ac/.noise/.dc at the corner, the model, one transistor gain run | 3 min |
 | seqbench (command, no corners) | failures, unknown_outputs | self-checking sequencer bench around a front-end model, reset test in Icarus | 10 s |

@@ -142,3 +142,14 @@ runs of that CI run the earlier window moves the figures by no more than this:
 The gain, lo and trim benches keep their 1.4 us search runs. At ss_1v62_85 the LO still drifts by 0.012% over
 those 0.3 us, and the gain bench places its tone from the search's frequency, so an earlier window would move its
 IF, already 0.973 MHz there, below the 0.95 MHz that its record's two IF periods allow.
+
+## Detector bench ends at the trip
+
+With the latch bench's mismatch rows added at ss_1v62_m40, the clean-clone CI run of commit e52e6c4 took 145.8
+CPU-minutes, and the CPU time of unchanged benches moved by up to 16% between that run and the one before it on
+the same machine. The det bench ramped its LO to 260 mV in every run, although the trip, 146 to 175 mV, comes
+about halfway. Its deck now ends the transient three strobe periods after the flag first rises above 1.2 V
+(ngspice's stop and resume), and a run whose flag never rises still runs to the end of the ramp and fails. Run by
+`signoff sim signoff/downmix.toml det --corner CORNER --samples 0` on the working tree after e52e6c4, the trip read
+161.81 mV at tt_1v80_27 and 170.73 mV at ff_1v62_85, the same as in that CI run, in about 20 s a run against
+about 40 s.
