@@ -221,11 +221,20 @@ def summary(row, entries, corners):
     if "samples" in row:
         if any(entry.sample is None for entry in entries):
             raise DatasheetError(f"row {name} holds a corner value among its samples")
-        if len(entries) != row["samples"]:
-            raise DatasheetError(f"row {name} has {len(entries)} samples for {row['samples']}")
+        # a mismatch row runs its samples at the typical corner unless it names its corners
+        sampled = row.get("corners", [TYPICAL])
+        for corner in sorted({entry.corner for entry in entries} - set(sampled)):
+            raise DatasheetError(f"row {name} has samples at {corner}, which is not one of its corners")
+        for corner in sampled:
+            count = sum(entry.corner == corner for entry in entries)
+            if count != row["samples"]:
+                where = f" at {corner}" if len(sampled) > 1 else ""
+                raise DatasheetError(f"row {name} has {count} samples{where} for {row['samples']}")
         low = min(entries, key=lambda entry: entry.value)
         high = max(entries, key=lambda entry: entry.value)
-        return low.text, "", high.text
+        if len(sampled) == 1:
+            return low.text, "", high.text
+        return f"{low.text} ({low.corner})", "", f"{high.text} ({high.corner})"
 
     expected = row.get("corners", corners)
     found = {}

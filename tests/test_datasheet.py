@@ -57,6 +57,33 @@ def test_mismatch_row_spans_its_samples():
     assert (trip.low, trip.typical, trip.high) == ("130.0", "", "170.0")
 
 
+def sampled(corner, values):
+    return [Entry(corner, number, value, str(value), "uA") for number, value in enumerate(values, 1)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_row_at_two_corners_names_the_corner_of_each_end(order):
+    row = {"name": "half", "figure": "latch.half_ua", "unit": "uA", "samples": 2,
+           "corners": ["tt_1v80_27", "ss_1v62_85"]}
+    entries = sampled("tt_1v80_27", [250.0, 262.0]) + sampled("ss_1v62_85", [228.0, 241.0])
+    assert summary(row, entries[::order], CORNERS) == ("228.0 (ss_1v62_85)", "", "262.0 (tt_1v80_27)")
+    entries = sampled("tt_1v80_27", [226.0, 240.0]) + sampled("ss_1v62_85", [230.0, 270.0])
+    assert summary(row, entries[::order], CORNERS) == ("226.0 (tt_1v80_27)", "", "270.0 (ss_1v62_85)")
+
+
+def test_mismatch_row_short_at_one_of_its_corners_fails():
+    row = {"name": "half", "figure": "latch.half_ua", "unit": "uA", "samples": 2,
+           "corners": ["tt_1v80_27", "ss_1v62_85"]}
+    with pytest.raises(DatasheetError, match="1 samples at ss_1v62_85 for 2"):
+        summary(row, sampled("tt_1v80_27", [250.0, 262.0]) + sampled("ss_1v62_85", [228.0]), CORNERS)
+
+
+def test_mismatch_samples_off_the_row_corners_fail():
+    row = {"name": "half", "figure": "latch.half_ua", "unit": "uA", "samples": 2}
+    with pytest.raises(DatasheetError, match="samples at ss_1v62_85, which is not one of its corners"):
+        summary(row, sampled("tt_1v80_27", [250.0, 262.0]) + sampled("ss_1v62_85", [228.0, 241.0]), CORNERS)
+
+
 def test_one_corner_rows_give_their_value():
     found = lines()
     assert (found["selftest"].low, found["selftest"].typical, found["selftest"].high) == ("", "1.0", "")
