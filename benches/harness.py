@@ -167,8 +167,8 @@ def local_step(measured, code):
 
 def nearest_code(measure, report=print, probe=None):
     """The trim code whose LO lies nearest 433.92 MHz, from as few calls of measure(code) as the bank allows.
-    probe(code), where given, measures the first code more roughly; a probed code that ends nearest is measured
-    again."""
+    probe(code), where given, measures the first code more roughly; a probed code that ends nearest, or within
+    PROBE_TOLERANCE of the nearest, is measured again."""
     measured = {}
     probed = set()
     code = MID_CODE
