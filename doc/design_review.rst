@@ -326,7 +326,8 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
        4.7 um long, which halves the loads' mismatch; trim switches twice as wide and the tank recentred, which
        lifts the trimmed LO at ff_1v62_85 (failure note "LO under mismatch at the hot, low-supply corner").
      - Row lo_amplitude_mismatch (lo_mismatch bench, 20 fixed-seed samples at ff_1v62_85, each at its own
-       trimmed code); `make matching` at tt_1v80_27 and ff_1v62_85 (doc/matching_*.md); the model bench prints
+       trimmed code): 277.8 to 315.1 mV in the clean-clone CI run of commit b05dd4e; `make matching` at
+       tt_1v80_27 and ff_1v62_85 (doc/matching_*.md, IF offset sigma 5.48 mV at tt); the model bench prints
        the offset's sigma from the loads, the halves and the pair alone.
    * - V2
      - The noise estimate leaves out the halves and the pair at the IF, takes signal and noise from two pair
@@ -351,7 +352,8 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
        falls with the code; code 15 at ff_1v62_85 read 256 mV.
      - Switches 20 um a unit of MIM, the tank MIM one bank step smaller (failure note "LO falling with the
        trim code at the hot corners").
-     - Row lo_amplitude_top_code (code 15 at ff_1v62_85, at least 275 mV); `make trim-codes` records every
+     - Row lo_amplitude_top_code (code 15 at ff_1v62_85, at least 275 mV): 281.6 mV in the clean-clone CI run
+       of commit b05dd4e; `make trim-codes` records every
        code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
    * - V6
      - The pair's units sat in two orientations, so any direction-dependent asymmetry became a pair offset.
@@ -369,7 +371,10 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
        a 30 ps step limit chosen by a recorded comparison of the figures at 23 to 46 ps (failure note
        "Front-end step limit"), a trim search that stops at a code within a quarter step of the target, the
        trim bench's span runs of 0.9 us, and the tank-lead fault aimed at the one-run top-code bench.
-     - The clean-clone CI run's printed wall and CPU time.
+     - The clean-clone CI run's printed wall and CPU time: 999 s on 8 cores and 125.1 CPU-minutes for
+       commit b05dd4e, against 1759 s and 166 CPU-minutes before. The search's probe, the shorter windows of
+       the top-code and mismatch benches and the detector bench that ends at its trip are recorded in the
+       failure note "Front-end step limit".
    * - V9
      - The plan's text lagged the design (one reference finger at 10 uA).
      - doc/architecture.md follows the design.

@@ -17,69 +17,81 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 3bda780 (`make check`, which runs
+Every figure below is from the clean-clone CI run of commit b05dd4e (`make check`, which runs
 `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` whole), unless its row names another run.
+That run ended in SIGNOFF PASS for both configurations, with every row met at every corner, the four faults of the
+front end and the core's layout fault caught, 447 unit tests passed and signoff/pending empty.
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
 end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
 netlist "schematic", and signoff/core.toml labels its own row "layout". The worst column is the worst of the five
-corners of that run; the run's own tables are build/signoff/*/spec/table.md.
+corners of that run; the run's own tables are build/signoff/*/spec/table.md, and doc/datasheet.md was generated
+from it by `make datasheet`.
 
 | row | limit | tt_1v80_27 | worst of the five corners | core as | bench |
 |---|---|---|---|---|---|
-| conversion gain, EMF to differential IF | >= 6 dB | 9.34 dB | 7.70 dB (ff_1v62_85) | extracted | gain |
-| LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 317.5 mV | 284.2 mV (ff_1v62_85) | extracted | lo |
-| LO start-up to 250 mV | <= 2 us | 0.209 us | 0.264 us (ss_1v62_85) | extracted | lo |
-| trim error at the best code | <= 1% | 0.35% (code 8) | 0.36% (ss_1v62_85) | extracted | trim |
-| S11 at 433.92 MHz | <= -8 dB | -18.0 dB | -10.96 dB (ff_1v98_m40) | extracted | s11 |
-| S11, drawn core's own configuration | <= -8 dB | -18.0 dB | -10.96 dB (ff_1v98_m40) | extracted | s11 |
-| supply current, LO running | <= 1.2 mA | 0.659 mA | typical only | extracted | idd |
+| conversion gain, EMF to differential IF | >= 6 dB | 9.58 dB | 7.87 dB (ff_1v62_85) | extracted | gain |
+| LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 325.8 mV | 300.8 mV (ff_1v62_85) | extracted | lo |
+| LO, 20 mismatch samples at their own trimmed code (project row) | >= 250 mV | | 277.8 to 315.1 mV (ff_1v62_85 only) | extracted | lo_mismatch |
+| LO at trim code 15 (project row) | >= 275 mV | | 281.6 mV (ff_1v62_85 only) | extracted | lo_code |
+| LO start-up to 250 mV | <= 2 us | 0.202 us | 0.251 us (ss_1v62_85) | extracted | lo |
+| trim error at the best code | <= 1% | 0.12% (code 9) | 0.59% (ss_1v62_m40, code 6) | extracted | trim |
+| S11 at 433.92 MHz | <= -8 dB | -17.2 dB | -10.94 dB (ff_1v98_m40) | extracted | s11 |
+| S11, drawn core's own configuration | <= -8 dB | -17.2 dB | -10.94 dB (ff_1v98_m40) | extracted | s11 |
+| supply current, LO running | <= 1.2 mA | 0.655 mA | typical only | extracted | idd |
 | detector trip, untrimmed | 100 to 220 mV | 161.8 mV | 145.9 and 170.7 mV (ff_1v98_m40, ff_1v62_85) | not used | det |
 | detector trip, 20 mismatch samples at tt | 100 to 220 mV | 145.5 to 174.3 mV | | not used | det |
 | self-test word | pass | 10101111 twice | pass at all five | extracted | selftest |
-| pair DC loop gain (project row) | <= 0.95 | 0.899 | 0.927 (ss_1v62_m40) | extracted | latch |
-| pair DC loop gain, 20 mismatch samples at tt | <= 0.95 | 0.893 to 0.908 | | extracted | latch |
-| current of one LNA half (project row) | 225 to 275 uA | 252.0 uA | 242.6 uA (ss_1v62_m40), 260.6 uA (ff_1v98_m40) | extracted | latch |
-| LNA half, 20 mismatch samples at tt | 225 to 275 uA | 239.6 to 268.8 uA | | extracted | latch |
-| start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0908 us (ss_1v62_85 only) | schematic | startup |
-| model agreement (model less transistors) | <= 1.0 dB | 0.38 dB (model 8.96 dB, transistors 9.34 dB) | 0.81 dB at ss_1v62_85 (model 8.16 dB, transistors 8.97 dB), 0.21 dB at ff_1v98_m40 | model against extracted | model |
-| model: LO peak | | 300.4 mV | 279.8 mV (ss_1v62_85), 316.8 mV (ff_1v98_m40) | model | model |
-| model: IF offset, sigma of 20 fixed-seed samples | | 19.2 mV | 15.2 mV (ff_1v62_85), 23.7 mV (ss_1v62_m40) | model | model |
-| double-sideband noise figure (stretch, estimate) | <= 8 dB | 18.9 dB | 18.4 to 20.2 dB, missed at all five | model | model |
-| input 1 dB compression (stretch) | >= -35 dBm | -14.1 dBm | -15.2 dBm (ss_1v62_m40), -12.3 dBm (ff_1v62_85) | model | model |
+| pair DC loop gain (project row) | <= 0.95 | 0.897 | 0.922 (ss_1v62_m40) | extracted | latch |
+| pair DC loop gain, 20 mismatch samples at tt and at ss_1v62_m40 | <= 0.95 | 0.889 to 0.903 | 0.912 to 0.930 (ss_1v62_m40) | extracted | latch |
+| current of one LNA half (project row) | 225 to 275 uA | 250.3 uA | 241.7 uA (ss_1v62_m40), 256.3 uA (ff_1v98_m40) | extracted | latch |
+| LNA half, 20 mismatch samples at tt and at ss_1v62_m40 | 225 to 275 uA | 237.7 to 260.7 uA | 228.0 to 252.9 uA (ss_1v62_m40) | extracted | latch |
+| start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0833 us (ss_1v62_85 only) | schematic | startup |
+| model agreement (model less transistors) | <= 1.0 dB | 0.36 dB (model 9.22 dB, transistors 9.58 dB) | 0.82 dB at ss_1v62_85 (model 8.63 dB, transistors 9.45 dB), 0.02 dB at ff_1v98_m40 | model against extracted | model |
+| model: LO peak | | 303.0 mV | 292.1 mV (ff_1v62_85), 314.6 mV (ff_1v98_m40) | model | model |
+| model: IF offset, sigma of 20 fixed-seed samples | | 7.5 mV | 5.8 mV (ff_1v62_85), 9.5 mV (ss_1v62_m40) | model | model |
+| double-sideband noise figure (stretch, estimate) | <= 8 dB | 18.9 dB | 18.4 to 20.1 dB, missed at all five | model | model |
+| input 1 dB compression (stretch) | >= -35 dBm | -14.6 dBm | -15.7 dBm (ss_1v62_m40), -12.7 dBm (ff_1v62_85) | model | model |
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
-The start-up bench runs on the symmetric schematic core; on the extracted core, in the CI run of commit d29f594,
-it read 0.0023 us (failure note "Start-up check on the extracted core"). The whole CI run took 1160 s on 8 cores,
-of which the front end's sign-off took 1119 s beside the unit tests and the core's. The drawn core passes DRC in KLayout's deck and Magic's full rules with
-no error and matches its schematic in LVS (SIGNOFF PASS of signoff/core.toml in the same run); it is 0.183 mm2
-with 5.55 pF of extracted wiring capacitance. The layout fault and both circuit faults were caught in that run.
+The whole CI run took 999 s on 8 cores and 125.1 CPU-minutes (user and system time of everything it ran, both
+printed by .ci/run), of which the front end's sign-off took 960 s beside the unit tests and the core's. Its
+runs share the cores eight at a time, and the CPU time of the same benches moved by up to 16% between two such runs
+(failure note "Front-end step limit"). The drawn core passes DRC in KLayout's deck and Magic's full rules with no
+error and matches its schematic in LVS; it is 0.0991 mm2 (99072 um2).
 
-The IF in the gain bench is read at the tone less the LO measured in the same record. The design targets of the
-gain recovery were 7.5 dB at every corner and crossing and 280 mV of LO at ff_1v62_85. The corners meet them on
-the extracted core (7.70 dB and 284.2 mV at ff_1v62_85); the crossing ss_1v62_85_rclow reads 7.08 dB
-(doc/crossings.md, `make crossings` on commit 3058cc0), above the 6 dB row but short of that target. The split of
+The LO is held at ff_1v62_85, its worst corner, with mismatch. Over the 20 samples the LO's tank offset has a sigma
+of 5.4 mV and the IF offset 5.5 mV (lo_mismatch bench, same run), against 19.9 mV before the LNA halves and the
+loads were enlarged (failure note "LO under mismatch at the hot, low-supply corner"). Every sample trims to code
+13 there. Outside CI, ten fixed-seed samples of the gain bench on the extracted core (`make matching` on commit
+1f5c438, the same circuit) gave 9.31 to 9.72 dB, an LO of 293.7 to 328 mV and an IF offset sigma of 5.48 mV at
+tt_1v80_27 (doc/matching_tt_1v80_27.md), and 7.62 to 8.02 dB, 272.7 to 304.9 mV and 4.51 mV at ff_1v62_85
+(doc/matching_ff_1v62_85.md). The LO figure is the smallest half-cycle peak, so the offset across the tank takes
+its full size off it.
+
+Each trim bit's switch loads its coil half, so the LO falls as the code rises. `make trim-codes` on commit 0608cb6
+recorded every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md): at ff_1v62_85 code 13 reads 300.6 mV at
+433.35 MHz and code 15 281.6 mV at 424.61 MHz.
+
+The start-up bench runs on the symmetric schematic core; on the extracted core, in the CI run of commit d29f594,
+it read 0.0023 us (failure note "Start-up check on the extracted core"). The IF in the gain bench is read at the
+tone less the LO measured in the same record. At the three crossings of dev/dev.toml every row was met
+(`make crossings` on commit 976ebac, doc/crossings.md): the least gain there is 7.52 dB at ss_1v62_85_rclow,
+above the 7.5 dB design target, and the highest loop gain of the pair 0.927 at ff_1v98_m40_rchigh. The split of
 the gain stage by stage is in the failure note "Conversion gain below its 8 dB budget".
 
-Outside CI, ten fixed-seed mismatch samples of the gain bench at tt on the extracted core (doc/matching.md,
-`make matching` on commit e992909) gave 9.14 to 9.63 dB, the smallest LO peak 263 to 334 mV and an IF offset of
--41.5 to 33.1 mV (sigma 19.9 mV). The LO figure is the smallest half-cycle peak, so the IF offset, which also
-sits across the tank, takes its full size off it.
+The model's figures are the model's own and are labelled so in its output. The expected 0.5 dB agreement holds at
+tt and the ff corners; ss_1v62_m40 and ss_1v62_85 read 0.51 and 0.82 dB. Its compression solves the pair's IF loop
+in large signal, and the IF clips where one device can carry no more of the stack (failure note "Model finds no
+compression point"). Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on
+commit 90a4070, before the mismatch fixes) the model's gain was within 1.0 dB from 0.5 to 4 MHz of IF and at every
+input level but -20 dBm, where the transistors' gain had risen 1.1 dB, so the slope of the model's gain against IF
+in the datasheet is the model's alone. The tone pulls the LO by 1.3 MHz at -15 dBm and to 340 MHz at -10 dBm,
+which the model does not hold. The noise figure is an estimate from .noise, because ngspice has no periodic noise
+analysis, and it misses the stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB").
 
-The model and sequencer rows come from the clean-clone CI run of commit 9c41be9, which ended in SIGNOFF PASS for
-both configurations with every binding row met at every corner and the four faults of the front end caught (293
-tests passed, CI wall 1673 s on 8 cores). doc/datasheet.md was generated from it by `make datasheet`. The model's
-figures are the model's own and are labelled so in its output. The expected 0.5 dB agreement holds at tt and the
-ff corners; the ss corners read 0.68 and 0.81 dB. Its compression solves the pair's IF loop in large signal, and
-the IF clips where one device can carry no more of the stack (failure note "Model finds no compression point").
-Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on commit 90a4070) the
-model's gain is within 1.0 dB from 0.5 to 4 MHz of IF and at every input level but -20 dBm, where the transistors'
-gain has risen 1.1 dB. The tone pulls the LO by 1.3 MHz at -15 dBm and to 340 MHz at -10 dBm, which the model does
-not hold. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis, and it
-misses the stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB").
-
-Known gaps: the noise figure stretch row is printed unmet, and the model leaves out the LO pulled by a strong
-tone and the gain's rise near -20 dBm.
+Known gaps: the noise figure stretch row is printed unmet, the model leaves out the LO pulled by a strong tone and
+the gain's rise near -20 dBm, and the model check was not run again on the present circuit.
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 
@@ -87,7 +99,8 @@ tone and the gain's rise near -20 dBm.
 
 ![Drawn core](doc/plots/core_layout.png)
 
-The first two plots were redrawn by `make datasheet` from the CI run of commit 9c41be9. The layout picture is drawn by layout/plot.py (`make layout`).
+The first two plots were redrawn by `make datasheet` from the same CI run. The layout picture is drawn by
+layout/plot.py (`make layout`).
 
 ## Use
 
@@ -104,10 +117,12 @@ build/layout/core.gds, its extraction build/layout/core.spice and doc/plots/core
 `make corners CORNER=ss_1v62_m40`, `make selftest`, `make model CORNER=...` (the model's figures at one corner,
 with its own transistor gain run), `make seqbench`, `make sequencer-flow` (the sequencer through the stock
 OpenROAD flow on sky130hd), `make datasheet` (doc/datasheet.md from the last `make check`), `make model-check`,
-`make crossings` and `make matching`. The last two run
+`make crossings`, `make matching` and `make trim-codes`. The last three run
 outside CI: `make crossings` runs the gain, lo, s11, trim, idd, latch and det benches at the three crossings of
-dev/dev.toml and writes doc/crossings.md, and `make matching` runs ten mismatch samples of the gain bench at tt on
-the extracted core and writes doc/matching.md.
+dev/dev.toml and writes doc/crossings.md, `make matching` runs ten mismatch samples of the gain bench at
+tt_1v80_27 and ff_1v62_85 on the extracted core and writes doc/matching_tt_1v80_27.md and
+doc/matching_ff_1v62_85.md, and `make trim-codes` runs the lo_code bench at every trim code at ss_1v62_85 and
+ff_1v62_85 and writes doc/trim_codes.md.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys and OpenROAD with the stock
 OpenROAD-flow-scripts under FLOW_HOME (for the sequencer's flow), KLayout and its Python module (found through

@@ -47,8 +47,7 @@ differential, so LO leakage cancels at the input.
   pair's DC loop gain, gm R_A / (1 + (gm + gmb) R_s / 2), towards 1, where the symmetric operating point stops
   being the only DC state. The pair's body is at vss, and the margin rests on its body effect: with the body at
   the source the loop gain would exceed 1. R_s = 1.8 R_A keeps the loop gain at or below 0.93 at every corner
-  and 0.927 at the ff, 1.98 V, -40 C, res-high crossing (latch bench, `signoff sim dev/dev.toml latch` on
-  commit 1f5c438), and costs 1.6 dB of IF at tt, against 4.7 dB at
+  and 0.927 at the ff, 1.98 V, -40 C, res-high crossing (latch bench, `make crossings` on commit 976ebac), and costs 1.6 dB of IF at tt, against 4.7 dB at
   2.2 R_A (split bench, failure note "Conversion gain below its 8 dB budget").
 - The pair is nfet_01v8_lvt. Its lower threshold lifts sa by about 0.1 V, which keeps the LNA halves about
   0.3 V above VDSsat at ss_1v62_m40 with the 1.67 kohm loads.
@@ -202,7 +201,7 @@ expansion nor the pulling is in the model.
 | supply current | core 500 uA, bias 70 uA (bench reference and the LNA reference's 52.5 uA counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.64 mA | <= 1.2 mA |
 | detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
 | IF band | the pole at ct, 1/(2 pi R_A (2 C_byp + C_trim)), sits near 3.7 MHz (3.0 MHz at ss_1v62_85); follower pole with 10 pF >= 5 MHz | IF = 1 MHz; the model carries both poles and the trim banks' IF admittance |
-| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.922 at ss_1v62_m40 on the extracted core of commit 447fb52, 0.927 at the ff_1v98_m40_rchigh crossing on commit 1f5c438) | below 1 the symmetric operating point is the only DC state |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.922 at ss_1v62_m40 and at most 0.930 over its 20 mismatch samples there, extracted core, clean-clone CI run of commit b05dd4e; 0.927 at the ff_1v98_m40_rchigh crossing, `make crossings` on commit 976ebac) | below 1 the symmetric operating point is the only DC state |
 
 The LO budget is the tightest. Every tank loss counts against the coils' 1.10 kohm, so trim switches, bias
 resistors, the pair's output conductance (L about 0.5 um or more) and detector coupling together may cost at most
@@ -226,28 +225,30 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 
 | bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
-| gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct, lo_mv, if_offset_mv | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT at f_RF - f_LO over the whole IF periods in 1.4 to 3.5 us; one tmax for every run | 5 min |
-| lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 4 min |
-| lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample; its search runs stop at 1.1 us, and every figure is read from 0.8 to 1.1 us in the trimmed code's own run, so no run is repeated | CPU_LOMM, ff_1v62_85 only, x 20 samples |
-| lo_code (command) | amp_mv, f_mhz, code | one 1.1 us run at code 15 (or at the code that `--at code=N` names), read from 0.8 to 1.1 us; a dead LO gets the largest excursion there | CPU_LOCODE, ff_1v62_85 only |
-| trim (command) | error_pct, code, f_mhz, span_pct | the search's runs, then 0.9 us runs at codes 0 and 15 where the search did not reach them, read from 0.6 to 0.9 us | 3 min |
-| s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 5 s |
-| idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 20 s, typical only |
-| latch (command) | loop_gain, hysteresis_mv, half_ua | three DC sweeps of a differential current into the tank, up and down with the stack on and once with it off | CPU_LATCH |
-| startup (command) | shift_us | two 3 us starts at mid-scale, with and without the held imbalance, on the schematic core | 2 min, ss_1v62_85 only |
-| det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz, ending three strobe periods after the flag first rises | 45 s, x 5 corners + 20 samples |
-| selftest | pass | frontend with the sequencer co-simulated (d_cosim, Icarus) through kit buffer cells, the sequence run twice without a power cycle, with comparator offset of each sign held at its inputs, LO running for about 10 us in each sequence | 2 x 2 min |
-| model (command) | cg_error_db, nf_dsb_db, p1db_dbm | block .op/.ac/.noise/.dc at the corner, the model, one transistor gain run | 3 min |
+| gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct, lo_mv, if_offset_mv | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT at f_RF - f_LO over the whole IF periods in 1.4 to 3.5 us; one tmax for every run | 3.5 min |
+| lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 3.1 min |
+| lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample; its search runs stop at 1.1 us, and every figure is read from 0.8 to 1.1 us in the trimmed code's own run, so no run is repeated | 59 s, ff_1v62_85 only, x 20 samples |
+| lo_code (command) | amp_mv, f_mhz, code | one 1.1 us run at code 15 (or at the code that `--at code=N` names), read from 0.8 to 1.1 us; a dead LO gets the largest excursion there | 33 s, ff_1v62_85 only |
+| trim (command) | error_pct, code, f_mhz, span_pct | the search's runs, then 0.9 us runs at codes 0 and 15 where the search did not reach them, read from 0.6 to 0.9 us | 2.2 min |
+| s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 1 s |
+| idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 1.4 min, typical only |
+| latch (command) | loop_gain, hysteresis_mv, half_ua | three DC sweeps of a differential current into the tank, up and down with the stack on and once with it off | 10 s, x 5 corners + 40 samples (20 at tt_1v80_27, 20 at ss_1v62_m40) |
+| startup (command) | shift_us | two 3 us starts at mid-scale, with and without the held imbalance, on the schematic core | 1.9 min, ss_1v62_85 only |
+| det | trip_mv | lodet and strongarm, LO source behind the tank's impedance stepping from vdd to ct at enable, amplitude rising slowly enough that lag stays under 1 mV, strobe at 50 MHz, ending three strobe periods after the flag first rises | 18 s, x 5 corners + 20 samples |
+| selftest | pass | frontend with the sequencer co-simulated (d_cosim, Icarus) through kit buffer cells, the sequence run twice without a power cycle, with comparator offset of each sign held at its inputs, LO running for about 10 us in each sequence | 3.7 min |
+| model (command) | cg_error_db, nf_dsb_db, p1db_dbm | block .op/.ac/.noise/.dc at the corner, the model, one transistor gain run | 3.5 min |
 | seqbench (command, no corners) | failures, unknown_outputs | self-checking sequencer bench around a front-end model, reset test in Icarus | 10 s |
 | seqflow (command, no corners) | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate | 5 min |
 | split (command, outside CI) | the gain stage by stage | trim search, one probed gain record and a DC sweep of the pair, schematic core | 5 min |
 | det_frontend (command, outside CI) | trip_mv, cm_ripple_mv | whole front end at mid-scale in test mode, LO from the tank pulled down to about 120 mV by a differential bench load, then let rise at about 32 mV/us, strobed as in det | 3 min, typical only |
 
-The front end's sign-off took 1119 s on 8 cores in the clean-clone CI run of commit 3bda780 (its rows 880 s,
-its faults 238 s), beside the unit tests and the core's sign-off; the whole CI run took 1160 s. `make typ` runs its
-eight benches at once, one run a core from nproc, so the self-test sets its wall time. CI aims at 30 minutes, so a
-bench that grows past its line here is shortened, not given more time. No fault is aimed at the 20-sample detector
-row.
+The CPU column is the time of each bench's ngspice runs at one corner, read from the run folders of the
+clean-clone CI run of commit b05dd4e, where eight runs share the cores. That run took 999 s on 8 cores and
+125.1 CPU-minutes in all, both printed by .ci/run, and the front end's sign-off took 960 s of it beside the
+unit tests and the core's sign-off. The budget is 30 minutes on 8 cores and 150 CPU-minutes, so that a machine
+of two cores finishes in about an hour and a quarter. `make typ` runs its eight benches at once, one run a core
+from nproc, so the self-test sets its wall time. A bench that grows past its line here is shortened, not given
+more time. No fault is aimed at the 20-sample detector row.
 
 ## Corners and build order
 

@@ -32,5 +32,7 @@ from the small 2.85 um unit. The 5.73 um wide unit has 5.4 times its area and cu
 ## Fix
 
 The design keeps the last attempt. Its worst sample holds 27.7 mV over the 250 mV limit at ff_1v62_85, and the
-project row lo_amplitude_mismatch checks it in every sign-off. `make matching` records gain, LO and IF offset over
+project row lo_amplitude_mismatch checks it in every sign-off. The bench now reads 0.8 to 1.1 us (failure note
+"Front-end step limit"), and in the clean-clone CI run of commit b05dd4e it read 277.83 to 315.1 mV (sigma
+11.2 mV, worst sample 5), a tank offset sigma of 5.44 mV and an IF offset sigma of 5.51 mV. `make matching` records gain, LO and IF offset over
 ten samples at tt_1v80_27 and ff_1v62_85 (doc/matching_tt_1v80_27.md, doc/matching_ff_1v62_85.md).
