@@ -353,7 +353,8 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
      - Switches 20 um a unit of MIM, the tank MIM one bank step smaller (failure note "LO falling with the
        trim code at the hot corners").
      - Row lo_amplitude_top_code (code 15 at ff_1v62_85, at least 275 mV): 281.6 mV in the clean-clone CI run
-       of commit b05dd4e; `make trim-codes` records every
+       of commit b05dd4e, and 259.0 to 295.4 mV over 20 mismatch samples outside CI (failure note "LO falling
+       with the trim code at the hot corners"); `make trim-codes` records every
        code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
    * - V6
      - The pair's units sat in two orientations, so any direction-dependent asymmetry became a pair offset.

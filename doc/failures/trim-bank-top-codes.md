@@ -44,3 +44,6 @@ and ff_1v62_85 into doc/trim_codes.md.
 With the loads and R_s later drawn from a 4.7 um unit (failure note "LO under mismatch at the hot, low-supply
 corner"), `make trim-codes` on commit 0608cb6 read 300.6 mV at code 13 (433.35 MHz) and 281.6 mV at code 15
 (424.61 MHz) at ff_1v62_85 (doc/trim_codes.md).
+The row holds code 15 at its nominal figure. Over signoff's 20 fixed-seed mismatch samples
+(`signoff sim signoff/downmix.toml lo_code --corner ff_1v62_85 --samples 20` on commit 4cc2ac9) code 15 read
+259.0 to 295.4 mV (sigma 10.9 mV), above the 250 mV LO limit in every sample, although no sample trims there.
