@@ -19,10 +19,10 @@ SIZES = {
     "c_gate": {"w": 30.0, "l": 30.0, "count": 3},                 # vg to vss
     "pair": {"w": 300.0, "l": 0.5, "nf": 30, "device": "nfet_01v8_lvt"},  # M1, M2 each
     "c_diff": {"w": 61.2, "l": 61.2},                             # each anti-parallel half
-    "r_unit": {"w": 5.73, "l": 4.7},                            # res_high_po_5p73 unit of R_A, R_B and R_s
+    "r_unit": {"w": 5.73, "l": 4.7},                              # res_high_po_5p73 unit of R_A, R_B and R_s
     "r_count": {"A": 5, "B": 5, "S": 9},                          # units in series: R_A, R_B, R_s
     "c_byp": {"w": 53.6, "l": 53.6},                              # each anti-parallel half
-    "c_tank": {"w": 41.45, "l": 41.45},                             # each coil half
+    "c_tank": {"w": 41.45, "l": 41.45},                           # each coil half
     "trim": [                                                     # bit: MIM side and count a side, switch, R
         {"c": 12.6, "units": 1, "sw_w": 20, "sw_nf": 4, "r": 620},
         {"c": 17.9, "units": 1, "sw_w": 40, "sw_nf": 8, "r": 310},

@@ -223,8 +223,9 @@ def summary(row, entries, corners):
             raise DatasheetError(f"row {name} holds a corner value among its samples")
         # a mismatch row runs its samples at the typical corner unless it names its corners
         sampled = row.get("corners", [TYPICAL])
-        for corner in sorted({entry.corner for entry in entries} - set(sampled)):
-            raise DatasheetError(f"row {name} has samples at {corner}, which is not one of its corners")
+        stray = sorted({entry.corner for entry in entries} - set(sampled))
+        if stray:
+            raise DatasheetError(f"row {name} has samples at {stray[0]}, which is not one of its corners")
         for corner in sampled:
             count = sum(entry.corner == corner for entry in entries)
             if count != row["samples"]:
