@@ -32,6 +32,9 @@ COMPRESSION_DBM = np.arange(-60.0, 15.1, 1.0)
 IF_BAND_HZ = (0.1e6, 10e6)
 IF_POINTS_PER_DECADE = 20
 IF_CURVE_HZ = np.geomspace(0.1e6, 10e6, 21)
+# the LNA's noise at the IF and at the LO's first five harmonics on both sides (f_RF + n f_LO)
+LNA_SIDEBANDS = range(-6, 5)
+PAIR_NOISE_PHASES = 64
 
 
 def device(cell, name):
@@ -105,7 +108,8 @@ def single(values):
 def operating_point(vdd, code):
     body = harness.fixture(vdd, code, enable=False, imbalance=False) + "\nvop op_dummy 0 0"
     names = {"vg": "xfe.vg", "ref": "xfe.ref", "tank_p": "xfe.tank_p", "tank_n": "xfe.tank_n",
-             "ct_p": "xfe.ct_p", "ct_n": "xfe.ct_n", "vbn": "xfe.vbn", "if_p": "if_p", "if_n": "if_n"}
+             "ct_p": "xfe.ct_p", "ct_n": "xfe.ct_n", "vbn": "xfe.vbn", "if_p": "if_p", "if_n": "if_n",
+             "sa": "xfe.xcore.sa", "sb": "xfe.xcore.sb"}
     lets = [f"let op_{key} = v({node})" for key, node in names.items()]
     result = table("model_op", body, [("op", "dc vop 0 0 1\n" + "\n".join(lets), [f"op_{k}" for k in names])])
     return {key: float(single(result["op"][f"op_{key}"])) for key in names}
@@ -180,20 +184,102 @@ def lna_in_place(vdd, code, rf_hz):
     return complex(single(result["ac"]["vin"])), complex(single(result["ac"]["vlna"]))
 
 
-# LNA NOISE AT THE RF
-def lna_noise(vdd, op, code, rf_hz, temperature):
-    """RF noise factor from the source to the pair's drains, with the match and its coil's loss."""
+# LNA NOISE
+def half_paths(netlist):
+    """Instance paths of the LNA halves in the held core: the devices between rf_lna and sa or sb."""
+    found = set()
+    inside = None
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1]
+        elif words[0] == ".ends":
+            inside = None
+        elif inside and words[0][0] in "xm" and "rf_lna" in words[1:5] and {"sa", "sb"} & set(words[1:5]):
+            found.add(("xlna." if inside == "lna" else "") + words[0])
+    if len(found) != 2:
+        raise harness.SimulationError(f"expected two LNA halves between rf_lna and the sources, found {sorted(found)}")
+    return [f"xcore_4.{path}" for path in sorted(found)]
+
+
+def lna_noise(vdd, op, code, rf_hz, lo_hz):
+    """The halves' drain current noise with the match, the match coil and the source, each sideband's frequency.
+
+    The pair's sources are held at their DC levels and the halves' currents read there, as sum (the RF current
+    that the pair commutates) and difference. The pair's, R_s's and the tank's own noise also reach the held
+    sources; the model injects them elsewhere, so only the halves and the coil are taken from these runs. The
+    source is made noiseless and its part computed at 290 K from the same runs' gain.
+    """
     body = held_core(4, vdd, op, code, {})
     body = [line for line in body if not line.startswith(("vrf_in_4", "vrf_lna_4", "vtank_p_4", "vtank_n_4"))]
-    body += ["vsrc src 0 dc 0 ac 1", "rsrc src rf_in_4 50", f"xlp rf_lna_4 0 coil {coil('xlp')}",
-             f"vtank tank 0 dc {(op['tank_p'] + op['tank_n']) / 2}",
-             "vprobe_p tank tank_p_4 0", "vprobe_n tank tank_n_4 0",
-             "hprobe_p out mid vprobe_p 1", "hprobe_n mid 0 vprobe_n 1"]
-    result = table("model_noise", "\n".join(body), [
-        ("noise", f"noise v(out) vsrc lin 1 {rf_hz} {rf_hz}",
-         ["inoise_spectrum", "onoise_spectrum"])])
-    input_psd = float(single(result["noise"]["inoise_spectrum"])) ** 2
-    return input_psd / (4 * frontend.BOLTZMANN * (temperature + frontend.CELSIUS) * frontend.SOURCE_OHM)
+    body += ["vsrc src 0 dc 0 ac 1", "rsrc src rf_in_4 50 noisy=0", f"xlp rf_lna_4 0 coil {coil('xlp')}",
+             f"vtank tank 0 dc {(op['tank_p'] + op['tank_n']) / 2}", "vtp tank tank_p_4 0", "vtn tank tank_n_4 0",
+             f"vsa xcore_4.sa 0 dc {op['sa']}", f"vsb xcore_4.sb 0 dc {op['sb']}",
+             "hsum_a sum sum_mid vsa 1", "hsum_b sum_mid 0 vsb 1",
+             "hdifference_a difference difference_mid vsa 1", "hdifference_b difference_mid 0 vsb -1"]
+    halves = half_paths(Path(harness.environment()["netlist"]).read_text())
+    control, files = [], {}
+    for n in LNA_SIDEBANDS:
+        frequency = abs(rf_hz + n * lo_hz)
+        for output in ("sum", "difference"):
+            name = f"model_lna_noise_{output}_{n + 10}.txt"
+            # one frequency leaves the spectrum, with each device's part, as the current plot
+            control += [f"noise v({output}) vsrc lin 1 {frequency} {frequency} 1", f"wrdata {name} all"]
+            files[n, output] = name
+    harness.run_deck("model_lna_noise", "\n".join(body), control, files[max(LNA_SIDEBANDS), "difference"])
+    directory = harness.environment()["dir"]
+    reference = 4 * frontend.BOLTZMANN * frontend.REFERENCE_KELVIN * frontend.SOURCE_OHM
+    out = {}
+    for n in LNA_SIDEBANDS:
+        parts = {}
+        for output in ("sum", "difference"):
+            table = waveform.read_noise_table(directory / files[n, output])
+            gain = float(single(table["onoise_spectrum"])) / float(single(table["inoise_spectrum"]))
+            names = [name for name in table if name.startswith(tuple(f"onoise.m.{path}." for path in halves))
+                     and name.count(".") == 4]
+            coil_names = [name for name in table if name == "onoise_r.xlp.rloss"]
+            if len(names) != 2 or len(coil_names) != 1:
+                raise harness.MeasurementError(f"no noise of both halves and the match coil in {files[n, output]}")
+            parts[output] = {"source": 0.0 if output == "difference" else gain ** 2 * reference,
+                             "match coil": float(single(table[coil_names[0]])) ** 2,
+                             "LNA halves": sum(float(single(table[name])) ** 2 for name in names)}
+        out[n] = {part: (parts["sum"][part], parts["difference"][part]) for part in parts["sum"]}
+    return out
+
+
+def pair_noise(op, path, amplitude, if_hz, lo_hz):
+    """One pair device's drain noise at points of its LO cycle, white (at the LO) and the flicker part at the IF.
+
+    Each point is its own copy of the device with gate, drain and source held where the periodic path puts
+    them; the densities are then interpolated to every phase of the path.
+    """
+    ct = (op["ct_p"] + op["ct_n"]) / 2
+    phases = len(path["source"])
+    picks = np.arange(0, phases, phases // PAIR_NOISE_PHASES)
+    pair = device("som", "xm1")
+    body, control = [], []
+    for index, pick in enumerate(picks):
+        tank = amplitude * math.sin(2 * math.pi * pick / phases)
+        body += [f"vd{index} d{index} 0 dc {ct + tank / 2} ac 1", f"vg{index} g{index} 0 {ct - tank / 2}",
+                 f"vs{index} s{index} 0 {path['source'][pick]}", f"x{index} d{index} g{index} s{index} 0 {pair}",
+                 f"h{index} o{index} 0 vd{index} 1"]
+        for label, frequency in (("if", if_hz), ("lo", lo_hz)):
+            control += [f"noise v(o{index}) vd{index} lin 1 {frequency} {frequency}",
+                        f"wrdata model_pair_noise_{label}_{index}.txt onoise_spectrum"]
+    harness.run_deck("model_pair_noise", "\n".join(body), control, f"model_pair_noise_lo_{len(picks) - 1}.txt")
+    directory = harness.environment()["dir"]
+    at_if, at_lo = [], []
+    for index in range(len(picks)):
+        for label, values in (("if", at_if), ("lo", at_lo)):
+            table = waveform.read_table(directory / f"model_pair_noise_{label}_{index}.txt")
+            values.append(float(single(table["onoise_spectrum"])) ** 2)
+    at_if, at_lo = np.array(at_if), np.array(at_lo)
+    everywhere = np.arange(phases)
+    thermal = np.interp(everywhere, picks, at_lo, period=phases)
+    flicker = np.interp(everywhere, picks, np.maximum(at_if - at_lo, 0.0), period=phases)
+    return thermal, flicker
 
 
 # PASSIVE BLOCKS, FOLLOWER AND NOISE AT THE IF
@@ -220,30 +306,33 @@ def block_runs(vdd, op, code, lo_hz, rf_hz, if_hz, source_level):
             "* FOLLOWER HELD FOR ITS NOISE", f"vnp np 0 dc {ct} ac 1", f"vnn nn 0 dc {ct}",
             "xifbuf_n np nn nop non vbn vdd 0 ifbuf",
             "cnop nop 0 10p", "rnop nop 0 100k", "cnon non 0 10p", "rnon non 0 100k",
-            "* ONE LOAD FOR ITS NOISE", "iload 0 lct dc 0 ac 1",
-            *chain("som", "xra", ("lct", "vdd"), "load"),
-            "* R_S FOR ITS NOISE", "irs 0 rsa dc 0 ac 1", f"vrsb rsb 0 dc {source_level}",
-            *chain("som", "xrs", ("rsa", "rsb"), "noisy")]
+            "* R_S AT DC", "irs 0 rsa dc 0 ac 1", f"vrsb rsb 0 dc {source_level}",
+            *chain("som", "xrs", ("rsa", "rsb"), "tie_dc"),
+            "* ONE LOAD AND R_S, ENDS HELD, FOR THEIR NORTON NOISE",
+            f"vlct lct 0 dc {ct} ac 1", *chain("som", "xra", ("lct", "vdd"), "load"), "hload oload 0 vlct 1",
+            f"vnsa nsa 0 dc {source_level} ac 1", f"vnsb nsb 0 dc {source_level}",
+            *chain("som", "xrs", ("nsa", "nsb"), "noisy"), "htie otie 0 vnsa 1"]
     lo = ["let ycoil_t = -i(vcoil_t)", "let ytrim = -i(vtop)"]
     rf = ["let ycoil_m = -i(vcoil_m)"]
     at_if = ["let ytrim_if = -i(vtop_if) - i(vbot_if)", "let ybyp = -i(vbyp)", "let zsource = 1 / (-i(vsa))",
-             "let follower = v(op) - v(on)", "let yfollower = -i(vfp) / 0.5", "let zload = v(lct)"]
+             "let follower = v(op) - v(on)", "let yfollower = -i(vfp) / 0.5"]
     band = f"ac dec {IF_POINTS_PER_DECADE} {IF_BAND_HZ[0]} {IF_BAND_HZ[1]}"
     analyses = [
         ("lo", f"ac lin 1 {lo_hz} {lo_hz}\n" + "\n".join(lo), ["ycoil_t", "ytrim"]),
         ("rf", f"ac lin 1 {rf_hz} {rf_hz}\n" + "\n".join(rf), ["ycoil_m"]),
-        ("if", f"ac lin 1 {if_hz} {if_hz}\n" + "\n".join(at_if), ["zload"]),
         ("band", band + "\n" + "\n".join(at_if), ["ytrim_if", "ybyp", "zsource", "follower", "yfollower"]),
-        ("load_noise", f"noise v(lct) iload lin 1 {if_hz} {if_hz}", ["onoise_spectrum"]),
-        ("rs_noise", f"noise v(rsa) irs lin 1 {if_hz} {if_hz}", ["onoise_spectrum"]),
+        ("load_noise_if", f"noise v(oload) vlct lin 1 {if_hz} {if_hz}", ["onoise_spectrum"]),
+        ("load_noise_lo", f"noise v(oload) vlct lin 1 {lo_hz} {lo_hz}", ["onoise_spectrum"]),
+        ("rs_noise_if", f"noise v(otie) vnsa lin 1 {if_hz} {if_hz}", ["onoise_spectrum"]),
+        ("rs_noise_lo", f"noise v(otie) vnsa lin 1 {lo_hz} {lo_hz}", ["onoise_spectrum"]),
         ("follower_noise", f"noise v(nop, non) vnp lin 1 {if_hz} {if_hz}", ["onoise_spectrum"]),
         ("rs_dc", f"ac lin 1 {if_hz} {if_hz}\nlet zrs = v(rsa)", ["zrs"]),
     ]
     result = table("model_blocks", "\n".join(body), analyses)
-    out = {key: complex(single(result[label][key])) for label, _, keys in analyses[:3] for key in keys}
+    out = {key: complex(single(result[label][key])) for label, _, keys in analyses[:2] for key in keys}
     out["band"] = result["band"]
-    out["load_noise"] = float(single(result["load_noise"]["onoise_spectrum"])) ** 2
-    out["rs_noise"] = float(single(result["rs_noise"]["onoise_spectrum"])) ** 2
+    for label in ("load_noise", "rs_noise"):
+        out[label] = [float(single(result[f"{label}_{at}"]["onoise_spectrum"])) ** 2 for at in ("if", "lo")]
     out["follower_noise"] = float(single(result["follower_noise"]["onoise_spectrum"])) ** 2
     out["zrs"] = complex(single(result["rs_dc"]["zrs"]))
     return out
@@ -361,10 +450,8 @@ def build(vdd, code, lo_hz, rf_hz, if_hz, temperature):
                                  bypass_farad=2 * band["ybyp"][-1].imag / (2 * math.pi * band["frequency"][-1]),
                                  hertz=band["frequency"], ct=2 * band["ybyp"] + band["ytrim_if"] + band["yfollower"],
                                  source=band["zsource"], follower=band["follower"])
-    noise = {"match_factor": lna_noise(vdd, op, code, rf_hz, temperature),
-             "load_current_psd": 2 * blocks["load_noise"] / abs(blocks["zload"]) ** 2,
-             "source_current_psd": blocks["rs_noise"] / abs(blocks["zrs"]) ** 2,
-             "follower_psd": blocks["follower_noise"]}
+    noise = {"lna": lna_noise(vdd, op, code, rf_hz, lo_hz), "load": tuple(blocks["load_noise"]),
+             "tie": tuple(blocks["rs_noise"]), "follower": blocks["follower_noise"]}
     omega_rf = 2 * math.pi * rf_hz
     gate_farad = (core["follow"] * core["ysource"]).imag / omega_rf
     common_hertz, common_ohm = common_mode(vdd, op, code)
@@ -405,11 +492,16 @@ def main():
         grid, sources, stack = parts["device_grid"], parts["sources"], parts["stack"]
         result, path = frontend.figures(match, sweep, grid, sources, tank, network, stack, rf_hz, lo_hz)
         amplitude = result.lo_mv / 1e3
-        gain_ct = 10 ** (result.cg_db / 20) / abs(network.at("follower", if_hz))
-        noise_factor = frontend.noise_figure_dsb(parts["noise"]["match_factor"], gain_ct, network, sweep, amplitude,
-                                                 if_hz, parts["noise"]["load_current_psd"],
-                                                 parts["noise"]["source_current_psd"], parts["noise"]["follower_psd"],
-                                                 temperature)
+        thermal, flicker = pair_noise(parts["op"], path, amplitude, if_hz, lo_hz)
+        noise = frontend.Noise(lna=parts["noise"]["lna"], load=parts["noise"]["load"], tie=parts["noise"]["tie"],
+                               pair_thermal=thermal, pair_flicker=flicker, follower=parts["noise"]["follower"],
+                               temperature=temperature)
+        system = frontend.Conversion(path, sources, tank, network, rf_hz, lo_hz)
+        budget = frontend.noise_budget(system, noise, tank, network, if_hz)
+        noise_factor = frontend.noise_factor(budget)
+        gate, source = frontend.average_gains(sweep, amplitude)
+        degeneration = abs(1 + source * network.at("source", if_hz) / 2)
+        floor = frontend.floor_factor(budget, degeneration)
         change, first_clip = frontend.compression(match, *parts["lna"], grid, tank, network, stack, COMPRESSION_DBM)
         try:
             p1db = frontend.one_db_point(COMPRESSION_DBM[:len(change)], change)
@@ -430,7 +522,6 @@ def main():
     except (harness.SimulationError, harness.MeasurementError, frontend.ModelError, KeyError, ValueError) as error:
         harness.fail(error)
 
-    gate, source = frontend.average_gains(sweep, amplitude)
     figures = {"cg_db": result.cg_db, "lo_mv": result.lo_mv, "if_offset_mv": float(np.std(offset, ddof=1)) * 1e3,
                "nf_dsb_db": 10 * math.log10(noise_factor), "p1db_dbm": p1db, "cg_transistor_db": transistors_db,
                "cg_error_db": abs(result.cg_db - transistors_db)}
@@ -450,7 +541,13 @@ def main():
                                                     for name, part in offset_parts.items()) +
           f" (sigma of R_A - R_B {np.std(loads, ddof=1):.1f} ohm, of the halves' difference "
           f"{np.std(halves, ddof=1) * 1e6:.2f} uA, of the pair's offset {np.std(offsets, ddof=1) * 1e3:.2f} mV)")
-    print(f"* model: RF noise factor to the pair {10 * math.log10(parts['noise']['match_factor']):.2f} dB (estimate)")
+    total = sum(budget.values())
+    print(f"* model: noise at the IF pins {math.sqrt(total) * 1e9:.1f} nV/rtHz, the source's at 290 K "
+          f"{math.sqrt(budget['source']) * 1e9:.2f} nV/rtHz; shares of the IF noise (estimate):")
+    for name, value in sorted(budget.items(), key=lambda item: -item[1]):
+        print(f"*   {name:22s} {100 * value / total:6.2f} %")
+    print(f"* model: the IF return's degeneration D = {degeneration:.3f}; at D = 1 the noise figure would be "
+          f"{10 * math.log10(floor):.2f} dB (analysis)")
     print(f"* transistors: {transistors_db:.3f} dB at code {code}, LO {record['lo_peak'] * 1e3:.1f} mV at "
           f"{lo_hz / 1e6:.3f} MHz, IF {if_hz / 1e6:.4f} MHz")
     print("* the model's figures (cg_db, lo_mv, if_offset_mv as the sigma of "
@@ -470,7 +567,9 @@ def main():
                        "r_in_ohm": frontend.input_resistance(match), "r_p_ohm": frontend.parallel_ohm(tank),
                        "load_ohm": network.load_ohm, "source_ohm": network.source_ohm,
                        "source_farad": sources.node_farad, "gate_farad": sources.gate_farad,
-                       "rf_noise_factor": parts["noise"]["match_factor"]},
+                       "degeneration": degeneration},
+        "noise": {"shares": {name: value / total for name, value in budget.items()},
+                  "density_v2_hz": total, "floor_db": 10 * math.log10(floor)},
         "curves": {"gain_vs_if": {"if_hz": list(map(float, IF_CURVE_HZ)), "cg_db": curve},
                    "compression": {"pin_dbm": list(map(float, COMPRESSION_DBM[:len(change)])),
                                    "pout_dbm": [float(p + result.cg_db + c) for p, c in zip(COMPRESSION_DBM, change)]},

@@ -100,3 +100,19 @@ def read_complex_table(path, columns=None):
         index = 1 + 2 * names.index(column)
         table[column] = data[:, index] + 1j * data[:, index + 1]
     return table
+
+
+def read_noise_table(path, columns=None):
+    """A .noise spectrum written with wrdata all: the scale is repeated as a vector, which is dropped."""
+    path, header, data = _parse(path)
+    scale = header[0]
+    if len(header) < 2 or header[1] != scale or not np.array_equal(data[:, 0], data[:, 1]):
+        raise MeasurementError(f"{path}: not a noise spectrum written with wrdata all (no repeated {scale!r})")
+    names = header[1:]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasurementError(f"{path}: repeated column {', '.join(repeated)}")
+    table = {}
+    for column in _select(path, names, columns):
+        table[column] = data[:, 1 + names.index(column)]
+    return table

@@ -266,27 +266,118 @@ def if_offset(sweep, network, amplitude, stack_ampere, load_mismatch_ohm, half_m
 
 
 # NOISE
-def noise_figure_dsb(match_factor, gain_ct, network, sweep, amplitude, if_hz, load_current_psd, source_current_psd,
-                     follower_psd, temperature):
-    """Double-sideband noise factor, an estimate: ngspice has no periodic noise analysis.
+REFERENCE_KELVIN = 290.0
 
-    match_factor: the RF noise factor of match and LNA to the pair's drains (.noise at the RF)
-    gain_ct: source EMF to ct_p - ct_n, as a voltage ratio
-    load_current_psd, source_current_psd: Norton noise of both loads together and of R_s [A^2/Hz]
-    follower_psd: the follower's own noise at the IF pins [V^2/Hz]
+
+@dataclass
+class Noise:
+    """One-sided noise densities at the corner's temperature for the complete estimate.
+
+    lna: sideband n -> part -> (density of i_a + i_b, density of i_a - i_b) of the halves' drain currents at
+        |f_RF + n f_LO| with their drains held [A^2/Hz]; part "source" is the 50 ohm source's, at 290 K
+    load, tie: one load's and R_s's Norton density, at the IF and away from it [A^2/Hz]
+    pair_thermal, pair_flicker: the first pair device's drain noise at each phase of the LO cycle (the phases of
+        the pair's path), white and the flicker part at the IF [A^2/Hz]; the second device's is half a cycle on
+    follower: the followers' own density at the IF pins [V^2/Hz]
     """
-    kelvin = temperature + CELSIUS
-    source_psd = 2 * gain_ct ** 2 * 4 * BOLTZMANN * kelvin * SOURCE_OHM
-    lna_psd = (match_factor - 1) * source_psd
-    gate, source = average_gains(sweep, amplitude)
-    loop = if_return(network, gate, source, if_hz)
-    load = load_impedance(network, if_hz)
-    tie = network.at("source", if_hz)
-    loads_psd = load_current_psd * abs(load * (1 + source * tie / 2) * loop) ** 2
-    return_psd = source_current_psd * abs(load * source * tie * loop) ** 2
+    lna: dict
+    load: tuple
+    tie: tuple
+    pair_thermal: np.ndarray
+    pair_flicker: np.ndarray
+    follower: float
+    temperature: float
+
+
+def cyclostationary(transfer, modulation, span, flicker=False):
+    """Output density of a noise current m(t) w(t), w white with unit density, for transfers at each sideband.
+
+    With sidebands W_j of w, the current at sideband n is sum_k M_k W_(n-k), so the output density is
+    sum_j |sum_n T_n M_(n-j)|^2. Flicker has its density near the IF alone, so only W_-1 counts.
+    """
+    coefficients = harmonics(np.asarray(modulation, dtype=float), span)
+    orders = sorted(transfer)
+    rows = [-1] if flicker else range(orders[0] - span, orders[-1] + span + 1)
+    total = 0.0
+    for j in rows:
+        total += abs(sum(transfer[n] * coefficients[n - j] for n in orders if abs(n - j) <= span)) ** 2
+    return total
+
+
+def noise_budget(system, noise, tank, network, if_hz):
+    """Each part's noise density at the IF pins [V^2/Hz], from one conversion matrix with the signal.
+
+    Every noise current is injected where it flows: the LNA's at the sources at each sideband that its block run
+    covers, R_s between them, each pair device across itself following its LO cycle, the loads at the centre taps,
+    the coils' and the trim bank's loss across each half, the followers at the pins.
+    """
+    if noise.pair_thermal.size != noise.pair_flicker.size or noise.pair_thermal.size < 8:
+        raise ModelError("the pair's noise does not follow its LO cycle")
+    densities = [noise.load, noise.tie, noise.pair_thermal, noise.pair_flicker, [noise.follower]]
+    if any(np.any(~np.isfinite(np.asarray(value))) or np.any(np.asarray(value) < 0) for value in densities):
+        raise ModelError("a noise density is negative or not finite")
+    if not noise.lna or any(n not in system.orders for n in noise.lna) or -1 not in noise.lna or 0 not in noise.lna:
+        raise ModelError("the LNA's noise does not cover the RF and IF sidebands")
+    thermal = 4 * BOLTZMANN * (noise.temperature + CELSIUS)
+    parts = {}
+
+    def add(name, value):
+        parts[name] = parts.get(name, 0.0) + value
+
+    # the LNA: the source, the match coil and the halves, at RF sidebands and at the IF
+    for n, blocks in noise.lna.items():
+        for part, (common, difference) in blocks.items():
+            if common < 0 or difference < 0:
+                raise ModelError(f"the LNA's {part} density is negative at sideband {n}")
+            name = "LNA halves at the IF" if part == "LNA halves" and n == -1 else part
+            add(name, common * abs(system.rf(n)) ** 2 + difference * abs(system.rf_difference(n)) ** 2)
+    if parts.get("source", 0.0) <= 0:
+        raise ModelError("the source's noise does not reach the IF")
+
+    # white parts at every sideband, the IF's own densities at the IF
+    for n in system.orders:
+        at_if = n == -1
+        load = noise.load[0] if at_if else noise.load[1]
+        tie = noise.tie[0] if at_if else noise.tie[1]
+        coil = thermal * tank.series_ohm / abs(tank.series_ohm + 2j * math.pi * system.frequency[n] * tank.inductance) ** 2
+        add("loads", load * (abs(system.load(n)) ** 2 + abs(system.load(n, False)) ** 2))
+        add("R_s", tie * abs(system.tie(n)) ** 2)
+        for first in (True, False):
+            across = abs(system.across_half(n, first)) ** 2
+            add("tank coils", coil * across)
+            add("trim bank", thermal * tank.trim_siemens * across)
+
+    # the pair, each device's noise following its own half of the LO cycle
+    phases = noise.pair_thermal.size
+    span = 2 * max(system.orders)
+    for first, shift in ((True, 0), (False, phases // 2)):
+        transfer = {n: system.device(n, first) for n in system.orders}
+        add("pair", cyclostationary(transfer, np.roll(np.sqrt(noise.pair_thermal), -shift), span))
+        add("pair", cyclostationary(transfer, np.roll(np.sqrt(noise.pair_flicker), -shift), span, flicker=True))
+
     follower = abs(network.at("follower", if_hz)) ** 2
-    total = (source_psd + lna_psd + loads_psd + return_psd) * follower + follower_psd
-    return total / (source_psd * follower)
+    out = {name: value * follower for name, value in parts.items()}
+    out["followers"] = noise.follower
+    return out
+
+
+def noise_factor(budget):
+    """Double-sideband noise factor: all of the IF noise over the source's, which counts at every sideband."""
+    return sum(budget.values()) / budget["source"]
+
+
+def floor_factor(budget, degeneration):
+    """The noise factor that the same signal path would have without the IF return's degeneration (D = 1).
+
+    The signal meets D = 1 + G_s Z_s / 2 through R_s and the loads' noise does not, so their part falls by D^2;
+    R_s's and the halves' IF noise reach the pair only through Z_s and vanish. The rest stays. An analysis, not a
+    circuit: D is what keeps the pair out of latch.
+    """
+    if degeneration < 1:
+        raise ModelError(f"a degeneration of {degeneration:.3f} is below 1")
+    kept = {name: value for name, value in budget.items() if name not in ("R_s", "LNA halves at the IF")}
+    kept["loads"] = kept.get("loads", 0.0) / degeneration ** 2
+    return sum(kept.values()) / budget["source"]
 
 
 # COMPRESSION
@@ -601,86 +692,137 @@ class Sources:
         return value if frequency >= 0 else value.conjugate()
 
 
-def side_impedance(tank, network, frequency):
-    """From one pair drain to AC ground for a differential signal: the tank half, then its centre tap.
-
-    At the IF that is the load with what hangs on its centre tap; near the LO the bypass holds the centre tap.
-    """
+def half_impedance(tank, frequency):
+    """One tank half between its drain and its centre tap: the coil with what is across it."""
     omega = 2 * math.pi * frequency
     coil = tank.series_ohm + 1j * omega * tank.inductance
-    half = 1 / (1 / coil + 1j * omega * tank.capacitance + tank.trim_siemens)
+    return 1 / (1 / coil + 1j * omega * tank.capacitance + tank.trim_siemens)
+
+
+def centre_impedance(network, frequency):
+    """A centre tap to AC ground for a differential signal: the load at the IF, the bypass near the LO."""
     if abs(frequency) <= network.hertz[-1]:
         centre = load_impedance(network, abs(frequency))
-        centre = centre if frequency >= 0 else centre.conjugate()
-    else:
-        centre = 1 / (1 / network.load_ohm + 1j * omega * network.bypass_farad)
-    return half + centre
+        return centre if frequency >= 0 else centre.conjugate()
+    return 1 / (1 / network.load_ohm + 2j * math.pi * frequency * network.bypass_farad)
 
 
-def conversion_matrix(path, sources, tank, network, rf_hz, lo_hz, sidebands=12):
-    """Differential IF voltage at the centre taps per ampere of common-mode RF current from the LNA halves.
+def side_impedance(tank, network, frequency):
+    """From one pair drain to AC ground for a differential signal: the tank half, then its centre tap."""
+    return half_impedance(tank, frequency) + centre_impedance(network, frequency)
+
+
+class Conversion:
+    """The pair's linear time-varying network at f_RF + n f_LO, n = -sidebands .. sidebands.
 
     The pair is a time-varying conductance at each source and a time-varying gain from the tank voltage (the
     large-signal pair of Section 3.2, linearised along its LO cycle). Unknowns are sa, sb and the tank's
-    differential and common-mode voltages at f_RF + n f_LO. At n = -1, the IF, the drains' IF returns through the
+    differential and common-mode voltages at each sideband. At n = -1, the IF, the drains' IF returns through the
     loads to the opposite gates and R_s carries the IF between the sources; near the LO the tank turns the pair's
     differential current back into gate drive. For the common mode the pair is diode-connected, so the halves' RF
-    current lifts tank, gates and sources together.
+    current lifts tank, gates and sources together. Every row reads: what the network draws equals the drive, so a
+    current source enters a row with the coefficient that the pair's own current has there.
     """
-    span = 2 * sidebands
-    g1, g2 = harmonics(path["g1"], span), harmonics(path["g2"], span)
-    h1, h2 = harmonics(path["h1"], span), harmonics(path["h2"], span)
-    k1, k2 = harmonics(path["k1"], span), harmonics(path["k2"], span)
-    orders = list(range(-sidebands, sidebands + 1))
-    count = len(orders)
-    matrix = np.zeros((4 * count, 4 * count), dtype=complex)
-    drive = np.zeros(4 * count, dtype=complex)
 
-    def a(n):
-        return orders.index(n)
+    def __init__(self, path, sources, tank, network, rf_hz, lo_hz, sidebands=12):
+        span = 2 * sidebands
+        g1, g2 = harmonics(path["g1"], span), harmonics(path["g2"], span)
+        h1, h2 = harmonics(path["h1"], span), harmonics(path["h2"], span)
+        k1, k2 = harmonics(path["k1"], span), harmonics(path["k2"], span)
+        self.orders = list(range(-sidebands, sidebands + 1))
+        self.frequency = {n: rf_hz + n * lo_hz for n in self.orders}
+        self.half = {n: half_impedance(tank, f) for n, f in self.frequency.items()}
+        self.centre = {n: centre_impedance(network, f) for n, f in self.frequency.items()}
+        self.common = {n: sources.common(f) for n, f in self.frequency.items()}
+        count = len(self.orders)
+        self.size = 4 * count
+        matrix = np.zeros((self.size, self.size), dtype=complex)
+        a, b, d, c = self.a, self.b, self.d, self.c
 
-    def b(n):
-        return count + orders.index(n)
+        def device(row, g, h, k, own, n, sign=1.0):
+            """Adds sign times the device current at sideband n to a row."""
+            for m in self.orders:
+                matrix[row, own(m)] -= sign * g[n - m]
+                matrix[row, d(m)] += sign * h[n - m]
+                matrix[row, c(m)] += sign * k[n - m]
 
-    def d(n):
-        return 2 * count + orders.index(n)
+        for n in self.orders:
+            omega = 2 * math.pi * self.frequency[n]
+            tie = 1 / sources.tie_ohm + 1j * omega * sources.tie_farad
+            node = 1j * omega * sources.node_farad
+            gate = 1j * omega * sources.gate_farad
+            # sources: device current in, less the node's capacitances and the tie, is the LNA's current out
+            for row, own, other, g, h, k in ((a(n), a, b, g1, h1, k1), (b(n), b, a, g2, h2, k2)):
+                device(row, g, h, k, own, n)
+                matrix[row, own(n)] -= node + gate + tie
+                matrix[row, c(n)] += gate
+                matrix[row, other(n)] += tie
+            # tank, differential: v_d = -Z (i1 - i2)
+            side = self.half[n] + self.centre[n]
+            matrix[d(n), d(n)] += 1
+            device(d(n), g1, h1, k1, a, n, side)
+            device(d(n), g2, h2, k2, b, n, -side)
+            # tank, common mode: v_c = -Z_c (i1 + i2 + the gates' charging current)
+            common = self.common[n]
+            matrix[c(n), c(n)] += 1 + common * 2 * gate
+            matrix[c(n), a(n)] -= common * gate
+            matrix[c(n), b(n)] -= common * gate
+            device(c(n), g1, h1, k1, a, n, common)
+            device(c(n), g2, h2, k2, b, n, common)
+        self.matrix = matrix
+        # adjoint: the IF at the centre taps per unit of any drive vector is its dot product with this row
+        target = np.zeros(self.size, dtype=complex)
+        target[d(-1)] = 1
+        self.reading = np.linalg.solve(matrix.T, target)
 
-    def c(n):
-        return 3 * count + orders.index(n)
+    def a(self, n):
+        return self.orders.index(n)
 
-    def device(row, g, h, k, own, n, sign=1.0):
-        """Adds sign times the device current at sideband n to a row."""
-        for m in orders:
-            matrix[row, own(m)] -= sign * g[n - m]
-            matrix[row, d(m)] += sign * h[n - m]
-            matrix[row, c(m)] += sign * k[n - m]
+    def b(self, n):
+        return len(self.orders) + self.orders.index(n)
 
-    for n in orders:
-        frequency = rf_hz + n * lo_hz
-        omega = 2 * math.pi * frequency
-        tie = 1 / sources.tie_ohm + 1j * omega * sources.tie_farad
-        node = 1j * omega * sources.node_farad
-        gate = 1j * omega * sources.gate_farad
-        # sources: device current in, less the node's capacitances and the tie, is the LNA's current out
-        for row, own, other, g, h, k in ((a(n), a, b, g1, h1, k1), (b(n), b, a, g2, h2, k2)):
-            device(row, g, h, k, own, n)
-            matrix[row, own(n)] -= node + gate + tie
-            matrix[row, c(n)] += gate
-            matrix[row, other(n)] += tie
-            drive[row] = 0.5 if n == 0 else 0.0
-        # tank, differential: v_d = -Z (i1 - i2)
-        side = side_impedance(tank, network, frequency)
-        matrix[d(n), d(n)] += 1
-        device(d(n), g1, h1, k1, a, n, side)
-        device(d(n), g2, h2, k2, b, n, -side)
-        # tank, common mode: v_c = -Z_c (i1 + i2 + the gates' charging current)
-        common = sources.common(frequency)
-        matrix[c(n), c(n)] += 1 + common * 2 * gate
-        matrix[c(n), a(n)] -= common * gate
-        matrix[c(n), b(n)] -= common * gate
-        device(c(n), g1, h1, k1, a, n, common)
-        device(c(n), g2, h2, k2, b, n, common)
-    return np.linalg.solve(matrix, drive)[d(-1)]
+    def d(self, n):
+        return 2 * len(self.orders) + self.orders.index(n)
+
+    def c(self, n):
+        return 3 * len(self.orders) + self.orders.index(n)
+
+    def solve(self, drive):
+        return np.linalg.solve(self.matrix, drive)
+
+    # TRANSFERS TO THE IF AT THE CENTRE TAPS, PER AMPERE AT SIDEBAND n
+    def rf(self, n):
+        """Both LNA halves' current out of the sources, split equally (the signal's own drive)."""
+        return 0.5 * (self.reading[self.a(n)] + self.reading[self.b(n)])
+
+    def rf_difference(self, n):
+        """The halves' current difference i_a - i_b out of the sources."""
+        return 0.5 * (self.reading[self.a(n)] - self.reading[self.b(n)])
+
+    def tie(self, n):
+        """A current through R_s from sa to sb."""
+        return self.reading[self.a(n)] - self.reading[self.b(n)]
+
+    def device(self, n, first=True):
+        """A noise current of one pair device, drain to source, which adds to that device's own current."""
+        side = self.half[n] + self.centre[n]
+        own, sign = (self.a(n), 1) if first else (self.b(n), -1)
+        return -(self.reading[own] + sign * side * self.reading[self.d(n)] + self.common[n] * self.reading[self.c(n)])
+
+    def load(self, n, first=True):
+        """A current into one centre tap, as from its load's noise."""
+        sign = 1 if first else -1
+        return sign * self.centre[n] * self.reading[self.d(n)] + self.common[n] * self.reading[self.c(n)]
+
+    def across_half(self, n, first=True):
+        """A current into one drain that returns at its own centre tap, as from the coil's or the trim bank's loss."""
+        sign = 1 if first else -1
+        return self.half[n] * (sign * self.reading[self.d(n)] + self.reading[self.c(n)] / 2)
+
+
+def conversion_matrix(path, sources, tank, network, rf_hz, lo_hz, sidebands=12):
+    """Differential IF voltage at the centre taps per ampere of common-mode RF current from the LNA halves."""
+    return Conversion(path, sources, tank, network, rf_hz, lo_hz, sidebands).rf(0)
 
 
 def _bilinear(grid, values, source, tank):

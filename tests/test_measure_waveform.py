@@ -10,7 +10,7 @@ from measure.match import impedance, reflection_db
 from measure.mixer import tone_amplitude
 from measure.oscillator import frequency
 from measure.supply import period_average
-from measure.waveform import read_complex_table, read_table
+from measure.waveform import read_complex_table, read_noise_table, read_table
 
 CASES = ROOT / "tests" / "cases"
 TRAN_HEADER = " time            v(a)            v(b)           \n"
@@ -168,3 +168,35 @@ def test_ngspice_ac_table(ngspice_tables):
     assert source[at[0]] == pytest.approx(1000 - 1000j, rel=1e-4)
     expected = 20 * np.log10(abs((950 - 1000j) / (1050 - 1000j)))
     assert reflection_db(table["frequency"], source, 1e6) == pytest.approx(expected, abs=1e-3)
+
+
+# NOISE SPECTRA
+
+def test_read_noise_table_of_wrdata_all():
+    table = read_noise_table(CASES / "wrdata_noise_all.txt")
+    assert table["frequency"] == pytest.approx([1e6, 434.42e6], abs=0)
+    assert table["onoise_r.xlp.rloss"] == pytest.approx([2.351e-12, 1.939e-12], abs=0)
+    assert table["onoise_spectrum"][1] == pytest.approx(7.117e-12, abs=0)
+
+
+def test_read_noise_table_without_the_repeated_scale_fails(tmp_path):
+    path = write(tmp_path, " frequency onoise_spectrum\n 1.0e6 2.0e-11\n")
+    with pytest.raises(MeasurementError, match="wrdata all"):
+        read_noise_table(path)
+
+
+def test_read_noise_table_with_a_different_second_scale_fails(tmp_path):
+    path = write(tmp_path, " frequency frequency onoise_spectrum\n 1.0e6 2.0e6 2.0e-11\n")
+    with pytest.raises(MeasurementError, match="wrdata all"):
+        read_noise_table(path)
+
+
+def test_read_noise_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_noise_table(tmp_path / "none.txt")
+    path = write(tmp_path, " frequency frequency onoise_spectrum\n 1.0e6 1.0e6 nan\n")
+    with pytest.raises(MeasurementError, match="non-finite"):
+        read_noise_table(path)
+    path = write(tmp_path, " frequency frequency onoise_spectrum\n 1.0e6 1.0e6 2.0e-11\n", "known.txt")
+    with pytest.raises(MeasurementError, match="no column"):
+        read_noise_table(path, ["onoise_r.xlp.rloss"])

@@ -211,3 +211,102 @@ def test_pair_state_with_sources_split_off_the_sweep_fails():
     grid = square_law_grid(threshold=0.6)
     with pytest.raises(frontend.ModelError, match="leave the pair's 2-D sweep"):
         frontend.pair_state(grid, 0.0, 0.5e-3, -0.7, 1.0)
+
+
+# NOISE IN THE CONVERSION MATRIX
+
+def still_pair(g=2e-3, h=-1.5e-3, body=0.3e-3, r_s=3000.0, r_a=1600.0, swing=0.0):
+    """A pair with a near-zero tank half at the IF; without swing it is time-invariant (no LO), so that the IF loop
+    has a closed form. swing modulates each device's gains by 1 +/- swing cos(LO phase)."""
+    phases = 64
+    cycle = swing * np.cos(np.arange(phases) * 2 * np.pi / phases)
+    path = {"g1": g * (1 + cycle), "g2": g * (1 - cycle), "h1": h * (1 + cycle), "h2": -h * (1 - cycle),
+            "k1": (g - body) * (1 + cycle), "k2": (g - body) * (1 - cycle)}
+    hertz = np.array([1e3, 1e9])
+    sources = frontend.Sources(node_farad=0.0, gate_farad=0.0, tie_farad=0.0, tie_ohm=r_s,
+                               common_hertz=np.array([1e3, 1e11]), common_ohm=np.array([100.0 + 0j, 100.0 + 0j]))
+    tank = frontend.Tank(inductance=1e-15, series_ohm=1e-9, capacitance=1e-18, trim_siemens=0.0)
+    network = frontend.IfNetwork(load_ohm=r_a, source_ohm=r_s, bypass_farad=1e-12, hertz=hertz, ct=np.zeros(2, complex),
+                                 source=np.full(2, r_s + 0j), follower=np.ones(2, complex))
+    return frontend.Conversion(path, sources, tank, network, 434e6, 433e6, sidebands=3), tank, network
+
+
+def test_load_noise_meets_the_closed_form_if_loop():
+    g, h, r_s, r_a = 2e-3, -1.5e-3, 3000.0, 1600.0
+    system, _, _ = still_pair(g, h, r_s=r_s, r_a=r_a)
+    expected = r_a / (1 + 2 * h * r_a / (1 + g * r_s / 2))
+    assert abs(system.load(-1)) == pytest.approx(abs(expected), rel=1e-6)
+    assert abs(system.load(-1, first=False)) == pytest.approx(abs(expected), rel=1e-6)
+
+
+def test_tie_noise_meets_the_closed_form_and_the_common_mode_stays_out():
+    g, h, r_s, r_a = 2e-3, -1.5e-3, 3000.0, 1600.0
+    system, _, _ = still_pair(g, h, r_s=r_s, r_a=r_a)
+    expected = 1 / (h - (g + 2 / r_s) * (1 + 2 * h * r_a) / (2 * g * r_a))
+    assert abs(system.tie(-1)) == pytest.approx(abs(expected), rel=1e-6)
+    assert abs(system.rf_difference(-1)) == pytest.approx(abs(expected) / 2, rel=1e-6)
+    # a symmetric pair turns no common-mode IF into a differential one
+    assert abs(system.rf(-1)) < 1e-9 * abs(expected)
+
+
+def test_adjoint_reading_matches_a_direct_solve():
+    system, _, _ = still_pair()
+    drive = np.random.default_rng(3).normal(size=system.size) + 0j
+    assert system.reading @ drive == pytest.approx(system.solve(drive)[system.d(-1)], rel=1e-9)
+
+
+def test_cyclostationary_known_answers():
+    transfer = {n: 0j for n in range(-3, 4)}
+    transfer[0] = 2.0 + 0j
+    theta = np.arange(64) * 2 * np.pi / 64
+    # constant modulation: |T|^2 m^2
+    assert frontend.cyclostationary(transfer, np.full(64, 3.0), 6) == pytest.approx(36.0)
+    # m = c cos: white noise reaches sideband 0 from both neighbours, |T|^2 c^2 / 2
+    assert frontend.cyclostationary(transfer, 3.0 * np.cos(theta), 6) == pytest.approx(4 * 9 / 2)
+    # flicker lies at the IF alone, so only M_1 carries it to sideband 0
+    assert frontend.cyclostationary(transfer, 3.0 * np.cos(theta), 6, flicker=True) == pytest.approx(4 * 9 / 4)
+    assert frontend.cyclostationary(transfer, 3.0 * np.cos(theta), 6, flicker=True) == pytest.approx(
+        frontend.cyclostationary(transfer, 3.0 * np.sin(theta), 6, flicker=True))
+
+
+def noise_inputs(**change):
+    phases = 64
+    values = {"lna": {n: {"source": (1e-23, 0.0), "LNA halves": (2e-23, 3e-23)} for n in range(-3, 4)},
+              "load": (1e-23, 1e-23), "tie": (5e-24, 5e-24), "pair_thermal": np.full(phases, 1e-23),
+              "pair_flicker": np.zeros(phases), "follower": 1e-18, "temperature": 27.0}
+    values.update(change)
+    return frontend.Noise(**values)
+
+
+def test_noise_budget_has_every_part_and_the_factor_is_the_ratio():
+    system, tank, network = still_pair(swing=0.8)
+    budget = frontend.noise_budget(system, noise_inputs(), tank, network, 1e6)
+    assert set(budget) == {"source", "LNA halves", "LNA halves at the IF", "loads", "R_s", "tank coils", "trim bank",
+                           "pair", "followers"}
+    assert budget["followers"] == 1e-18
+    assert frontend.noise_factor(budget) == pytest.approx(sum(budget.values()) / budget["source"])
+    # twice the loads' density is exactly twice their part
+    double = frontend.noise_budget(system, noise_inputs(load=(2e-23, 2e-23)), tank, network, 1e6)
+    assert double["loads"] == pytest.approx(2 * budget["loads"])
+    assert double["R_s"] == pytest.approx(budget["R_s"])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"load": (-1e-23, 1e-23)}, "negative"),
+    ({"pair_thermal": np.full(64, np.nan)}, "not finite"),
+    ({"pair_flicker": np.zeros(32)}, "LO cycle"),
+    ({"lna": {0: {"source": (1e-23, 0.0)}}}, "RF and IF"),
+    ({"lna": {n: {"source": (0.0, 0.0)} for n in (-1, 0)}}, "source"),
+])
+def test_noise_budget_refuses_bad_densities(change, message):
+    system, tank, network = still_pair(swing=0.8)
+    with pytest.raises(frontend.ModelError, match=message):
+        frontend.noise_budget(system, noise_inputs(**change), tank, network, 1e6)
+
+
+def test_floor_drops_the_degenerated_parts():
+    budget = {"source": 1.0, "loads": 8.0, "R_s": 3.0, "LNA halves at the IF": 5.0, "followers": 2.0}
+    assert frontend.floor_factor(budget, 2.0) == pytest.approx(1.0 + 8.0 / 4 + 2.0)
+    assert frontend.floor_factor(budget, 1.0) == pytest.approx(11.0)
+    with pytest.raises(frontend.ModelError, match="below 1"):
+        frontend.floor_factor(budget, 0.5)
