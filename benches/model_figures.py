@@ -197,7 +197,8 @@ def half_paths(netlist):
             inside = words[1]
         elif words[0] == ".ends":
             inside = None
-        elif inside and words[0][0] in "xm" and "rf_lna" in words[1:5] and {"sa", "sb"} & set(words[1:5]):
+        elif (inside and words[0][0] in "xm" and "fet" in line and "rf_lna" in words[1:5]
+              and {"sa", "sb"} & set(words[1:5])):
             found.add(("xlna." if inside == "lna" else "") + words[0])
     if len(found) != 2:
         raise harness.SimulationError(f"expected two LNA halves between rf_lna and the sources, found {sorted(found)}")
@@ -237,8 +238,9 @@ def lna_noise(vdd, op, code, rf_hz, lo_hz):
         for output in ("sum", "difference"):
             table = waveform.read_noise_table(directory / files[n, output])
             gain = float(single(table["onoise_spectrum"])) / float(single(table["inoise_spectrum"]))
-            names = [name for name in table if name.startswith(tuple(f"onoise.m.{path}." for path in halves))
-                     and name.count(".") == 4]
+            # each half's total, not its parts (.id, .1overf and the like)
+            names = [name for name in table for path in halves
+                     if name.startswith(f"onoise.m.{path}.") and "." not in name[len(f"onoise.m.{path}."):]]
             coil_names = [name for name in table if name == "onoise_r.xlp.rloss"]
             if len(names) != 2 or len(coil_names) != 1:
                 raise harness.MeasurementError(f"no noise of both halves and the match coil in {files[n, output]}")
@@ -568,8 +570,8 @@ def main():
                        "load_ohm": network.load_ohm, "source_ohm": network.source_ohm,
                        "source_farad": sources.node_farad, "gate_farad": sources.gate_farad,
                        "degeneration": degeneration},
-        "noise": {"shares": {name: value / total for name, value in budget.items()},
-                  "density_v2_hz": total, "floor_db": 10 * math.log10(floor)},
+        "noise": {"shares": {name: value / total for name, value in budget.items()}, "density_v2_hz": total,
+                  "degeneration": degeneration, "floor_db": 10 * math.log10(floor)},
         "curves": {"gain_vs_if": {"if_hz": list(map(float, IF_CURVE_HZ)), "cg_db": curve},
                    "compression": {"pin_dbm": list(map(float, COMPRESSION_DBM[:len(change)])),
                                    "pout_dbm": [float(p + result.cg_db + c) for p, c in zip(COMPRESSION_DBM, change)]},

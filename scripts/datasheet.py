@@ -334,7 +334,16 @@ def read_model(path, corner):
         if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
             raise DatasheetError(f"{path}: {x_name} of curve {curve} does not increase")
         curves[curve] = tuple(columns)
-    return {"figures": figures, "curves": curves}
+    noise = _mapping(model, "noise", path)
+    shares = _mapping(noise, "shares", path)
+    if "source" not in shares or not all(_number(value) and value >= 0 for value in shares.values()):
+        raise DatasheetError(f"{path}: noise shares have no source or a value that is not a share")
+    if abs(sum(shares.values()) - 1) > 1e-6:
+        raise DatasheetError(f"{path}: noise shares add up to {sum(shares.values()):.6f}, not 1")
+    for name in ("degeneration", "floor_db"):
+        if not _number(noise.get(name)):
+            raise DatasheetError(f"{path}: noise {name} is missing or not a number")
+    return {"figures": figures, "curves": curves, "noise": noise}
 
 
 def _mapping(data, key, path):
@@ -599,6 +608,22 @@ def model_rows(models, corners):
     return rows
 
 
+def noise_rows(models, corners, typical):
+    """Each part's share of the IF noise at every corner, the largest at the typical corner first."""
+    shares = {corner: models[corner]["noise"]["shares"] for corner in corners}
+    parts = sorted({part for values in shares.values() for part in values},
+                   key=lambda part: -shares[typical].get(part, 0.0))
+    rows = [f"| {part} | " + " | ".join(f"{100 * shares[corner].get(part, 0.0):.1f}" for corner in corners) + " |"
+            for part in parts]
+    rows.append("| NF, DSB estimate (dB) | " + " | ".join(
+        f"{models[corner]['figures']['nf_dsb_db']:.2f}" for corner in corners) + " |")
+    rows.append("| D = 1 + G_s Z_s / 2 | " + " | ".join(
+        f"{models[corner]['noise']['degeneration']:.2f}" for corner in corners) + " |")
+    rows.append("| NF at D = 1, analysis (dB) | " + " | ".join(
+        f"{models[corner]['noise']['floor_db']:.2f}" for corner in corners) + " |")
+    return rows
+
+
 def page(sheet, pictures, output, root=ROOT):
     opening, diagram, pins = architecture_parts(root)
     corners = [corner["name"] for corner in sheet.corners]
@@ -640,10 +665,20 @@ def page(sheet, pictures, output, root=ROOT):
 
     text += ["", "## Model", "",
              "The model takes its parameters from the block benches at each corner. Its noise figure is an "
-             "estimate from .noise of the LNA and loads.", "",
+             "estimate, because ngspice has no periodic noise analysis. Every noise current that .noise gives at "
+             "the operating point is injected into the same conversion matrix that gives the gain, and the "
+             "source is taken at 290 K.", "",
              "| corner | model gain (dB) | transistor gain (dB) | difference (dB) | LO (mV) | IF offset (mV) "
              "| NF, DSB estimate (dB) | P1dB (dBm) |",
              "|---|---|---|---|---|---|---|---|", *model_rows(sheet.models, corners), "",
+             "### Noise budget", "",
+             "Each part's share of the IF noise density at the IF pins, in percent, at the measured IF. The source "
+             "counts at every sideband that reaches the IF. D is the IF return's degeneration, which the signal "
+             "meets through R_s and the loads' noise does not; the last row takes it out by analysis (the loads' "
+             "part over D squared, R_s's and the LNA halves' IF parts gone), which the pair could not survive "
+             "without latching.", "",
+             "| part | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners),
+             *noise_rows(sheet.models, corners, TYPICAL), "",
              link("model_gain_vs_if", "Conversion gain against IF frequency at every corner, model"), "",
              "The model's IF response is flatter than the transistors'. Against transients of the whole front end "
              f"at {TYPICAL} (doc/model_check.md, which names its run) the model read low at 0.5 MHz and high at "

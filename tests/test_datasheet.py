@@ -9,7 +9,8 @@ import pytest
 from measure_signals import ROOT
 
 sys.path.insert(0, str(ROOT / "scripts"))
-from datasheet import DatasheetError, Entry, gather, main, page, read_trim, s11_curve, summary  # noqa: E402
+from datasheet import (DatasheetError, Entry, gather, main, noise_rows, page, read_trim, s11_curve,  # noqa: E402
+                       summary)
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 RUNS = CASES / "runs"
@@ -198,6 +199,33 @@ def test_garbled_model_fails(runs, change, message):
     path.write_text(json.dumps(model))
     with pytest.raises(DatasheetError, match=message):
         lines(runs)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda model: model.pop("noise"), "no noise"),
+    (lambda model: model["noise"]["shares"].pop("source"), "no source"),
+    (lambda model: model["noise"]["shares"].update(loads=-0.08, followers=0.26), "not a share"),
+    (lambda model: model["noise"]["shares"].update(loads=0.16), "add up to 1.080000"),
+    (lambda model: model["noise"].pop("floor_db"), "floor_db is missing"),
+])
+def test_garbled_noise_budget_fails(runs, change, message):
+    path = runs / "downmix" / "spec" / "model" / "tt_1v80_27" / "model.json"
+    model = json.loads(path.read_text())
+    change(model)
+    path.write_text(json.dumps(model))
+    with pytest.raises(DatasheetError, match=message):
+        lines(runs)
+
+
+def test_noise_budget_rows_order_by_the_typical_corner():
+    models = {"tt": {"noise": {"shares": {"source": 0.1, "loads": 0.9}, "degeneration": 2.5, "floor_db": 12.0},
+                     "figures": {"nf_dsb_db": 20.0}},
+              "ff": {"noise": {"shares": {"source": 0.6, "loads": 0.3, "pair": 0.1}, "degeneration": 2.0,
+                               "floor_db": 11.0}, "figures": {"nf_dsb_db": 2.2}}}
+    rows = noise_rows(models, ["tt", "ff"], "tt")
+    assert rows[:3] == ["| loads | 90.0 | 30.0 |", "| source | 10.0 | 60.0 |", "| pair | 0.0 | 10.0 |"]
+    assert rows[3:] == ["| NF, DSB estimate (dB) | 20.00 | 2.20 |", "| D = 1 + G_s Z_s / 2 | 2.50 | 2.00 |",
+                        "| NF at D = 1, analysis (dB) | 12.00 | 11.00 |"]
 
 
 def test_row_of_another_configuration_fails(runs):
