@@ -4,8 +4,8 @@
 xcore rf_in rf_lna vg ref tank_p tank_n ct_p ct_n t0 t1 t2 t3 vdd vss core
 
 * COILS
-* shunt match coil absorbs the LNA input capacitance at 433.92 MHz
-xlp rf_lna vss coil l=40n
+* shunt match coil absorbs the LNA input capacitance at 433.92 MHz; 30 nH since the halves are 4 um at L 2 um
+xlp rf_lna vss coil l=30n
 * each tank half also carries the core's straps from its pins to the tank MIM and trim bank (layout/core.py)
 xltp tank_p ct_p coil l=20n lead=0.2
 xltn tank_n ct_n coil l=20n lead=0.2

@@ -14,8 +14,8 @@ import klayout.db as db
 # there. A MIM wider than the generator's 30 um is drawn as equal units of the same total area.
 SIZES = {
     "c_s": {"w": 31.6, "l": 31.6, "count": 2},                    # rf_in to rf_lna
-    "m0": {"w": 2.0, "l": 1.0, "m": 25},                          # each LNA half, single fingers
-    "m_ref": {"w": 2.0, "l": 1.0, "count": 5},                    # mirror reference, separate fingers
+    "m0": {"w": 4.0, "l": 2.0, "m": 25},                          # each LNA half, single fingers
+    "m_ref": {"w": 4.0, "l": 2.0, "count": 5},                    # mirror reference, separate fingers
     "c_gate": {"w": 30.0, "l": 30.0, "count": 3},                 # vg to vss
     "pair": {"w": 300.0, "l": 0.5, "nf": 30, "device": "nfet_01v8_lvt"},  # M1, M2 each
     "c_diff": {"w": 61.2, "l": 61.2},                             # each anti-parallel half
@@ -35,7 +35,7 @@ SIZES = {
 # DRAWING CHOICES
 PAIR_UNITS = 6            # units of each pair device, in ABBA order, all of one orientation
 LNA_ISLANDS = ["aSbSaSbSa", "bSaSbSaSb", "aSbSaSbSaS"]  # left of the centre reference: drains a, b, sources S
-LNA_GAP = 1.0             # diffusion to diffusion between islands
+LNA_GAP = 0.8             # diffusion to diffusion between islands
 # R_A, R_B and R_s units in one row, a dummy at each end. A and B mirror each other about the axis and each of
 # A, B and S has its centroid on it, so a linear gradient moves all three alike; no two neighbours are of one
 # resistor, and the units of each are at most six apart, so the straps stay short.
