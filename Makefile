@@ -151,6 +151,20 @@ model-check: deps layout
 	$(PYTHON) scripts/model_check_table.py --runs build/model_check/spec/model_check/tt_1v80_27 \
 	  --commit "$$commit" --command "make model-check" --output doc/model_check.md && cat doc/model_check.md
 
+# NOISE CHECK OUTSIDE CI
+# The double-sideband noise figure from seeded noise sources in transients of the whole front end at tt, on the
+# schematic core (doc/noise_check.md), in about 50 CPU-minutes on four ngspice workers. MODEL_NF, the model's
+# figure at tt with the run that made it, is printed beside the result.
+MODEL_NF ?=
+.PHONY: noise-check
+noise-check: deps
+	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
+	signoff sim $(DEV_CONFIG) noise_check --corner tt_1v80_27 --schematic --out build/noise_check; \
+	[ $$? -le 1 ] || exit 1; \
+	$(PYTHON) scripts/noise_check_table.py --runs build/noise_check/spec/noise_check/tt_1v80_27 \
+	  --commit "$$commit" --command "make noise-check" --model "$(MODEL_NF)" --output doc/noise_check.md && \
+	  cat doc/noise_check.md
+
 .PHONY: seqbench
 seqbench: deps
 	signoff sim $(CONFIG) seqbench
