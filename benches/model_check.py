@@ -59,7 +59,8 @@ def main():
         parts = model_figures.build(vdd, code, lo_hz, lo_hz + 1e6, 1e6, temperature)
         match, sweep, tank, network = parts["match"], parts["sweep"], parts["tank"], parts["network"]
         grid, sources, stack = parts["device_grid"], parts["sources"], parts["stack"]
-        result, path = frontend.figures(match, sweep, grid, sources, tank, network, stack, lo_hz + 1e6, lo_hz)
+        result, path = frontend.figures(match, sweep, grid, sources, tank, network, stack, lo_hz + 1e6, lo_hz,
+                                        parts["rf_ampere"])
         change, _ = frontend.compression(match, *parts["lna"], grid, tank, network, stack, LEVELS_DBM)
         # the 1 dB point on the model bench's finer steps
         fine, first_clip = frontend.compression(match, *parts["lna"], grid, tank, network, stack,
@@ -73,7 +74,7 @@ def main():
         if transistors is not None and dbm in LEVELS_DBM[:len(change)]:
             try:
                 model = 20 * math.log10(frontend.conversion_gain(match, path, sources, tank, network,
-                                                                 lo + measured_if, lo))
+                                                                 lo + measured_if, lo, parts["rf_ampere"]))
                 model += change[LEVELS_DBM.index(dbm)]
             except frontend.ModelError as error:
                 print(f"* model: {error}")

@@ -214,8 +214,11 @@ def lna_noise(vdd, op, code, rf_hz, lo_hz):
     source is made noiseless and its part computed at 290 K from the same runs' gain.
     """
     body = held_core(4, vdd, op, code, {})
-    body = [line for line in body if not line.startswith(("vrf_in_4", "vrf_lna_4", "vtank_p_4", "vtank_n_4"))]
-    body += ["vsrc src 0 dc 0 ac 1", "rsrc src rf_in_4 50 noisy=0", f"xlp rf_lna_4 0 coil {coil('xlp')}",
+    body = [line for line in body if not line.startswith(("vrf_in_4", "vrf_lna_4", "vtank_p_4", "vtank_n_4", "vvg_4"))]
+    # vg keeps its DC through a choke, so that at the RF it has the core's own decoupling, as in the front end:
+    # the halves' Cgs current moves it and takes that much off their drain current
+    body += [f"vvg_4 vg_dc 0 dc {op['vg']}", "lvg_4 vg_dc vg_4 1",
+             "vsrc src 0 dc 0 ac 1", "rsrc src rf_in_4 50 noisy=0", f"xlp rf_lna_4 0 coil {coil('xlp')}",
              f"vtank tank 0 dc {(op['tank_p'] + op['tank_n']) / 2}", "vtp tank tank_p_4 0", "vtn tank tank_n_4 0",
              f"vsa xcore_4.sa 0 dc {op['sa']}", f"vsb xcore_4.sb 0 dc {op['sb']}",
              "hsum_a sum sum_mid vsa 1", "hsum_b sum_mid 0 vsb 1",
@@ -229,8 +232,11 @@ def lna_noise(vdd, op, code, rf_hz, lo_hz):
             # one frequency leaves the spectrum, with each device's part, as the current plot
             control += [f"noise v({output}) vsrc lin 1 {frequency} {frequency} 1", f"wrdata {name} all"]
             files[n, output] = name
-    harness.run_deck("model_lna_noise", "\n".join(body), control, files[max(LNA_SIDEBANDS), "difference"])
+    # the halves' RF drain current per volt of EMF, the conversion matrix's drive
+    control += [f"ac lin 1 {rf_hz} {rf_hz}", "let drains = i(vsa) + i(vsb)", "wrdata model_lna_drains.txt drains"]
+    harness.run_deck("model_lna_noise", "\n".join(body), control, "model_lna_drains.txt")
     directory = harness.environment()["dir"]
+    drains = abs(complex(single(waveform.read_complex_table(directory / "model_lna_drains.txt")["drains"])))
     reference = 4 * frontend.BOLTZMANN * frontend.REFERENCE_KELVIN * frontend.SOURCE_OHM
     out = {}
     for n in LNA_SIDEBANDS:
@@ -248,7 +254,7 @@ def lna_noise(vdd, op, code, rf_hz, lo_hz):
                              "match coil": float(single(table[coil_names[0]])) ** 2,
                              "LNA halves": sum(float(single(table[name])) ** 2 for name in names)}
         out[n] = {part: (parts["sum"][part], parts["difference"][part]) for part in parts["sum"]}
-    return out
+    return out, drains
 
 
 def pair_noise(op, path, amplitude, if_hz, lo_hz):
@@ -452,7 +458,8 @@ def build(vdd, code, lo_hz, rf_hz, if_hz, temperature):
                                  bypass_farad=2 * band["ybyp"][-1].imag / (2 * math.pi * band["frequency"][-1]),
                                  hertz=band["frequency"], ct=2 * band["ybyp"] + band["ytrim_if"] + band["yfollower"],
                                  source=band["zsource"], follower=band["follower"])
-    noise = {"lna": lna_noise(vdd, op, code, rf_hz, lo_hz), "load": tuple(blocks["load_noise"]),
+    lna_parts, drains = lna_noise(vdd, op, code, rf_hz, lo_hz)
+    noise = {"lna": lna_parts, "load": tuple(blocks["load_noise"]),
              "tie": tuple(blocks["rs_noise"]), "follower": blocks["follower_noise"]}
     omega_rf = 2 * math.pi * rf_hz
     gate_farad = (core["follow"] * core["ysource"]).imag / omega_rf
@@ -463,7 +470,7 @@ def build(vdd, code, lo_hz, rf_hz, if_hz, temperature):
     # the LNA's input as it sits in the front end, from the match's own nodes and its series and shunt parts
     v_in, v_lna = lna_in_place(vdd, code, rf_hz)
     match.lna = (match.series * (v_in - v_lna) - v_lna / match.coil) / v_lna
-    return {"device_grid": device_grid, "sources": sources,
+    return {"device_grid": device_grid, "sources": sources, "rf_ampere": drains,
             "op": op, "stack": stack, "sweep": sweep, "lna": lna, "match": match, "tank": tank,
             "network": network, "noise": noise, "source_level": source_level}
 
@@ -492,7 +499,8 @@ def main():
         parts = build(vdd, code, lo_hz, rf_hz, if_hz, temperature)
         match, sweep, tank, network = parts["match"], parts["sweep"], parts["tank"], parts["network"]
         grid, sources, stack = parts["device_grid"], parts["sources"], parts["stack"]
-        result, path = frontend.figures(match, sweep, grid, sources, tank, network, stack, rf_hz, lo_hz)
+        result, path = frontend.figures(match, sweep, grid, sources, tank, network, stack, rf_hz, lo_hz,
+                                        parts["rf_ampere"])
         amplitude = result.lo_mv / 1e3
         thermal, flicker = pair_noise(parts["op"], path, amplitude, if_hz, lo_hz)
         noise = frontend.Noise(lna=parts["noise"]["lna"], load=parts["noise"]["load"], tie=parts["noise"]["tie"],
@@ -517,7 +525,8 @@ def main():
         offset_parts = {name: frontend.if_offset(sweep, network, amplitude, stack, *alone) for name, alone in
                         (("loads", (loads, none, none)), ("halves", (none, halves, none)),
                          ("pair", (none, none, offsets)))}
-        curve = [20 * math.log10(frontend.conversion_gain(match, path, sources, tank, network, lo_hz + f, lo_hz))
+        curve = [20 * math.log10(frontend.conversion_gain(match, path, sources, tank, network, lo_hz + f, lo_hz,
+                                                          parts["rf_ampere"]))
                  for f in IF_CURVE_HZ]
         codes = [frontend.tank_frequency(frontend.Tank(tank.inductance, tank.series_ohm, farad, tank.trim_siemens))
                  for farad in tank_codes(vdd, parts["op"], lo_hz)]

@@ -230,22 +230,33 @@ class Figures:
     rf_current_ua: float
 
 
-def conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz):
+def drive_current(match, rf_ampere=None):
+    """The halves' RF drain current per volt of source EMF.
+
+    rf_ampere is that current as a block run reads it with the drains held. Without it the current is the
+    conductive part of the LNA's input admittance times v_lna, which holds for a quasi-static common-gate stage.
+    Near the halves' f_T their drain current also carries the channel charge's share (a transcapacitance), which
+    only the block run sees.
+    """
+    return abs(rf_current(match)) if rf_ampere is None else rf_ampere
+
+
+def conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz, rf_ampere=None):
     """Source EMF to differential IF at the IF pins, as a voltage ratio."""
     centre = conversion_matrix(path, sources, tank, network, rf_hz, lo_hz)
-    return abs(rf_current(match)) * abs(centre) * abs(network.at("follower", rf_hz - lo_hz))
+    return drive_current(match, rf_ampere) * abs(centre) * abs(network.at("follower", rf_hz - lo_hz))
 
 
-def figures(match, sweep, grid, sources, tank, network, stack_ampere, rf_hz, lo_hz):
+def figures(match, sweep, grid, sources, tank, network, stack_ampere, rf_hz, lo_hz, rf_ampere=None):
     amplitude = lo_amplitude(sweep, tank)
     path = periodic(grid, sources, amplitude, stack_ampere, lo_hz)
-    gain = conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz)
+    gain = conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz, rf_ampere)
     gate, source = average_gains(sweep, amplitude)
     if_hz = rf_hz - lo_hz
     return Figures(cg_db=20 * math.log10(gain), lo_mv=amplitude * 1e3,
                    commutation_db=20 * math.log10(commutation(sweep, amplitude)),
                    return_db=20 * math.log10(abs(if_return(network, gate, source, if_hz))),
-                   rf_current_ua=abs(rf_current(match)) * 1e6), path
+                   rf_current_ua=drive_current(match, rf_ampere) * 1e6), path
 
 
 # IF OFFSET

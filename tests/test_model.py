@@ -310,3 +310,9 @@ def test_floor_drops_the_degenerated_parts():
     assert frontend.floor_factor(budget, 1.0) == pytest.approx(11.0)
     with pytest.raises(frontend.ModelError, match="below 1"):
         frontend.floor_factor(budget, 0.5)
+
+
+def test_drive_current_prefers_the_block_run():
+    match = matched(250.0)
+    assert frontend.drive_current(match) == pytest.approx(abs(frontend.rf_current(match)))
+    assert frontend.drive_current(match, 4.7e-3) == 4.7e-3
