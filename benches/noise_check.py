@@ -30,6 +30,11 @@ WORKERS = 4
 # sources for flicker at the IF step every 10 ns, on the same breakpoints, and read 0.1% low at 2 MHz.
 FAST_S = 0.1e-9
 SLOW_S = 10e-9
+# The sources switch on after the LO has reached its amplitude (0.2 us at tt), 1.1 us before the record. Noise
+# during the start sets the LO's phase, by up to half a cycle, and two runs whose LOs start apart do not share
+# their IF noise sample for sample.
+NOISE_ON_S = 0.5e-6
+NOISE_RAMP_S = 10e-9
 
 # SCALE K
 # Every source's amplitude is multiplied by K, which puts the simulator's floor near 37 dB under the source alone.
@@ -270,8 +275,10 @@ def noise_sources(sources, pair, scale, source_on, devices_on):
     """Unit held samples and the behavioural sources that scale them to each density, times scale."""
     on_source = scale * source_on
     on_devices = scale * devices_on
-    lines = ["* NOISE SOURCES", unit("src", FAST_S),
-             f"bn_src rf_src rf_emf v = {on_source * amplitude(sources['src']['white'], FAST_S):.6g} * v(u_src)"]
+    lines = ["* NOISE SOURCES",
+             f"vgate gate 0 pwl(0 0 {NOISE_ON_S:g} 0 {NOISE_ON_S + NOISE_RAMP_S:g} 1)", unit("src", FAST_S),
+             f"bn_src rf_src rf_emf v = {on_source * amplitude(sources['src']['white'], FAST_S):.6g} * v(gate) * "
+             "v(u_src)"]
     for name, source in sources.items():
         if name == "src":
             continue
@@ -281,7 +288,7 @@ def noise_sources(sources, pair, scale, source_on, devices_on):
         if source.get("flicker") is not None:
             lines.append(unit(f"{name}_slow", SLOW_S))
             expression += f" + {on_devices * amplitude(source['flicker'], SLOW_S):.6g} * v(u_{name}_slow)"
-        lines.append(f"bn_{name} {plus} {minus} i = {expression}")
+        lines.append(f"bn_{name} {plus} {minus} i = v(gate) * ({expression})")
 
     # the pair's channel, from its voltages; table nodes in uA per unit
     white = np.vectorize(amplitude)(pair["white"], FAST_S) * 1e6
@@ -294,8 +301,8 @@ def noise_sources(sources, pair, scale, source_on, devices_on):
                   f"{pair['drains'][0]:g}), {pair['drains'][-1]:g})",
                   f"bat_{device} at_{device} 0 v = {table_expression(pair, white, device)}",
                   f"baf_{device} af_{device} 0 v = {table_expression(pair, flicker, device)}",
-                  f"bn_{device} {NETS[drain]} {NETS[source]} i = {on_devices * 1e-6:.6g} * (v(at_{device}) * "
-                  f"v(u_{device}) + v(af_{device}) * v(u_{device}_slow))"]
+                  f"bn_{device} {NETS[drain]} {NETS[source]} i = {on_devices * 1e-6:.6g} * v(gate) * "
+                  f"(v(at_{device}) * v(u_{device}) + v(af_{device}) * v(u_{device}_slow))"]
     return "\n".join(lines) + "\n"
 
 
@@ -445,6 +452,10 @@ def main():
         pair_source = {"white": pair["white"][row, column], "flicker": pair["flicker"][row, column],
                        "unit": "A^2/Hz"}
 
+        # the estimate's own scatter on white noise, for the record
+        scatter = noise.white_scatter(RECORD_S, *BAND_HZ)
+        print(f"* one density over {RECORD_S * 1e6:g} us scatters by {scatter * 100:.1f}% on white noise")
+
         # NOISY RUNS
         runs = plan()
         print("* seeds " + " ".join(str(seed) for seed in SEEDS))
@@ -481,7 +492,8 @@ def main():
              "settle_us": f"{SETTLE_S * 1e6:g}", "record_us": f"{RECORD_S * 1e6:g}",
              "check_record_us": f"{CHECK_RECORD_S * 1e6:g}", "band_low_mhz": f"{BAND_HZ[0] / 1e6:g}",
              "band_high_mhz": f"{BAND_HZ[1] / 1e6:g}", "split_mhz": f"{SPLIT_HZ / 1e6:g}", "tapers": noise.TAPERS,
-             "check_tapers": CHECK_TAPERS, "fast_ns": f"{FAST_S * 1e9:g}",
+             "check_tapers": CHECK_TAPERS, "scatter": f"{scatter:.3f}", "noise_on_us": f"{NOISE_ON_S * 1e6:g}",
+             "fast_ns": f"{FAST_S * 1e9:g}",
              "slow_ns": f"{SLOW_S * 1e9:g}", "scale": f"{SCALE:g}", "check_scale": f"{CHECK_SCALE:g}",
              "pair_source_v": f"{pair['source']:.4f}", "pair_vgs_low_v": f"{pair['gates'][0]:.3f}",
              "pair_vgs_high_v": f"{pair['gates'][-1]:.3f}", "pair_vds_low_v": f"{pair['drains'][0]:.3f}",

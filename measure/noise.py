@@ -66,3 +66,20 @@ def spectrum(time, value, start, stop, low, high, tapers=TAPERS):
 def density(time, value, start, stop, low, high, tapers=TAPERS):
     """One-sided density [unit^2/Hz] averaged over the bins of [low, high]; see spectrum."""
     return float(np.mean(spectrum(time, value, start, stop, low, high, tapers)[1]))
+
+
+def white_scatter(span, low, high, tapers=TAPERS, records=200, seed=0):
+    """Relative standard deviation of density() over a record of this span, on white Gaussian noise.
+
+    Each record is the piecewise-linear waveform through independent samples 1 / (20 high) apart, which is flat
+    within 2% to high.
+    """
+    span = number(span, "span", positive=True)
+    high = number(high, "high", positive=True)
+    if records < 2:
+        raise MeasurementError(f"need at least two records, got {records}")
+    step = 1 / (20 * high)
+    time = np.linspace(0, span, int(np.ceil(span / step)) + 1)
+    rng = np.random.default_rng(seed)
+    readings = [density(time, rng.normal(0, 1, time.size), 0, span, low, high, tapers) for _ in range(records)]
+    return float(np.std(readings, ddof=1) / np.mean(readings))

@@ -10,8 +10,8 @@ RUN_COLUMNS = ("run", "seed", "scale", "sources", "record_us", "band_low_mhz", "
                "density_v2_hz")
 SOURCE_COLUMNS = ("source", "element", "nodes", "white", "flicker", "unit")
 SETUP_KEYS = ("code", "lo_mhz", "seeds", "settle_us", "record_us", "check_record_us", "band_low_mhz",
-              "band_high_mhz", "split_mhz", "tapers", "check_tapers", "fast_ns", "slow_ns", "scale", "check_scale",
-              "pair_source_v", "pair_vgs_low_v", "pair_vgs_high_v", "pair_vds_low_v", "pair_vds_high_v",
+              "band_high_mhz", "split_mhz", "tapers", "check_tapers", "scatter", "noise_on_us", "fast_ns", "slow_ns",
+              "scale", "check_scale", "pair_source_v", "pair_vgs_low_v", "pair_vgs_high_v", "pair_vds_low_v", "pair_vds_high_v",
               "pair_points", "pair_current_ua", "probe_mean_ua", "table_mean_ua", "drain_min_ua", "drain_max_ua")
 
 
@@ -152,11 +152,15 @@ def render(setup, runs, sources, commit, command, model):
     for seed, row in result["seeds"].items():
         lines.append(f"| {seed} | {row['all']:.3e} | {row['source']:.3e} | {row['nf_db']:.2f} | "
                      f"{row['halves_db'][0]:.2f} | {row['halves_db'][1]:.2f} |")
+    # a ratio of two independent densities, each with this relative scatter, linearised in dB
+    seed_db = 10 / math.log(10) * math.sqrt(2) * setup["scatter"]
     lines += ["", f"The mean is {result['mean_db']:.2f} dB over {len(result['seeds'])} seeds, which range from "
               f"{result['low_db']:.2f} to {result['high_db']:.2f} dB (standard deviation {result['std_db']:.2f} dB). "
-              "The spread is that of the density estimate on records of this length, not a property of the "
-              f"circuit. Over the band's halves the seeds average {result['halves_db'][0]:.2f} dB and "
-              f"{result['halves_db'][1]:.2f} dB.", "",
+              f"On white noise one density read this way scatters by {100 * setup['scatter']:.0f}% (one sigma, "
+              f"measure/noise.py), so one seed's figure is good to about {seed_db:.1f} dB and the mean of "
+              f"{len(result['seeds'])} to about {seed_db / math.sqrt(len(result['seeds'])):.1f} dB (one sigma). "
+              "Over the band's halves the seeds average "
+              f"{result['halves_db'][0]:.2f} dB and {result['halves_db'][1]:.2f} dB.", "",
               f"The model's figure at tt_1v80_27: {model or 'not compared in this run'}.", "",
               "## Checks", ""]
     if result["floor_db"] is None:
@@ -169,9 +173,10 @@ def render(setup, runs, sources, commit, command, model):
               "figure is a ratio of densities and the front end is linear in its noise, so K drops out. At seed "
               f"{first}, over the first {setup['check_record_us']:g} us of the record and with "
               f"{setup['check_tapers']:.0f} taper, K = {scales[0]:g} gives {result['check'][scales[0]]:.2f} dB and "
-              f"K = {scales[1]:g} gives {result['check'][scales[1]]:.2f} dB. Both use the same seed and so the "
-              "same held samples, so their difference shows nonlinearity and the floor, not the spread of the "
-              "estimate.",
+              f"K = {scales[1]:g} gives {result['check'][scales[1]]:.2f} dB. The sources switch on at "
+              f"{setup['noise_on_us']:g} us, once the LO runs at its amplitude, so every run's LO starts alike and "
+              "both K draw the same samples. Their difference therefore shows nonlinearity and the floor rather than "
+              "the scatter of the estimate.",
               f"- The pair's drain terminal swings from {setup['drain_min_ua']:.0f} to {setup['drain_max_ua']:.0f} uA "
               "over the LO cycle, because it also carries the displacement current of the device's capacitances. "
               "The pair's density is therefore tabulated on its gate-source and drain-source voltages "

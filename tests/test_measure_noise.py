@@ -3,7 +3,7 @@ import pytest
 
 from measure_signals import ROOT, uneven_times
 from measure import MeasurementError, waveform
-from measure.noise import density, spectrum
+from measure.noise import density, spectrum, white_scatter
 
 CASES = ROOT / "tests" / "cases" / "noise"
 RECORD = 40e-6
@@ -114,3 +114,12 @@ def test_short_table_has_no_band():
     data = waveform.read_table(CASES / "short.txt", "ifd")
     with pytest.raises(MeasurementError):
         density(data["time"], data["ifd"], 0, data["time"][-1], *BAND)
+
+
+def test_white_scatter_falls_with_the_record():
+    short = white_scatter(8e-6, *BAND)
+    long = white_scatter(32e-6, *BAND)
+    # about one over the root of the band's cells, B T
+    assert 0.15 < short < 0.4
+    assert long == pytest.approx(short / 2, rel=0.3)
+    assert white_scatter(8e-6, *BAND, tapers=1) > short

@@ -35,6 +35,7 @@ def test_figures_and_page():
     assert "The mean is 24.01 dB over 3 seeds, which range from 23.01 to 25.05 dB" in page
     assert "lies 30.0 dB below" in page
     assert "K = 10 gives 23.01 dB and K = 3 gives 23.01 dB" in page
+    assert "one seed's figure is good to about 1.7 dB and the mean of 3 to about 1.0 dB" in page
     assert "The model's figure at tt_1v80_27: not compared in this run." in page
     assert "| xm0a | LNA half xm0a, channel | sa, rf_lna | 8.605e-23 | 3.270e-22 | A^2/Hz |" in page
 
