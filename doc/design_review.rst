@@ -322,8 +322,9 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
      - The LO had 34 mV of margin at ff_1v62_85, and the halves' current mismatch sits across the tank as an
        IF offset that takes its full size off the smallest peak (sigma 19.9 mV at tt). One of 20 mismatch
        samples there read below 250 mV.
-     - Halves at four times the gate area (2 um by 1 um fingers); loads and R_s from one unit 5.73 um wide and
-       4.7 um long, which halves the loads' mismatch; trim switches twice as wide and the tank recentred, which
+     - Halves at four times the gate area (2 um by 1 um fingers, since enlarged to 4 um by 2 um for noise, V3);
+       loads and R_s from one unit 5.73 um wide and 4.7 um long, which halves the loads' mismatch; trim
+       switches twice as wide and the tank recentred, which
        lifts the trimmed LO at ff_1v62_85 (failure note "LO under mismatch at the hot, low-supply corner").
      - Row lo_amplitude_mismatch (lo_mismatch bench, 20 fixed-seed samples at ff_1v62_85, each at its own
        trimmed code): 277.8 to 315.1 mV in the clean-clone CI run of commit b05dd4e; `make matching` at
@@ -332,14 +333,23 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
    * - V2
      - The noise estimate leaves out the halves and the pair at the IF, takes signal and noise from two pair
        models, and refers the source to the corner's temperature.
-     - Not taken up yet. The noise figure stays an estimate, printed unmet against the stretch row.
-     - Not covered yet; the work on the noise figure (a complete estimate and a check with the LO running)
-       takes it up.
+     - Every noise current from .noise at the operating point is injected into the conversion matrix that gives
+       the gain, at its sideband: the LNA's (source at 290 K, match coil, halves) at the sources, R_s between
+       them, each pair device following its LO cycle, the loads at the centre taps, the coils' and trim bank's
+       loss across the halves, the followers at the pins. The halves' IF noise, mostly flicker, proved the
+       largest part (85% of the IF noise on the schematic of the signed-off design).
+     - Model bench at every corner (row noise_figure, stretch, and the datasheet's noise budget): 24.2 to 28.4 dB in
+       the clean-clone CI run of commit 5a2f66a; unit tests of the injections against the closed-form IF
+       loop (tests/test_model.py). The check on the transistors with the LO running (`make noise-check`,
+       doc/noise_check.md) reads 22.7 dB over three seeds on the schematic core (model 23.9 dB on the same schematic) at tt against the model's 26.3 dB.
    * - V3
      - The noise failure note names the pair's IF loop as the cost, where the degeneration through R_s is, and
        the 8 dB row has a floor in this architecture.
-     - Not taken up yet.
-     - Not covered yet; the same work rewrites the note with the floor and three recorded attempts.
+     - Note rewritten (failure note "Noise figure far above 8 dB") with D, the floor at D = 1 and three recorded
+       attempts: R_s of eight units (latches the pair), halves at four times the gate area with a 30 nH match
+       coil (kept, -3.2 dB), quieter followers (kept, -0.3 dB). The row stays printed as missed.
+     - Model bench prints D and the figure at D = 1 at every corner (16.1 dB at tt in the run of commit
+       5a2f66a); the attempts' runs are named in the note.
    * - V4
      - The ratio of R_s to the loads, which holds the pair out of latch, was drawn from unlike segments far apart
        without dummies, so heads, bodies and gradients moved it.

@@ -340,8 +340,9 @@ def noise_budget(system, noise, tank, network, if_hz):
         for part, (common, difference) in blocks.items():
             if common < 0 or difference < 0:
                 raise ModelError(f"the LNA's {part} density is negative at sideband {n}")
-            name = "LNA halves at the IF" if part == "LNA halves" and n == -1 else part
-            add(name, common * abs(system.rf(n)) ** 2 + difference * abs(system.rf_difference(n)) ** 2)
+            if part == "LNA halves":
+                part = "LNA halves at the IF" if n == -1 else "LNA halves at the RF"
+            add(part, common * abs(system.rf(n)) ** 2 + difference * abs(system.rf_difference(n)) ** 2)
     if parts.get("source", 0.0) <= 0:
         raise ModelError("the source's noise does not reach the IF")
 

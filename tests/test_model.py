@@ -281,7 +281,7 @@ def noise_inputs(**change):
 def test_noise_budget_has_every_part_and_the_factor_is_the_ratio():
     system, tank, network = still_pair(swing=0.8)
     budget = frontend.noise_budget(system, noise_inputs(), tank, network, 1e6)
-    assert set(budget) == {"source", "LNA halves", "LNA halves at the IF", "loads", "R_s", "tank coils", "trim bank",
+    assert set(budget) == {"source", "LNA halves at the RF", "LNA halves at the IF", "loads", "R_s", "tank coils", "trim bank",
                            "pair", "followers"}
     assert budget["followers"] == 1e-18
     assert frontend.noise_factor(budget) == pytest.approx(sum(budget.values()) / budget["source"])

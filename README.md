@@ -17,10 +17,10 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit b05dd4e (`make check`, which runs
+Every figure below is from the clean-clone CI run of commit 5a2f66a (`make check`, which runs
 `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` whole), unless its row names another run.
 That run ended in SIGNOFF PASS for both configurations, with every row met at every corner, the four faults of the
-front end and the core's layout fault caught, 447 unit tests passed and signoff/pending empty.
+front end and the core's layout fault caught, 508 unit tests passed and signoff/pending empty.
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
 end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
 netlist "schematic", and signoff/core.toml labels its own row "layout". The worst column is the worst of the five
@@ -29,69 +29,78 @@ from it by `make datasheet`.
 
 | row | limit | tt_1v80_27 | worst of the five corners | core as | bench |
 |---|---|---|---|---|---|
-| conversion gain, EMF to differential IF | >= 6 dB | 9.58 dB | 7.87 dB (ff_1v62_85) | extracted | gain |
-| LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 325.8 mV | 300.8 mV (ff_1v62_85) | extracted | lo |
-| LO, 20 mismatch samples at their own trimmed code (project row) | >= 250 mV | | 277.8 to 315.1 mV (ff_1v62_85 only) | extracted | lo_mismatch |
-| LO at trim code 15 (project row) | >= 275 mV | | 281.6 mV (ff_1v62_85 only) | extracted | lo_code |
-| LO start-up to 250 mV | <= 2 us | 0.202 us | 0.251 us (ss_1v62_85) | extracted | lo |
-| trim error at the best code | <= 1% | 0.12% (code 9) | 0.59% (ss_1v62_m40, code 6) | extracted | trim |
-| S11 at 433.92 MHz | <= -8 dB | -17.2 dB | -10.94 dB (ff_1v98_m40) | extracted | s11 |
-| S11, drawn core's own configuration | <= -8 dB | -17.2 dB | -10.94 dB (ff_1v98_m40) | extracted | s11 |
-| supply current, LO running | <= 1.2 mA | 0.655 mA | typical only | extracted | idd |
-| detector trip, untrimmed | 100 to 220 mV | 161.8 mV | 145.9 and 170.7 mV (ff_1v98_m40, ff_1v62_85) | not used | det |
+| conversion gain, EMF to differential IF | >= 6 dB | 9.41 dB | 7.60 dB (ff_1v62_85) | extracted | gain |
+| LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 330.1 mV | 305.2 mV (ff_1v62_85) | extracted | lo |
+| LO, 20 mismatch samples at their own trimmed code (project row) | >= 250 mV | | 288.3 to 317.0 mV (ff_1v62_85 only) | extracted | lo_mismatch |
+| LO at trim code 15 (project row) | >= 275 mV | | 285.7 mV (ff_1v62_85 only) | extracted | lo_code |
+| LO start-up to 250 mV | <= 2 us | 0.219 us | 0.264 us (ss_1v62_85) | extracted | lo |
+| trim error at the best code | <= 1% | 0.08% (code 9) | 0.52% (ss_1v62_m40, code 6) | extracted | trim |
+| S11 at 433.92 MHz | <= -8 dB | -20.3 dB | -12.24 dB (ff_1v98_m40) | extracted | s11 |
+| S11, drawn core's own configuration | <= -8 dB | -20.3 dB | -12.24 dB (ff_1v98_m40) | extracted | s11 |
+| supply current, LO running | <= 1.2 mA | 0.721 mA | typical only | extracted | idd |
+| detector trip, untrimmed | 100 to 220 mV | 161.8 mV | 146.0 and 170.7 mV (ff_1v98_m40, ff_1v62_85) | not used | det |
 | detector trip, 20 mismatch samples at tt | 100 to 220 mV | 145.5 to 174.3 mV | | not used | det |
 | self-test word | pass | 10101111 twice | pass at all five | extracted | selftest |
-| pair DC loop gain (project row) | <= 0.95 | 0.897 | 0.922 (ss_1v62_m40) | extracted | latch |
-| pair DC loop gain, 20 mismatch samples at tt and at ss_1v62_m40 | <= 0.95 | 0.889 to 0.903 | 0.912 to 0.930 (ss_1v62_m40) | extracted | latch |
-| current of one LNA half (project row) | 225 to 275 uA | 250.3 uA | 241.7 uA (ss_1v62_m40), 256.3 uA (ff_1v98_m40) | extracted | latch |
-| LNA half, 20 mismatch samples at tt and at ss_1v62_m40 | 225 to 275 uA | 237.7 to 260.7 uA | 228.0 to 252.9 uA (ss_1v62_m40) | extracted | latch |
-| start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0833 us (ss_1v62_85 only) | schematic | startup |
-| model agreement (model less transistors) | <= 1.0 dB | 0.36 dB (model 9.22 dB, transistors 9.58 dB) | 0.82 dB at ss_1v62_85 (model 8.63 dB, transistors 9.45 dB), 0.02 dB at ff_1v98_m40 | model against extracted | model |
-| model: LO peak | | 303.0 mV | 292.1 mV (ff_1v62_85), 314.6 mV (ff_1v98_m40) | model | model |
-| model: IF offset, sigma of 20 fixed-seed samples | | 7.5 mV | 5.8 mV (ff_1v62_85), 9.5 mV (ss_1v62_m40) | model | model |
-| double-sideband noise figure (stretch, estimate) | <= 8 dB | 18.9 dB | 18.4 to 20.1 dB, missed at all five | model | model |
-| input 1 dB compression (stretch) | >= -35 dBm | -14.6 dBm | -15.7 dBm (ss_1v62_m40), -12.7 dBm (ff_1v62_85) | model | model |
+| pair DC loop gain (project row) | <= 0.95 | 0.888 | 0.906 (ss_1v62_m40) | extracted | latch |
+| pair DC loop gain, 20 mismatch samples at tt and at ss_1v62_m40 | <= 0.95 | 0.882 to 0.892 | 0.900 to 0.910 (ss_1v62_m40) | extracted | latch |
+| current of one LNA half (project row) | 225 to 275 uA | 251.1 uA | 244.6 uA (ss_1v62_m40), 255.4 uA (ff_1v98_m40) | extracted | latch |
+| LNA half, 20 mismatch samples at tt and at ss_1v62_m40 | 225 to 275 uA | 242.1 to 260.5 uA | 234.8 to 254.9 uA (ss_1v62_m40) | extracted | latch |
+| start-up shift without the held imbalance (project row) | >= 0.02 us | | 0.0926 us (ss_1v62_85 only) | schematic | startup |
+| model agreement (model less transistors) | <= 1.0 dB | 0.44 dB (model 8.98 dB, transistors 9.41 dB) | 0.72 dB at ss_1v62_85 (model 8.67 dB, transistors 9.40 dB), 0.11 dB at ff_1v98_m40 | model against extracted | model |
+| model: LO peak | | 303.9 mV | 293.6 mV (ff_1v62_85), 313.1 mV (ff_1v98_m40) | model | model |
+| model: IF offset, sigma of 20 fixed-seed samples | | 5.6 mV | 4.5 mV (ff_1v98_m40), 6.8 mV (ss_1v62_85) | model | model |
+| double-sideband noise figure (stretch, estimate) | <= 8 dB | 26.3 dB | 24.2 to 28.4 dB, missed at all five | model | model |
+| input 1 dB compression (stretch) | >= -35 dBm | -14.0 dBm | -15.3 dBm (ss_1v62_m40), -12.0 dBm (ff_1v62_85) | model | model |
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
-The whole CI run took 999 s on 8 cores and 125.1 CPU-minutes (user and system time of everything it ran, both
-printed by .ci/run), of which the front end's sign-off took 960 s beside the unit tests and the core's. Its
-runs share the cores eight at a time, and the CPU time of the same benches moved by up to 16% between two such runs
-(failure note "Front-end step limit"). The drawn core passes DRC in KLayout's deck and Magic's full rules with no
-error and matches its schematic in LVS; it is 0.0991 mm2 (99072 um2).
+The whole CI run took 1327 s on 8 cores and 118.4 CPU-minutes (user and system time of everything it ran,
+both printed by .ci/run), of which the front end's sign-off took 1294 s beside the unit tests and the core's.
+Its runs share the cores eight at a time, and the CPU time of the same benches moved by up to 16% between two such
+runs (failure note "Front-end step limit"). The drawn core passes DRC in KLayout's deck and Magic's full rules
+with no error and matches its schematic in LVS; it is 0.0991 mm2 (99072 um2).
 
-The LO is held at ff_1v62_85, its worst corner, with mismatch. Over the 20 samples the LO's tank offset has a sigma
-of 5.4 mV and the IF offset 5.5 mV (lo_mismatch bench, same run), against 19.9 mV before the LNA halves and the
-loads were enlarged (failure note "LO under mismatch at the hot, low-supply corner"). Every sample trims to code
-13 there. Outside CI, ten fixed-seed samples of the gain bench on the extracted core (`make matching` on commit
-1f5c438, the same circuit) gave 9.31 to 9.72 dB, an LO of 293.7 to 328 mV and an IF offset sigma of 5.48 mV at
-tt_1v80_27 (doc/matching_tt_1v80_27.md), and 7.62 to 8.02 dB, 272.7 to 304.9 mV and 4.51 mV at ff_1v62_85
-(doc/matching_ff_1v62_85.md). The LO figure is the smallest half-cycle peak, so the offset across the tank takes
-its full size off it.
+The noise figure is the model's estimate, because ngspice has no periodic noise analysis. Every noise current
+from .noise at the operating point goes into the same conversion matrix that gives the gain, with the source at
+290 K, and the datasheet gives each part's share at every corner. About four fifths of the IF noise at tt is the
+LNA halves' own noise difference at the IF, which the pair carries to the loads like the signal. The signal meets
+the IF return's degeneration D (2.8 at tt) through R_s, which holds the pair out of latch, and taking D out by
+analysis still leaves 16.1 dB at tt, so the 8 dB stretch row is out of reach of this architecture. The halves
+(now 4 um by L 2 um, with a 30 nH match coil) and the IF followers (four fingers of 10 um at L 1 um, 50 uA) were
+enlarged for it, which took 3.5 dB off the estimate at tt on the schematic; the failure note "Noise figure far
+above 8 dB" records the analysis and three attempts. On the transistors with the LO running and seeded noise
+sources, `make noise-check` on commit 4f64405 read 22.7 dB at tt on the schematic core over three seeds
+(22.2 to 23.2 dB, doc/noise_check.md), against the model's 23.87 dB on the same schematic; the
+difference is explained there.
 
-Each trim bit's switch loads its coil half, so the LO falls as the code rises. `make trim-codes` on commit 0608cb6
-recorded every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md): at ff_1v62_85 code 13 reads 300.6 mV at
-433.35 MHz and code 15 281.6 mV at 424.61 MHz.
+The LO is held at ff_1v62_85, its worst corner, with mismatch. Over the 20 samples the LO's tank offset and the IF
+offset both have a sigma of 5.4 mV (lo_mismatch bench, same run), against 19.9 mV before the LNA halves and the
+loads were first enlarged (failure note "LO under mismatch at the hot, low-supply corner"). Every sample trims to
+code 13 there. Outside CI, `make matching` on commit 1f5c438, with the halves of that time (2 um by L 1 um),
+gave 9.31 to 9.72 dB, an LO of 293.7 to 328 mV and an IF offset sigma of 5.48 mV at tt_1v80_27
+(doc/matching_tt_1v80_27.md), and 7.62 to 8.02 dB, 272.7 to 304.9 mV and 4.51 mV at ff_1v62_85
+(doc/matching_ff_1v62_85.md); it was not run again on the present circuit. The LO figure is the smallest
+half-cycle peak, so the offset across the tank takes its full size off it.
+
+Each trim bit's switch loads its coil half, so the LO falls as the code rises. TRIM_CODES
 
 The start-up bench runs on the symmetric schematic core; on the extracted core, in the CI run of commit d29f594,
 it read 0.0023 us (failure note "Start-up check on the extracted core"). The IF in the gain bench is read at the
-tone less the LO measured in the same record. At the three crossings of dev/dev.toml every row was met
-(`make crossings` on commit 976ebac, doc/crossings.md): the least gain there is 7.52 dB at ss_1v62_85_rclow,
-above the 7.5 dB design target, and the highest loop gain of the pair 0.927 at ff_1v98_m40_rchigh. The split of
-the gain stage by stage is in the failure note "Conversion gain below its 8 dB budget".
+tone less the LO measured in the same record. CROSSINGS The split of the gain stage by stage is in the failure
+note "Conversion gain below its 8 dB budget", from the halves of that time.
 
-The model's figures are the model's own and are labelled so in its output. The expected 0.5 dB agreement holds at
-tt and the ff corners; ss_1v62_m40 and ss_1v62_85 read 0.51 and 0.82 dB. Its compression solves the pair's IF loop
-in large signal, and the IF clips where one device can carry no more of the stack (failure note "Model finds no
-compression point"). Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on
-commit 90a4070, before the mismatch fixes) the model's gain was within 1.0 dB from 0.5 to 4 MHz of IF and at every
+The model's figures are the model's own and are labelled so in its output. Its drive is the halves' RF drain
+current read from a block run, since the larger halves work near their f_T (failure note "Model's gain 1.6 dB
+under the transistors after the LNA halves grew"). Its compression solves the pair's IF loop in large signal,
+and the IF clips where one device can carry no more of the stack (failure note "Model finds no compression
+point"). Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on commit
+90a4070, before the mismatch fixes) the model's gain was within 1.0 dB from 0.5 to 4 MHz of IF and at every
 input level but -20 dBm, where the transistors' gain had risen 1.1 dB, so the slope of the model's gain against IF
 in the datasheet is the model's alone. The tone pulls the LO by 1.3 MHz at -15 dBm and to 340 MHz at -10 dBm,
-which the model does not hold. The noise figure is an estimate from .noise, because ngspice has no periodic noise
-analysis, and it misses the stretch row by a wide margin (failure note "Noise figure estimate far above 8 dB").
+which the model does not hold.
 
 Known gaps: the noise figure stretch row is printed unmet, the model leaves out the LO pulled by a strong tone and
-the gain's rise near -20 dBm, and the model check was not run again on the present circuit.
+the gain's rise near -20 dBm, and the model check and `make matching` were not run again on the present circuit.
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 
@@ -117,12 +126,13 @@ build/layout/core.gds, its extraction build/layout/core.spice and doc/plots/core
 `make corners CORNER=ss_1v62_m40`, `make selftest`, `make model CORNER=...` (the model's figures at one corner,
 with its own transistor gain run), `make seqbench`, `make sequencer-flow` (the sequencer through the stock
 OpenROAD flow on sky130hd), `make datasheet` (doc/datasheet.md from the last `make check`), `make model-check`,
-`make crossings`, `make matching` and `make trim-codes`. The last three run
+`make crossings`, `make matching`, `make trim-codes` and `make noise-check`. The last four run
 outside CI: `make crossings` runs the gain, lo, s11, trim, idd, latch and det benches at the three crossings of
 dev/dev.toml and writes doc/crossings.md, `make matching` runs ten mismatch samples of the gain bench at
 tt_1v80_27 and ff_1v62_85 on the extracted core and writes doc/matching_tt_1v80_27.md and
 doc/matching_ff_1v62_85.md, and `make trim-codes` runs the lo_code bench at every trim code at ss_1v62_85 and
-ff_1v62_85 and writes doc/trim_codes.md.
+ff_1v62_85 and writes doc/trim_codes.md, and `make noise-check` runs the whole front end at tt with seeded
+noise sources and writes doc/noise_check.md.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys and OpenROAD with the stock
 OpenROAD-flow-scripts under FLOW_HOME (for the sequencer's flow), KLayout and its Python module (found through
@@ -144,6 +154,6 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | measure/ | the measurement code that the benches use, with tests in tests/ |
 | layout/ | the drawing script of the core, its extraction and its picture |
 | scripts/ | gm/ID tables, their lookup, the sizing script, the crossings and matching tables and the plots |
-| dev/ | the configuration for runs outside CI: the crossings, the detector trip on the whole front end and the gain split |
+| dev/ | the configuration for runs outside CI: the crossings, the detector trip on the whole front end, the gain split, the model check and the noise check |
 | signoff/ | the locked rows, the configuration and the pending list |
 | doc/ | architecture notes, the design review and the failure notes |

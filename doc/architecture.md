@@ -16,11 +16,12 @@ differential, so LO leakage cancels at the input.
 
 ## Operation
 
-- M0a and M0b (nfet_01v8) share source and gate. Each is 25 single fingers of 2 um at L 1 um and copies five
+- M0a and M0b (nfet_01v8) share source and gate. Each is 25 single fingers of 4 um at L 2 um and copies five
   such fingers, the reference, which carry 52.5 uA from the bias block, so each half carries 0.25 mA. The
   reference fingers are drawn among the halves in the core, and the bias block's cascode holds their drain (ref)
-  near the halves' VDS. The drains feed the pair's sources sa and sb. The gate area is four times that of
-  1 um by 0.5 um fingers at the same W/L, because the halves' current difference is the IF offset (below).
+  near the halves' VDS. The drains feed the pair's sources sa and sb. The gate area is sixteen times that of
+  1 um by 0.5 um fingers at the same W/L, because the halves' current difference is the IF offset (below) and
+  their noise difference at the IF is the largest part of the noise figure (Noise, below).
 - C_diff (cap_mim_m3_1, 15 pF as two anti-parallel halves) ties sa to sb at the LO. Its 41 mS is far above the
   pair's Gm (about 5 to 10 mS), so the pair oscillates as if its sources were joined.
 - Over a LO period the whole RF current flows through whichever pair device is on. Each side's IF current is
@@ -39,6 +40,9 @@ differential, so LO leakage cancels at the input.
   doc/matching_tt_1v80_27.md). The same split on the schematic of commit a748b8a, before the
   halves and the loads were enlarged, gave 19.7 mV, 14.2 mV of it from the halves. The halves' gate area and the
   loads' unit width are set by this, and the row lo_amplitude_mismatch holds the LO with it at ff_1v62_85.
+  With the halves enlarged again for noise (4 um by L 2 um), the model bench at tt on the extracted core gives
+  5.6 mV: 4.9 mV from the loads, 2.6 mV from the halves and 1.5 mV from the pair (clean-clone CI run of commit
+  5a2f66a).
 - That IF current must return between sa and sb, where the LNA halves are current sources and C_diff is 10.6 kohm
   at 1 MHz. Without a path the pair's duty cycle shifts and cancels it (15 dB lost). R_s (res_high_po, the loads'
   width so the ratio tracks) across C_diff is that path. The IF voltage across R_s still moves the duty cycle
@@ -47,7 +51,7 @@ differential, so LO leakage cancels at the input.
   pair's DC loop gain, gm R_A / (1 + (gm + gmb) R_s / 2), towards 1, where the symmetric operating point stops
   being the only DC state. The pair's body is at vss, and the margin rests on its body effect: with the body at
   the source the loop gain would exceed 1. R_s = 1.8 R_A keeps the loop gain at or below 0.93 at every corner
-  and 0.927 at the ff, 1.98 V, -40 C, res-high crossing (latch bench, `make crossings` on commit 976ebac), and costs 1.6 dB of IF at tt, against 4.7 dB at
+  and CROSSING_LOOP_SHORT (latch bench), and costs 1.6 dB of IF at tt, against 4.7 dB at
   2.2 R_A (split bench, failure note "Conversion gain below its 8 dB budget").
 - The pair is nfet_01v8_lvt. Its lower threshold lifts sa by about 0.1 V, which keeps the LNA halves about
   0.3 V above VDSsat at ss_1v62_m40 with the 1.67 kohm loads.
@@ -79,6 +83,25 @@ differential, so LO leakage cancels at the input.
 - The first LO strobe waits 4 us, not 2 us, because the enable step at ct (about 0.37 V) reaches the rectifier
   gates through C_c and decays with R_b C_c. Strobing at 2 us leaves up to about 13 mV there, which moves the trip
   by 40 to 50 mV. The 2 us start-up row is judged by the lo bench, not by the self-test.
+
+## Noise
+
+The noise figure is an estimate from the model, because ngspice has no periodic noise analysis, and it misses the
+8 dB stretch row by far: 24.2 to 28.4 dB double-sideband over the five corners in the clean-clone CI run of commit
+5a2f66a, 26.3 dB at tt. The datasheet gives each part's share at every corner.
+
+- The largest part, about four fifths at tt, is the LNA halves' own noise at the IF. The halves are two separate
+  current sources into sa and sb, so their noise difference is a differential IF current at the pair's sources.
+  The pair carries it to the loads like the down-converted signal, and only what R_s returns is lost. At 1 MHz a
+  half's drain noise is about 1.8e-22 A^2/Hz, half of it flicker.
+- The loads, R_s and the followers follow, at a few percent each, then the pair's own channel.
+- The signal meets the IF return's degeneration D = 1 + G_s Z_s / 2 (2.8 at tt) through R_s and the loads' noise
+  does not, while R_s's and the halves' IF noise enter only through Z_s. D is what holds the pair's DC loop gain
+  G R_A / D under 0.95. Taking D out by analysis leaves 16.1 dB at tt, so the row is out of reach of this
+  architecture (failure note "Noise figure far above 8 dB", which records three attempts).
+- The halves at 4 um by L 2 um and the followers at four fingers of 10 um at L 1 um and 50 uA are sized for this.
+- `make noise-check` runs the whole front end at tt on transistors with seeded noise sources sized from .noise
+  (doc/noise_check.md), outside CI.
 
 ## Blocks and ports
 
@@ -164,8 +187,17 @@ at the trim code that its own transistor gain run finds. Its stages are:
 - LO amplitude from the tail-held sweep's fundamental against R_p of a half (coil, strap and trim bank).
 - The IF network: loads from the core's DC drop, the bypass, the trim banks' IF admittance and the follower, each
   from block .ac runs over 0.1 to 10 MHz.
-- IF offset from 20 fixed-seed mismatch copies of the loads, the LNA halves and the pair; noise from .noise of
-  match and LNA at the RF and of the loads, R_s and follower at the IF (an estimate).
+- IF offset from 20 fixed-seed mismatch copies of the loads, the LNA halves and the pair.
+- The drive: the halves' RF drain current per volt of EMF, from the core with the pair's sources held and vg on
+  its own decoupling (failure note "Model's gain 1.6 dB under the transistors after the LNA halves grew").
+- Noise, an estimate (Noise, above): every noise current from .noise at the operating point is injected into the
+  conversion matrix at the sideband where it flows, and the output densities at the IF are summed. The LNA's
+  drain noise (the source at 290 K, the match coil and the halves) comes from the same held core, at the IF and
+  at the LO's first five harmonics on both sides; R_s and one load from their units with both ends held;
+  one pair device from 64 copies held at points of its periodic cycle, each device's noise then following the
+  cycle (a cyclostationary source, white at the LO and flicker at the IF); the coils' and trim bank's loss from
+  the tank's parameters; the followers at the pins. The noise factor is the total over the source's part, which
+  counts at every sideband that reaches the IF.
 - Compression from the LNA's sweep and the pair's 2-D sweep. The halves' large-signal conductance sets the RF
   current in the match, and their square law lifts the stack current with the drive. The pair's IF loop is then
   solved in large signal at each IF phase: its slow current X puts -R_A X between the tank halves and R_s X / 2
@@ -175,8 +207,8 @@ at the trim code that its own transistor gain run finds. Its stages are:
   can carry no more of the stack, near X = 0.3 mA (about 0.5 V peak between the centre taps at tt). Past that
   the IF is clipped. The large-signal part takes the IF network at DC and the halves' drains above saturation.
 
-In the clean-clone CI run of commit 9c41be9 the model was within 0.21 to 0.81 dB of the transistors over the five
-corners, worst at ss_1v62_85.
+In the clean-clone CI run of commit 5a2f66a the model was within 0.11 to 0.72 dB of the transistors over the
+five corners, worst at ss_1v62_85.
 
 Against transients of the whole front end at tt (doc/model_check.md, `make model-check` on commit 90a4070) the
 model's gain is within 1.0 dB from 0.5 to 4 MHz of IF and up to -25 dBm, and again at -15 dBm. At -20 dBm the
@@ -189,7 +221,7 @@ expansion nor the pulling is in the model.
 
 | item | budget | basis |
 |---|---|---|
-| input match | C_S about 4.0 pF in series, L_P 40 to 46 nH shunt at rf_lna (absorbs C_in), Q = 2 | R_in = Rs(1 + Q^2) = 250 ohm; C_S above 3.7 pF keeps ff with cap low near -10 dB |
+| input match | C_S about 4.0 pF in series, L_P 30 nH shunt at rf_lna (absorbs C_in of the 4 um by L 2 um halves), Q = 2 | R_in = Rs(1 + Q^2) = 250 ohm; C_S above 3.7 pF keeps ff with cap low near -10 dB |
 | LNA input resistance 1/(gm+gmb), both halves | 200 ohm (gm+gmb about 5 mS) | S11 -14.7 dB with the coil's 1.25 kohm loss; more RF current than 250 ohm |
 | RF current into the LNA | 4.6 mS x source EMF | Thevenin of the match: 1.86 EMF behind 208 ohm |
 | tank | 3.36 pF differential (6.73 pF across each half), R_p 1.10 kohm from the coils less 0.2 ohm of straps a half, >= 1.0 kohm in all | coils Q 10; straps at most 0.5 ohm a half |
@@ -198,10 +230,10 @@ expansion nor the pulling is in the model.
 | LO start-up | pair gm >= 2.5 x 2/R_p at ss_1v62_85; bias settled <= 1 us after en | growth from 1 mV takes about 30 ns; the mirror charges vg at 52.5 uA, so the LO starts within about 0.3 us |
 | conversion gain | ideal (2/pi) i_rf R_A with i_rf = EMF / (2 sqrt(50 x 250)): 13.2 dB at tt; input +0.2 dB (R_in 190 ohm), LNA drains -0.2 dB, source nodes -0.9 dB, commutation at the LO amplitude -0.4 dB, IF return -1.6 dB, pole at ct -0.5 dB, follower -0.2 dB: 9.6 dB at tt on the schematic (split bench) | >= 6 dB; ff_1v62_85 loses 1.1 dB of R_A (res low, hot) and 0.3 dB of commutation, so it sits about 1.7 dB below tt; the extracted core's wiring costs more |
 | headroom | ct about 1.17 V at ss_1v62_m40 with the 1.67 kohm loads (latch bench, extracted core, commit 447fb52); sa about 0.76 V at tt and 0.52 V at ss_1v62_m40 with the low-Vt pair (operating point of the latch bench, schematic); M0a VDS >= 0.3 V above VDSsat; M0 L >= 0.5 um so the stack current does not follow sa through r_o | ss_1v62_m40 has the highest Vth |
-| supply current | core 500 uA, bias 70 uA (bench reference and the LNA reference's 52.5 uA counted), IF buffer 2 x 25 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.64 mA | <= 1.2 mA |
+| supply current | core 500 uA, bias 70 uA (bench reference and the LNA reference's 52.5 uA counted), IF buffer 2 x 50 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.69 mA | <= 1.2 mA |
 | detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
-| IF band | the pole at ct, 1/(2 pi R_A (2 C_byp + C_trim)), sits near 3.7 MHz (3.0 MHz at ss_1v62_85); follower pole with 10 pF >= 5 MHz | IF = 1 MHz; the model carries both poles and the trim banks' IF admittance |
-| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.922 at ss_1v62_m40 and at most 0.930 over its 20 mismatch samples there, extracted core, clean-clone CI run of commit b05dd4e; 0.927 at the ff_1v98_m40_rchigh crossing, `make crossings` on commit 976ebac) | below 1 the symmetric operating point is the only DC state |
+| IF band | the pole at ct, 1/(2 pi R_A (2 C_byp + C_trim)), sits near 3.7 MHz (3.0 MHz at ss_1v62_85); follower pole with 10 pF near 16 MHz | IF = 1 MHz; the model carries both poles and the trim banks' IF admittance |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.906 at ss_1v62_m40 and at most 0.910 over its 20 mismatch samples there, extracted core, clean-clone CI run of commit 5a2f66a; CROSSING_LOOP) | below 1 the symmetric operating point is the only DC state |
 
 The LO budget is the tightest. Every tank loss counts against the coils' 1.10 kohm, so trim switches, bias
 resistors, the pair's output conductance (L about 0.5 um or more) and detector coupling together may cost at most
@@ -240,6 +272,7 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 | seqbench (command, no corners) | failures, unknown_outputs | self-checking sequencer bench around a front-end model, reset test in Icarus | 10 s |
 | seqflow (command, no corners) | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate | 5 min |
 | split (command, outside CI) | the gain stage by stage | trim search, one probed gain record and a DC sweep of the pair, schematic core | 5 min |
+| noise_check (command, outside CI) | nf_dsb_db | whole front end at tt on the schematic core with seeded noise sources sized from .noise (amplitudes times 10), three seeds each with every source on and with the source's alone, 8 us records after 1.6 us, and the floor and linearity checks | 49 CPU-minutes in all (`make noise-check` on commit 4f64405), typical only |
 | det_frontend (command, outside CI) | trip_mv, cm_ripple_mv | whole front end at mid-scale in test mode, LO from the tank pulled down to about 120 mV by a differential bench load, then let rise at about 32 mV/us, strobed as in det | 3 min, typical only |
 
 The CPU column is the time of each bench's ngspice runs at one corner, read from the run folders of the

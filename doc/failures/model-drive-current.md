@@ -20,6 +20,6 @@ The model bench now reads the drain current per volt of EMF from a block run: th
 with the pair's sources held at their DC levels and read, the match coil and the 50 ohm source in place, and vg
 on the core's own decoupling through a choke. That is the drive of the conversion matrix, and the same run gives
 the LNA's noise, so signal and source noise share it. At tt on the extracted core it reads 4728 uA/V against
-4350 uA/V from the admittance, and the model came within 0.11 to 0.74 dB of the transistors at the five corners
-of that CI run's block runs (`benches/model_figures.py` functions on the runs of commit ce3e0e6). The match
-model still gives S11 and the compression from the admittance.
+4350 uA/V from the admittance. In the clean-clone CI run of commit 5a2f66a the model came within 0.11 to 0.72 dB
+of the transistors at the five corners, worst at ss_1v62_85. The match model still gives S11 and the compression
+from the admittance.
