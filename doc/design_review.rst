@@ -324,10 +324,11 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
        samples there read below 250 mV.
      - Halves at four times the gate area (2 um by 1 um fingers, since enlarged to 4 um by 2 um for noise, V3);
        loads and R_s from one unit 5.73 um wide and 4.7 um long, which halves the loads' mismatch; trim
-       switches twice as wide and the tank recentred, which
-       lifts the trimmed LO at ff_1v62_85 (failure note "LO under mismatch at the hot, low-supply corner").
+       switches twice as wide and the tank recentred, which lifts the trimmed LO at ff_1v62_85 (failure note
+       "LO under mismatch at the hot, low-supply corner").
      - Row lo_amplitude_mismatch (lo_mismatch bench, 20 fixed-seed samples at ff_1v62_85, each at its own
-       trimmed code): 277.8 to 315.1 mV in the clean-clone CI run of commit b05dd4e; `make matching` at
+       trimmed code): 277.8 to 315.1 mV in the clean-clone CI run of commit b05dd4e and 288.3 to 317.0 mV
+       with the halves enlarged for noise (run of commit 5a2f66a); `make matching` at
        tt_1v80_27 and ff_1v62_85 (doc/matching_*.md, IF offset sigma 5.48 mV at tt); the model bench prints
        the offset's sigma from the loads, the halves and the pair alone.
    * - V2
@@ -363,9 +364,9 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
      - Switches 20 um a unit of MIM, the tank MIM one bank step smaller (failure note "LO falling with the
        trim code at the hot corners").
      - Row lo_amplitude_top_code (code 15 at ff_1v62_85, at least 275 mV): 281.6 mV in the clean-clone CI run
-       of commit b05dd4e, and 259.0 to 295.4 mV over 20 mismatch samples outside CI (failure note "LO falling
-       with the trim code at the hot corners"); `make trim-codes` records every
-       code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
+       of commit b05dd4e and 285.7 mV in that of commit 5a2f66a, and 259.0 to 295.4 mV over 20 mismatch
+       samples outside CI on the earlier halves (failure note "LO falling with the trim code at the hot
+       corners"); `make trim-codes` records every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
    * - V6
      - The pair's units sat in two orientations, so any direction-dependent asymmetry became a pair offset.
      - Every unit in one orientation.

@@ -191,24 +191,13 @@ def test_model_without_a_compression_point_is_read(runs):
     (lambda model: model.update(curves=[]), "no curves"),
     (lambda model: model["curves"]["compression"]["pout_dbm"].pop(), "4 pin_dbm and 3 pout_dbm"),
     (lambda model: model["curves"]["gain_vs_if"]["if_hz"].reverse(), "if_hz of curve gain_vs_if does not increase"),
-])
-def test_garbled_model_fails(runs, change, message):
-    path = runs / "downmix" / "spec" / "model" / "tt_1v80_27" / "model.json"
-    model = json.loads(path.read_text())
-    change(model)
-    path.write_text(json.dumps(model))
-    with pytest.raises(DatasheetError, match=message):
-        lines(runs)
-
-
-@pytest.mark.parametrize("change, message", [
     (lambda model: model.pop("noise"), "no noise"),
     (lambda model: model["noise"]["shares"].pop("source"), "no source"),
     (lambda model: model["noise"]["shares"].update(loads=-0.08, followers=0.26), "not a share"),
     (lambda model: model["noise"]["shares"].update(loads=0.16), "add up to 1.080000"),
     (lambda model: model["noise"].pop("floor_db"), "floor_db is missing"),
 ])
-def test_garbled_noise_budget_fails(runs, change, message):
+def test_garbled_model_fails(runs, change, message):
     path = runs / "downmix" / "spec" / "model" / "tt_1v80_27" / "model.json"
     model = json.loads(path.read_text())
     change(model)

@@ -67,11 +67,11 @@ LNA halves' own noise difference at the IF, which the pair carries to the loads 
 the IF return's degeneration D (2.8 at tt) through R_s, which holds the pair out of latch, and taking D out by
 analysis still leaves 16.1 dB at tt, so the 8 dB stretch row is out of reach of this architecture. The halves
 (now 4 um by L 2 um, with a 30 nH match coil) and the IF followers (four fingers of 10 um at L 1 um, 50 uA) were
-enlarged for it, which took 3.5 dB off the estimate at tt on the schematic; the failure note "Noise figure far
-above 8 dB" records the analysis and three attempts. On the transistors with the LO running and seeded noise
+enlarged for it, which took 3.5 dB off the estimate at tt on the schematic (model bench of commit 7d82af3); the
+failure note "Noise figure far above 8 dB" records the analysis and three attempts. On the transistors with the LO running and seeded noise
 sources, `make noise-check` on commit 4f64405 read 22.7 dB at tt on the schematic core over three seeds
-(22.2 to 23.2 dB, doc/noise_check.md), against the model's 23.87 dB on the same schematic; the
-difference is explained there.
+(22.2 to 23.2 dB, doc/noise_check.md), against the model's 23.87 dB on the same schematic (model bench of
+commit 8bb6d0f); the record explains the difference.
 
 The LO is held at ff_1v62_85, its worst corner, with mismatch. Over the 20 samples the LO's tank offset and the IF
 offset both have a sigma of 5.4 mV (lo_mismatch bench, same run), against 19.9 mV before the LNA halves and the
@@ -82,12 +82,17 @@ gave 9.31 to 9.72 dB, an LO of 293.7 to 328 mV and an IF offset sigma of 5.48 mV
 (doc/matching_ff_1v62_85.md); it was not run again on the present circuit. The LO figure is the smallest
 half-cycle peak, so the offset across the tank takes its full size off it.
 
-Each trim bit's switch loads its coil half, so the LO falls as the code rises. TRIM_CODES
+Each trim bit's switch loads its coil half, so the LO falls as the code rises. `make trim-codes` on commit 5a2f66a
+recorded every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md): at ff_1v62_85 code 13 reads 305.0 mV at
+433.46 MHz and code 15 285.7 mV at 424.72 MHz.
 
 The start-up bench runs on the symmetric schematic core; on the extracted core, in the CI run of commit d29f594,
 it read 0.0023 us (failure note "Start-up check on the extracted core"). The IF in the gain bench is read at the
-tone less the LO measured in the same record. CROSSINGS The split of the gain stage by stage is in the failure
-note "Conversion gain below its 8 dB budget", from the halves of that time.
+tone less the LO measured in the same record. At the three crossings of dev/dev.toml every row was met
+(`make crossings` on commit 5a2f66a, doc/crossings.md): the least gain there is 7.31 dB at ss_1v62_85_rclow,
+under the 7.5 dB design target and above the 6 dB row, and the highest loop gain of the pair 0.918 at
+ff_1v98_m40_rchigh. The split of the gain stage by stage is in the failure note "Conversion gain below its 8 dB
+budget", from the halves of that time.
 
 The model's figures are the model's own and are labelled so in its output. Its drive is the halves' RF drain
 current read from a block run, since the larger halves work near their f_T (failure note "Model's gain 1.6 dB

@@ -50,9 +50,10 @@ differential, so LO leakage cancels at the input.
   the loss falls as R_s approaches 2 R_A / (1 + eta), with eta = gmb/gm of the pair. The same approach raises the
   pair's DC loop gain, gm R_A / (1 + (gm + gmb) R_s / 2), towards 1, where the symmetric operating point stops
   being the only DC state. The pair's body is at vss, and the margin rests on its body effect: with the body at
-  the source the loop gain would exceed 1. R_s = 1.8 R_A keeps the loop gain at or below 0.93 at every corner
-  and CROSSING_LOOP_SHORT (latch bench), and costs 1.6 dB of IF at tt, against 4.7 dB at
-  2.2 R_A (split bench, failure note "Conversion gain below its 8 dB budget").
+  the source the loop gain would exceed 1. R_s = 1.8 R_A keeps the loop gain at or below 0.92 at every corner
+  and 0.918 at the ff, 1.98 V, -40 C, res-high crossing (latch bench, `make crossings` on commit 5a2f66a), and
+  costs 1.6 dB of IF at tt, against 4.7 dB at 2.2 R_A (split bench, failure note "Conversion gain below its 8 dB
+  budget").
 - The pair is nfet_01v8_lvt. Its lower threshold lifts sa by about 0.1 V, which keeps the LNA halves about
   0.3 V above VDSsat at ss_1v62_m40 with the 1.67 kohm loads.
 - C_byp, 11.5 pF, gives the pole at ct and the pole at the sources about one time constant, C_diff R_s / 2 against
@@ -233,7 +234,7 @@ expansion nor the pulling is in the model.
 | supply current | core 500 uA, bias 70 uA (bench reference and the LNA reference's 52.5 uA counted), IF buffer 2 x 50 uA plus IF load 16 uA, detector and logic off < 2 uA: 0.69 mA | <= 1.2 mA |
 | detector | trip 160 mV differential peak; corners +/-25 mV; comparator and rectifier offset sigma <= 2.7 mV input-referred | 100 mV to 220 mV, untrimmed; the rectifier's slope is only about 0.27 near 160 mV |
 | IF band | the pole at ct, 1/(2 pi R_A (2 C_byp + C_trim)), sits near 3.7 MHz (3.0 MHz at ss_1v62_85); follower pole with 10 pF near 16 MHz | IF = 1 MHz; the model carries both poles and the trim banks' IF admittance |
-| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.906 at ss_1v62_m40 and at most 0.910 over its 20 mismatch samples there, extracted core, clean-clone CI run of commit 5a2f66a; CROSSING_LOOP) | below 1 the symmetric operating point is the only DC state |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) <= 0.95 at every corner, crossing and mismatch sample (0.906 at ss_1v62_m40 and at most 0.910 over its 20 mismatch samples there, extracted core, clean-clone CI run of commit 5a2f66a; 0.918 at the ff_1v98_m40_rchigh crossing, `make crossings` on commit 5a2f66a) | below 1 the symmetric operating point is the only DC state |
 
 The LO budget is the tightest. Every tank loss counts against the coils' 1.10 kohm, so trim switches, bias
 resistors, the pair's output conductance (L about 0.5 um or more) and detector coupling together may cost at most
