@@ -364,9 +364,9 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
      - Switches 20 um a unit of MIM, the tank MIM one bank step smaller (failure note "LO falling with the
        trim code at the hot corners").
      - Row lo_amplitude_top_code (code 15 at ff_1v62_85, at least 275 mV): 281.6 mV in the clean-clone CI run
-       of commit b05dd4e and 285.7 mV in that of commit 5a2f66a, and 259.0 to 295.4 mV over 20 mismatch
-       samples outside CI on the earlier halves (failure note "LO falling with the trim code at the hot
-       corners"); `make trim-codes` records every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
+       of commit b05dd4e and 285.7 mV in that of commit 5a2f66a; over 20 mismatch samples outside CI 259.0 to
+       295.4 mV on the earlier halves and 268.6 to 297.1 mV on commit 5a2f66a (failure note "LO falling with
+       the trim code at the hot corners"); `make trim-codes` records every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
    * - V6
      - The pair's units sat in two orientations, so any direction-dependent asymmetry became a pair offset.
      - Every unit in one orientation.

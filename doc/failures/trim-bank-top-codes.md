@@ -47,3 +47,6 @@ corner"), `make trim-codes` on commit 0608cb6 read 300.6 mV at code 13 (433.35 M
 The row holds code 15 at its nominal figure. Over signoff's 20 fixed-seed mismatch samples
 (`signoff sim signoff/downmix.toml lo_code --corner ff_1v62_85 --samples 20` on commit 4cc2ac9) code 15 read
 259.0 to 295.4 mV (sigma 10.9 mV), above the 250 mV LO limit in every sample, although no sample trims there.
+With the LNA halves enlarged for noise (4 um by L 2 um), `make trim-codes` on commit 5a2f66a read 305.0 mV at
+code 13 (433.46 MHz) and 285.7 mV at code 15 (424.72 MHz) at ff_1v62_85, and the same 20 samples on that commit
+read 268.6 to 297.1 mV at code 15 (sigma 8.2 mV).
