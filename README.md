@@ -17,10 +17,11 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 5a2f66a (`make check`, which runs
+Every figure below is from the clean-clone CI run of commit 1a1280e (`make check`, which runs
 `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` whole), unless its row names another run.
 That run ended in SIGNOFF PASS for both configurations, with every row met at every corner, the four faults of the
-front end and the core's layout fault caught, 508 unit tests passed and signoff/pending empty.
+front end and the core's layout fault caught, 509 unit tests passed and signoff/pending empty. The CI run of
+commit 5a2f66a, the same circuit and model, gave every figure alike.
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
 end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
 netlist "schematic", and signoff/core.toml labels its own row "layout". The worst column is the worst of the five
@@ -54,8 +55,8 @@ from it by `make datasheet`.
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
-The whole CI run took 1327 s on 8 cores and 118.4 CPU-minutes (user and system time of everything it ran,
-both printed by .ci/run), of which the front end's sign-off took 1294 s beside the unit tests and the core's.
+The whole CI run took 903 s on 8 cores and 112.9 CPU-minutes (user and system time of everything it ran,
+both printed by .ci/run), of which the front end's sign-off took 870 s beside the unit tests and the core's.
 Its runs share the cores eight at a time, and the CPU time of the same benches moved by up to 16% between two such
 runs (failure note "Front-end step limit"). The drawn core passes DRC in KLayout's deck and Magic's full rules
 with no error and matches its schematic in LVS; it is 0.0991 mm2 (99072 um2).

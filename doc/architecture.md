@@ -277,9 +277,10 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 | det_frontend (command, outside CI) | trip_mv, cm_ripple_mv | whole front end at mid-scale in test mode, LO from the tank pulled down to about 120 mV by a differential bench load, then let rise at about 32 mV/us, strobed as in det | 3 min, typical only |
 
 The CPU column is the time of each bench's ngspice runs at one corner, read from the run folders of the
-clean-clone CI run of commit b05dd4e, where eight runs share the cores. That run took 999 s on 8 cores and
-125.1 CPU-minutes in all, both printed by .ci/run, and the front end's sign-off took 960 s of it beside the
-unit tests and the core's sign-off. The budget is 30 minutes on 8 cores and 150 CPU-minutes, so that a machine
+clean-clone CI run of commit b05dd4e, where eight runs share the cores. The clean-clone CI run of commit
+1a1280e, with the larger LNA halves and the complete noise estimate, took 903 s on 8 cores and 112.9
+CPU-minutes in all, both printed by .ci/run, and the front end's sign-off took 870 s of it beside the unit tests
+and the core's sign-off. The budget is 30 minutes on 8 cores and 150 CPU-minutes, so that a machine
 of two cores finishes in about an hour and a quarter. `make typ` runs its eight benches at once, one run a core
 from nproc, so the self-test sets its wall time. A bench that grows past its line here is shortened, not given
 more time. No fault is aimed at the 20-sample detector row.
