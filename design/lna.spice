@@ -28,7 +28,8 @@ xmref4 ref vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 xmref5 ref vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GATE DECOUPLING
-* 5.4 pF holds vg at RF; the bias mirror charges it in about 0.5 us
+* 5.4 pF holds vg at RF; the bias mirror charges it in about 0.5 us. The halves' 2.4 pF of Cgs still moves
+* vg with the RF, which the model's drive run keeps (vg on this decoupling, not held).
 xcg1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg2 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg3 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

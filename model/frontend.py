@@ -243,7 +243,8 @@ def drive_current(match, rf_ampere=None):
 
 def conversion_gain(match, path, sources, tank, network, rf_hz, lo_hz, rf_ampere=None):
     """Source EMF to differential IF at the IF pins, as a voltage ratio."""
-    centre = conversion_matrix(path, sources, tank, network, rf_hz, lo_hz)
+    # differential IF at the centre taps per ampere of the halves' RF current
+    centre = Conversion(path, sources, tank, network, rf_hz, lo_hz).rf(0)
     return drive_current(match, rf_ampere) * abs(centre) * abs(network.at("follower", rf_hz - lo_hz))
 
 
@@ -719,11 +720,6 @@ def centre_impedance(network, frequency):
     return 1 / (1 / network.load_ohm + 2j * math.pi * frequency * network.bypass_farad)
 
 
-def side_impedance(tank, network, frequency):
-    """From one pair drain to AC ground for a differential signal: the tank half, then its centre tap."""
-    return half_impedance(tank, frequency) + centre_impedance(network, frequency)
-
-
 class Conversion:
     """The pair's linear time-varying network at f_RF + n f_LO, n = -sidebands .. sidebands.
 
@@ -830,11 +826,6 @@ class Conversion:
         """A current into one drain that returns at its own centre tap, as from the coil's or the trim bank's loss."""
         sign = 1 if first else -1
         return self.half[n] * (sign * self.reading[self.d(n)] + self.reading[self.c(n)] / 2)
-
-
-def conversion_matrix(path, sources, tank, network, rf_hz, lo_hz, sidebands=12):
-    """Differential IF voltage at the centre taps per ampere of common-mode RF current from the LNA halves."""
-    return Conversion(path, sources, tank, network, rf_hz, lo_hz, sidebands).rf(0)
 
 
 def _bilinear(grid, values, source, tank):
