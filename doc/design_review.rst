@@ -366,7 +366,8 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
      - Row lo_amplitude_top_code (code 15 at ff_1v62_85, at least 275 mV): 281.6 mV in the clean-clone CI run
        of commit b05dd4e and 285.7 mV in that of commit 5a2f66a; over 20 mismatch samples outside CI 259.0 to
        295.4 mV on the earlier halves and 268.6 to 297.1 mV on commit 5a2f66a (failure note "LO falling with
-       the trim code at the hot corners"); `make trim-codes` records every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
+       the trim code at the hot corners"), and row lo_amplitude_top_code_mismatch runs those 20 samples in CI
+       against the 250 mV LO limit; `make trim-codes` records every code at ss_1v62_85 and ff_1v62_85 (doc/trim_codes.md).
    * - V6
      - The pair's units sat in two orientations, so any direction-dependent asymmetry became a pair offset.
      - Every unit in one orientation.

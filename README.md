@@ -34,6 +34,7 @@ from it by `make datasheet`.
 | LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 330.1 mV | 305.2 mV (ff_1v62_85) | extracted | lo |
 | LO, 20 mismatch samples at their own trimmed code (project row) | >= 250 mV | | 288.3 to 317.0 mV (ff_1v62_85 only) | extracted | lo_mismatch |
 | LO at trim code 15 (project row) | >= 275 mV | | 285.7 mV (ff_1v62_85 only) | extracted | lo_code |
+| LO at trim code 15, 20 mismatch samples (project row) | >= 250 mV | | TOP_MISMATCH (ff_1v62_85 only) | extracted | lo_code |
 | LO start-up to 250 mV | <= 2 us | 0.219 us | 0.264 us (ss_1v62_85) | extracted | lo |
 | trim error at the best code | <= 1% | 0.08% (code 9) | 0.52% (ss_1v62_m40, code 6) | extracted | trim |
 | S11 at 433.92 MHz | <= -8 dB | -20.3 dB | -12.24 dB (ff_1v98_m40) | extracted | s11 |

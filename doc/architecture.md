@@ -261,7 +261,7 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 | gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct, lo_mv, if_offset_mv | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT at f_RF - f_LO over the whole IF periods in 1.4 to 3.5 us; one tmax for every run | 3.5 min |
 | lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 3.1 min |
 | lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample; its search runs stop at 1.1 us, and every figure is read from 0.8 to 1.1 us in the trimmed code's own run, so no run is repeated | 59 s, ff_1v62_85 only, x 20 samples |
-| lo_code (command) | amp_mv, f_mhz, code | one 1.1 us run at code 15 (or at the code that `--at code=N` names), read from 0.8 to 1.1 us; a dead LO gets the largest excursion there | 33 s, ff_1v62_85 only |
+| lo_code (command) | amp_mv, f_mhz, code | one 1.1 us run at code 15 (or at the code that `--at code=N` names), read from 0.8 to 1.1 us; a dead LO gets the largest excursion there | 33 s, x 20 samples + 1, ff_1v62_85 only |
 | trim (command) | error_pct, code, f_mhz, span_pct | the search's runs, then 0.9 us runs at codes 0 and 15 where the search did not reach them, read from 0.6 to 0.9 us | 2.2 min |
 | s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 1 s |
 | idd | idd_ma | 3 us at mid-scale trim, average over whole LO periods from 2 us | 1.4 min, typical only |

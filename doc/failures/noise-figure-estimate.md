@@ -26,7 +26,7 @@ half, and the followers at the pins. The missing term turned out to be the large
 - The signal meets the IF return's degeneration D = 1 + G_s Z_s / 2 through R_s, and the loads' noise does not.
   R_s's own noise and the halves' IF noise reach the pair only through Z_s, so they scale with D - 1. D is 2.8 at
   tt and is pinned by the DC latch condition: the pair's loop gain G R_A / D must stay at or below 0.95 at every
-  corner, and it is 0.92 at ss_1v62_m40.
+  corner, and it is 0.906 at ss_1v62_m40 (clean-clone CI run of commit 1a1280e).
 - The pair's IF loop raises the signal and the loads' noise alike, so it costs nothing. The old note named it as
   the cause, which was wrong.
 - Taking D out by analysis (the loads' part over D squared, R_s's and the halves' IF parts gone, the rest kept)

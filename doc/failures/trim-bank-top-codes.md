@@ -50,3 +50,5 @@ The row holds code 15 at its nominal figure. Over signoff's 20 fixed-seed mismat
 With the LNA halves enlarged for noise (4 um by L 2 um), `make trim-codes` on commit 5a2f66a read 305.0 mV at
 code 13 (433.46 MHz) and 285.7 mV at code 15 (424.72 MHz) at ff_1v62_85, and the same 20 samples on that commit
 read 268.6 to 297.1 mV at code 15 (sigma 8.2 mV).
+Because the 275 mV row's margin there is within three of those sigmas, the row lo_amplitude_top_code_mismatch
+now runs code 15 over the same 20 samples in CI, against the specification's 250 mV LO limit.
