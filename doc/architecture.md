@@ -94,7 +94,8 @@ The noise figure is an estimate from the model, because ngspice has no periodic 
 - The largest part, about four fifths at tt, is the LNA halves' own noise at the IF. The halves are two separate
   current sources into sa and sb, so their noise difference is a differential IF current at the pair's sources.
   The pair carries it to the loads like the down-converted signal, and only what R_s returns is lost. At 1 MHz a
-  half's drain noise is about 1.8e-22 A^2/Hz, half of it flicker.
+  half's drain noise is about 1.8e-22 A^2/Hz, half of it flicker (.noise of
+  one half at its operating point, in the sizing of doc/noise_check.md).
 - The loads, R_s and the followers follow, at a few percent each, then the pair's own channel.
 - The signal meets the IF return's degeneration D = 1 + G_s Z_s / 2 (2.8 at tt) through R_s and the loads' noise
   does not, while R_s's and the halves' IF noise enter only through Z_s. D is what holds the pair's DC loop gain
