@@ -17,11 +17,12 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 1a1280e (`make check`, which runs
+Every figure below is from the clean-clone CI run of commit 3a1c7fe (`make check`, which runs
 `signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` whole), unless its row names another run.
 That run ended in SIGNOFF PASS for both configurations, with every row met at every corner, the four faults of the
-front end and the core's layout fault caught, 509 unit tests passed and signoff/pending empty. The CI run of
-commit 5a2f66a, the same circuit and model, gave every figure alike.
+front end and the core's layout fault caught, 509 unit tests passed and signoff/pending empty. The CI runs of
+commits 5a2f66a and 1a1280e, the same circuit and model without the row at code 15 over mismatch, gave every
+other figure alike.
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
 end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
 netlist "schematic", and signoff/core.toml labels its own row "layout". The worst column is the worst of the five
@@ -34,7 +35,7 @@ from it by `make datasheet`.
 | LO amplitude, smallest peak 2 to 3 us | >= 250 mV | 330.1 mV | 305.2 mV (ff_1v62_85) | extracted | lo |
 | LO, 20 mismatch samples at their own trimmed code (project row) | >= 250 mV | | 288.3 to 317.0 mV (ff_1v62_85 only) | extracted | lo_mismatch |
 | LO at trim code 15 (project row) | >= 275 mV | | 285.7 mV (ff_1v62_85 only) | extracted | lo_code |
-| LO at trim code 15, 20 mismatch samples (project row) | >= 250 mV | | TOP_MISMATCH (ff_1v62_85 only) | extracted | lo_code |
+| LO at trim code 15, 20 mismatch samples (project row) | >= 250 mV | | 268.6 to 297.1 mV (ff_1v62_85 only) | extracted | lo_code |
 | LO start-up to 250 mV | <= 2 us | 0.219 us | 0.264 us (ss_1v62_85) | extracted | lo |
 | trim error at the best code | <= 1% | 0.08% (code 9) | 0.52% (ss_1v62_m40, code 6) | extracted | trim |
 | S11 at 433.92 MHz | <= -8 dB | -20.3 dB | -12.24 dB (ff_1v98_m40) | extracted | s11 |
@@ -56,8 +57,9 @@ from it by `make datasheet`.
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
-The whole CI run took 903 s on 8 cores and 112.9 CPU-minutes (user and system time of everything it ran,
-both printed by .ci/run), of which the front end's sign-off took 870 s beside the unit tests and the core's.
+The whole CI run took 1093 s on 8 cores and 136.4 CPU-minutes (user and system time of everything it ran,
+both printed by .ci/run), of which the front end's sign-off took 1053 s beside the unit tests and the core's.
+The run of 1a1280e, without the 20 runs at code 15, took 903 s and 112.9 CPU-minutes.
 Its runs share the cores eight at a time, and the CPU time of the same benches moved by up to 16% between two such
 runs (failure note "Front-end step limit"). The drawn core passes DRC in KLayout's deck and Magic's full rules
 with no error and matches its schematic in LVS; it is 0.0991 mm2 (99072 um2).

@@ -279,9 +279,9 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 
 The CPU column is the time of each bench's ngspice runs at one corner, read from the run folders of the
 clean-clone CI run of commit b05dd4e, where eight runs share the cores. The clean-clone CI run of commit
-1a1280e, with the larger LNA halves and the complete noise estimate, took 903 s on 8 cores and 112.9
-CPU-minutes in all, both printed by .ci/run, and the front end's sign-off took 870 s of it beside the unit tests
-and the core's sign-off. The budget is 30 minutes on 8 cores and 150 CPU-minutes, so that a machine
+3a1c7fe, with the larger LNA halves, the complete noise estimate and code 15 over 20 mismatch samples, took
+1093 s on 8 cores and 136.4 CPU-minutes in all, both printed by .ci/run, and the front end's sign-off took
+1053 s of it beside the unit tests and the core's sign-off. The budget is 30 minutes on 8 cores and 150 CPU-minutes, so that a machine
 of two cores finishes in about an hour and a quarter. `make typ` runs its eight benches at once, one run a core
 from nproc, so the self-test sets its wall time. A bench that grows past its line here is shortened, not given
 more time. No fault is aimed at the 20-sample detector row.
