@@ -311,3 +311,127 @@ We build in three steps. First the whole circuit on transistors at the typical c
 Then corners and mismatch, and the drawn core (lna and som, common-centroid pair and LNA halves, anti-parallel
 C_diff and C_byp, mirrored trim banks) with its own analog configuration. Last the model, the sequencer's bench and
 flow, and the datasheet.
+
+## Quadrature front end
+
+The quadrature front end (qfrontend) is a second top cell beside the single-phase one, which stays as it is. It
+is the full LNA-mixer-VCO cell of *Single-Stage Low-Power Quadrature RF Receiver Front-End: The LMV Cell*: two
+cells, I and Q, each a split common-gate LNA under a cross-coupled LC pair as above, plus a second switching pair
+in each cell whose gates are driven from the other cell's tank, so that the two LOs lock 90 degrees apart. Both
+cells hang from the one 50 ohm input. Its rows are the project's own and run on transistors with the schematic
+cells, their wire estimates and junction areas, in signoff/quadrature.toml.
+
+```
+           ┌─ M0a_I ─ sa_I ─┬─ M1_I (gate tank_n_I) ─┐  tank_p_I ─ L/2 ─ ct_p_I ─ R_A ─ vdd    ct_I ─ qifbuf ─ if_ip, if_in
+ rf_in ─C_S┤  M0b_I ─ sb_I ─┴─ M2_I, M3_I, M4_I ────┘  tank_n_I ─ L/2 ─ ct_n_I ─ R_B ─ vdd
+  rf_lna   ├─ M0a_Q ─ sa_Q ─┬─ M1_Q ... (as I)           tank_p_Q, tank_n_Q, ct_p_Q, ct_n_Q    ct_Q ─ qifbuf ─ if_qp, if_qn
+   L_P     └─ M0b_Q ─ sb_Q ─┴─ M2_Q, M3_Q, M4_Q
+   vss      vg (one bias block, one reference)         M3_Q, M4_Q gates ← C_c ← tank_n_I, tank_p_I   (I into Q in phase)
+                                                       M3_I, M4_I gates ← C_c ← tank_p_Q, tank_n_Q   (Q into I inverted)
+```
+
+### Cell
+
+- Each cell is the single-phase mixer core with its currents and resistors scaled to 0.42 mA (0.21 mA a half)
+  and a coupling pair M3, M4 beside the switching pair M1, M2. M3's drain is tank_p and its source sa, M4's
+  drain tank_n and its source sb, so the LNA current at the sources is commutated by all four devices.
+- The coupling pair is half the switching pair's width at the same L (m = 0.5). Both are nfet_01v8_lvt at
+  L 0.5 um, 170 um (M1, M2) and 85 um (M3, M4), the single-phase pair's current density at 0.42 mA.
+- The coupling gates are AC-coupled. M3's gate takes the other tank through C_c (about 0.15 pF MIM) and is held
+  at ct_n of its own cell through R_b (about 4 kohm of res_high_po), M4's through ct_p. At DC and at the IF the
+  coupling pair is then exactly a part of the cell's own cross-coupled pair, so the DC loop, its degeneration by
+  R_s and the IF return are those of the single-phase core with a pair of 255 um. The other cell's IF reaches the
+  gates only through C_c, which is about 1 Mohm at 1 MHz against R_b.
+- The loads are six 333 ohm units (R_A 2.0 kohm, the single-phase drop of 0.42 V at 0.21 mA), R_s eleven units
+  (1.83 R_A), C_diff 15 pF and C_byp about 12 pF. The pair's DC loop gain G R_A / (1 + G_s R_s / 2) keeps the
+  single-phase value, because G scales with the current and R_A against it.
+- The tank coil is two 30 nH halves (60 nH differential, R_p 1.64 kohm), against 40 nH in the single-phase
+  cell. The LO is about (2/pi) I R_p cos(theta) eta, where theta, near atan(0.4), is the angle between a cell's
+  own LO and the commutation by both pairs: (2/pi) 0.42 mA x 1.64 kohm x 0.93 x 0.95 = 390 mV at tt before the
+  trim bank's loss, so about 340 mV with it, against 250 mV.
+- The tank capacitance per half is about 4.5 pF. The trim bank (qtrim_bank) is the single-phase bank with each
+  unit MIM scaled to two thirds, its switch to the same 62.5 um a pF and its bias resistors to the same R C.
+
+### Quadrature and its direction
+
+- The I cell's coupling pair is driven by the Q tank inverted (M3_I's gate from tank_p_Q) and the Q cell's by
+  the I tank in phase (M3_Q's gate from tank_n_I). With coupling g_c the two tanks then obey
+  Y' V_I = -g_c V_Q and Y' V_Q = g_c V_I, where Y' is the tank's admittance less the switching pair's
+  conductance. There are two solutions: V_Q = -j V_I with the LO above the tanks' resonance, and V_Q = +j V_I
+  below it, offset by about g_c R_p / (2 Q), near 2%.
+- The wanted mode is the first: Q lags I by 90 degrees. Two effects favour it. The series-R coil's parallel loss
+  falls as f^2, so the mode 4% higher in frequency sees about 8% less loss. The C_c, R_b high-pass gives the
+  coupling current a phase lead phi of about 25 degrees at 434 MHz, and a lead adds g_c sin(phi) to the gain of
+  the upper mode and takes it from the lower one; with g_c R_p near 0.4 that is about 17% of the tank's loss.
+- With a tone above the LO, the Q cell's IF then leads the I cell's by 90 degrees, and a tone below the LO (the
+  image) gives a Q IF that lags. The sensor node's low-IF receiver separates them after the front end.
+- The trim code is shared: the same four pins drive all four banks. A per-cell code could correct the phase error
+  that tank mismatch leaves, but only with an I/Q measurement, which the front end does not have.
+- The phase error from a tank mismatch of d = delta omega / omega is about 2 Q d / (g_c R_p), so 0.1% of
+  mismatch costs about 3 degrees at g_c R_p = 0.4. The tank MIM, the trim bank and the pair's capacitance are
+  the terms, and the bank's MIM units and switches match to well under 0.1%.
+
+### Input and bias
+
+- The four LNA halves share rf_lna and vg. Each is 20 fingers of 2 um at L 1 um, the single-phase halves' W/L
+  and density at 10.5 uA a finger, and five more such fingers are the reference that the unchanged bias block
+  feeds with 52.5 uA. The quadrature LNA (qlna) holds C_S, the halves, the reference and vg's decoupling.
+- Both cells' halves in parallel give R_in near 125 ohm (gm + gmb about 8 mS). The match is C_S about 6 pF and
+  L_P about 27 nH (Q about 1.1 with the coil's own 740 ohm loss). The input capacitance of the four halves is
+  about 1.3 pF, against 2.4 pF for the single-phase halves of 4 um at L 2 um, which would have needed an 18 nH
+  coil with 490 ohm of loss.
+- Each cell gets half the RF current. The ideal gain per path is (2/pi) (EMF / (4 sqrt(50 x 125))) R_A = 12.1 dB
+  at tt against 13.2 dB for the single-phase cell, so with the single-phase losses (3.6 dB) each path should sit
+  near 8.5 dB at tt and 6.7 dB at ff_1v62_85.
+- The IF buffer (qifbuf) is the single-phase follower with its sink at 25 uA, one unit of the two, so that four
+  followers fit in the current budget. The follower's pole with 10 pF stays above 8 MHz.
+
+### Budget
+
+| item | budget |
+|---|---|
+| stack current | 2 x 0.42 mA = 0.84 mA |
+| bias | 73 uA (bench reference, LNA reference 52.5 uA, cascode and vbn diodes) |
+| followers | 4 x 25 uA |
+| IF loads | 4 x about 8 uA (100 kohm at about 0.8 V) |
+| total at tt | about 1.05 mA, against 1.2 mA |
+| headroom | ct about 1.17 V at ss_1v62_m40 as in the single-phase cell (same drop); sa about 0.5 V |
+
+### Ports
+
+| qfrontend pin | dir | use |
+|---|---|---|
+| rf_in | in | antenna side, 50 ohm source |
+| if_ip, if_in | out | I path's differential IF |
+| if_qp, if_qn | out | Q path's differential IF; leads the I path by 90 degrees for a tone above the LO |
+| en | in | bias enable |
+| t0..t3 | in | LO trim code of both cells |
+| ibias | in | 10 uA bench current, sunk |
+| vdd, vss | | 1.62 V to 1.98 V |
+
+The quadrature front end has no test mode (detector, comparator and sequencer) yet.
+
+### Benches and rows
+
+Every row is in signoff/quadrature.toml, on the schematic with wire estimates, at tt_1v80_27 and at the
+single-phase front end's worst corner for that row. The fixture is the single-phase one with four IF loads and
+the held 1 mV imbalance across the I tank alone; the Q tank starts from the coupling.
+
+| bench | figures | what it runs | corners |
+|---|---|---|---|
+| qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank, trim error, supply current | trim search on the I tank, then one record with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record | tt_1v80_27, ff_1v62_85 (gain and LO), ss_1v62_m40 (trim) |
+| qstart | Q's LO lag and start-up time from the other imbalance sign, and after a start forced into the wrong mode | two LO-only runs at mid-scale: the imbalance reversed, and both tanks driven by bench currents in the wrong relation (Q leading) until the bias has settled | tt_1v80_27, ss_1v62_85 (start-up), ff_1v62_85 |
+| qs11 | S11 | .op and .ac | all five |
+
+- Rows: each path's gain at least 6 dB; image rejection at least 30 dB; phase error within 3 degrees and
+  amplitude imbalance within 0.5 dB; Q lagging I by 45 to 135 degrees in every run; the smallest LO peak of each
+  tank at least 250 mV and 250 mV reached within 2 us; trim within 1%; S11 at most -8 dB; supply current at most
+  1.2 mA at tt.
+- The image rejection from amplitude ratio g and phase error e is (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2).
+- Twenty fixed-seed mismatch samples of qgain at tt run outside CI (`make quadrature-matching`), at the nominal
+  trimmed code, and are recorded in doc/quadrature_matching.md.
+- The planted fault drives the Q cell's coupling pair from the I tank inverted, as the I cell's is. The cells
+  then lock in phase or in antiphase, and the direction row on qstart catches it.
+- CPU: a qgain run is about twice a single-phase gain run on the schematic (about 3 min), so about 6 min a
+  corner, 18 min in all; qstart about 1 min a run, 6 min; with the fault about 30 CPU-minutes, within the 34 that
+  the 170 CPU-minute budget leaves beside the single-phase sign-off.
