@@ -399,3 +399,56 @@ samples at ff_1v62_85 before the fix (244.8 to 305.7 mV). V10, minor, was found 
        samples read 228 uA and a loop gain of 0.930 (`signoff sim signoff/downmix.toml latch --corner
        ss_1v62_m40 --samples 20` on commit 6720ecf).
      - Rows lna_half_current_mismatch and pair_no_latch_mismatch at tt_1v80_27 and ss_1v62_m40.
+
+Review of the quadrature plan
+-----------------------------
+
+The quadrature front end's plan was reviewed by a reader who saw only the specification and the plan. The reader
+worked the cases by hand and with a two-cell model in ngspice (the plan's pairs, tanks and coupling network on
+the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 are serious, Q3 to Q5 minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - Q1
+     - The C_c, R_b phase lead favours the mode below the tanks' resonance, with Q leading I in the plan's
+       wiring, not the mode above it. Every start in the two-cell model at all five corners ended with Q leading
+       by 90 degrees, 2.4% below resonance.
+     - The wiring is swapped (Q into I in phase, I into Q inverted), so the mode that the lead favours has Q
+       lagging I, and the plan no longer counts on the coils' loss for the direction.
+     - Rows quadrature_direction on qgain and quadrature_direction_reversed on qstart; the fault
+       coupling_inverted_in_both_cells.
+   * - Q2
+     - Both modes are stable with the coupling pair at L 0.5 um: a start forced into either mode stayed there at
+       ss_1v62_85 and tt, with C_c 0.15 or 0.3 pF and R_b 2 or 4 kohm. Only R_b 1 kohm and C_c 0.3 pF turned a
+       forced start, at 259 mV of LO.
+     - Both pairs at L 0.25 um, C_c 0.1 pF, R_b 3 kohm. The lead costs the other tank about omega C_c for each
+       unit of the coupling's in-phase part g_c, and the shorter devices give g_c with a fifth of the gate
+       capacitance. In the same model, forced starts at ss_1v62_85 and ss_1v62_m40 turned within 0.15 us, with
+       324 to 350 mV of LO at the three corners run.
+     - Row quadrature_direction_forced on qstart at tt_1v80_27 and ss_1v62_85.
+   * - Q3
+     - The plan's coupling strength and lead left out the coupling gate's own capacitance (0.19 pF for 85 um at
+       L 0.5 um): the gate saw 0.43 of the other tank with a 15 degree lead, not 0.85 and 25 degrees.
+     - The plan counts C_c against the gate's capacitance; with the new sizes the gate sees 0.49 with a 29
+       degree lead (two-cell model).
+     - qgain's phase error and LO figures at each corner; the plan's figures name the model runs.
+   * - Q4
+     - The phase error and imbalance rows (3 degrees, 0.5 dB) allow 28.2 dB of image rejection, under its 30 dB
+       row. A 0.1% tank difference gave 3.3 degrees and 0.48 dB in the plan's cell, and the coils' own mismatch
+       is in no budget.
+     - The budget is set from the image rejection (2 degrees and 0.3 dB give 32.1 dB). The new cell gives 1.4
+       to 1.6 degrees and 0.1 dB for 0.1%. The coils draw no mismatch in simulation, which the plan states.
+     - Row image_rejection at every qgain corner; `make quadrature-matching` (20 fixed-seed samples at tt,
+       doc/quadrature_matching.md). Coil mismatch is not covered.
+   * - Q5
+     - The plan's CPU figures did not add up: 150 CPU-minutes less the 136.4 of the last CI run leaves 13.6,
+       and a forced start needs about 3 us.
+     - The budget is 170 CPU-minutes. qgain's record stops at 2.5 us and runs at three corners; qstart's runs
+       are 1.2 and 1.6 us at two corners.
+     - .ci/run prints the wall and CPU time of the whole CI run.

@@ -326,60 +326,73 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
  rf_in ─C_S┤  M0b_I ─ sb_I ─┴─ M2_I, M3_I, M4_I ────┘  tank_n_I ─ L/2 ─ ct_n_I ─ R_B ─ vdd
   rf_lna   ├─ M0a_Q ─ sa_Q ─┬─ M1_Q ... (as I)           tank_p_Q, tank_n_Q, ct_p_Q, ct_n_Q    ct_Q ─ qifbuf ─ if_qp, if_qn
    L_P     └─ M0b_Q ─ sb_Q ─┴─ M2_Q, M3_Q, M4_Q
-   vss      vg (one bias block, one reference)         M3_Q, M4_Q gates ← C_c ← tank_n_I, tank_p_I   (I into Q in phase)
-                                                       M3_I, M4_I gates ← C_c ← tank_p_Q, tank_n_Q   (Q into I inverted)
+   vss      vg (one bias block, one reference)         M3_I, M4_I gates ← C_c ← tank_n_Q, tank_p_Q   (Q into I in phase)
+                                                       M3_Q, M4_Q gates ← C_c ← tank_p_I, tank_n_I   (I into Q inverted)
 ```
 
 ### Cell
 
-- Each cell is the single-phase mixer core with its currents and resistors scaled to 0.42 mA (0.21 mA a half)
-  and a coupling pair M3, M4 beside the switching pair M1, M2. M3's drain is tank_p and its source sa, M4's
+- Each cell (qcell) is the single-phase mixer core with its currents and resistors scaled to 0.42 mA (0.21 mA a
+  half) and a coupling pair M3, M4 beside the switching pair M1, M2. M3's drain is tank_p and its source sa, M4's
   drain tank_n and its source sb, so the LNA current at the sources is commutated by all four devices.
-- The coupling pair is half the switching pair's width at the same L (m = 0.5). Both are nfet_01v8_lvt at
-  L 0.5 um, 170 um (M1, M2) and 85 um (M3, M4), the single-phase pair's current density at 0.42 mA.
-- The coupling gates are AC-coupled. M3's gate takes the other tank through C_c (about 0.15 pF MIM) and is held
-  at ct_n of its own cell through R_b (about 4 kohm of res_high_po), M4's through ct_p. At DC and at the IF the
-  coupling pair is then exactly a part of the cell's own cross-coupled pair, so the DC loop, its degeneration by
-  R_s and the IF return are those of the single-phase core with a pair of 255 um. The other cell's IF reaches the
-  gates only through C_c, which is about 1 Mohm at 1 MHz against R_b.
+- Both pairs are nfet_01v8_lvt at L 0.25 um: M1, M2 85 um and M3, M4 42 um, the single-phase pair's W/L at
+  0.42 mA and a coupling ratio of one half. One L for both keeps the split of the cell's current between them a
+  width ratio at every corner. With the coupling pair alone at a shorter L than the switching pair, its lower
+  threshold took most of the current at ff_1v62_85 and the LO fell to 163 mV. L 0.25 um rather than 0.5 um
+  raises the coupling devices' f_T to about four times the LO, which the phase lead below needs.
+- The coupling gates are AC-coupled. M3's gate takes the other tank through C_c (0.1 pF MIM) and is held at ct_n
+  of its own cell through R_b (3 kohm of res_high_po), M4's through ct_p. At DC and at the IF the coupling pair
+  is then exactly a part of the cell's own cross-coupled pair, so the DC loop, its degeneration by R_s and the IF
+  return are those of the single-phase core with a pair of 127 um. The other cell's IF reaches the gates only
+  through C_c, about 1.6 Mohm at 1 MHz against R_b.
 - The loads are six 333 ohm units (R_A 2.0 kohm, the single-phase drop of 0.42 V at 0.21 mA), R_s eleven units
-  (1.83 R_A), C_diff 15 pF and C_byp about 12 pF. The pair's DC loop gain G R_A / (1 + G_s R_s / 2) keeps the
-  single-phase value, because G scales with the current and R_A against it.
+  (1.83 R_A), C_diff 15 pF and C_byp about 12 pF. The pair's DC loop gain G R_A / (1 + G_s R_s / 2) stays near
+  the single-phase value, because G scales with the current and R_A against it.
 - The tank coil is two 30 nH halves (60 nH differential, R_p 1.64 kohm), against 40 nH in the single-phase
-  cell. The LO is about (2/pi) I R_p cos(theta) eta, where theta, near atan(0.4), is the angle between a cell's
-  own LO and the commutation by both pairs: (2/pi) 0.42 mA x 1.64 kohm x 0.93 x 0.95 = 390 mV at tt before the
-  trim bank's loss, so about 340 mV with it, against 250 mV.
+  cell, because each cell carries less current. The LO is about (2/pi) I R_p cos(theta) eta, where theta is the
+  angle between a cell's own LO and the commutation by both pairs. A two-cell model with ideal tails, these
+  pairs and a 1 pF bank of 13% of the tank's loss gave 324 to 350 mV at ss_1v62_85, ss_1v62_m40 and ff_1v62_85.
 - The tank capacitance per half is about 4.5 pF. The trim bank (qtrim_bank) is the single-phase bank with each
-  unit MIM scaled to two thirds, its switch to the same 62.5 um a pF and its bias resistors to the same R C.
+  unit MIM scaled to two thirds, its switch to the same width a pF and its bias resistors to the same R C, so
+  the LSB stays about 1.2% of f_LO.
 
 ### Quadrature and its direction
 
-- The I cell's coupling pair is driven by the Q tank inverted (M3_I's gate from tank_p_Q) and the Q cell's by
-  the I tank in phase (M3_Q's gate from tank_n_I). With coupling g_c the two tanks then obey
-  Y' V_I = -g_c V_Q and Y' V_Q = g_c V_I, where Y' is the tank's admittance less the switching pair's
-  conductance. There are two solutions: V_Q = -j V_I with the LO above the tanks' resonance, and V_Q = +j V_I
-  below it, offset by about g_c R_p / (2 Q), near 2%.
-- The wanted mode is the first: Q lags I by 90 degrees. Two effects favour it. The series-R coil's parallel loss
-  falls as f^2, so the mode 4% higher in frequency sees about 8% less loss. The C_c, R_b high-pass gives the
-  coupling current a phase lead phi of about 25 degrees at 434 MHz, and a lead adds g_c sin(phi) to the gain of
-  the upper mode and takes it from the lower one; with g_c R_p near 0.4 that is about 17% of the tank's loss.
-- With a tone above the LO, the Q cell's IF then leads the I cell's by 90 degrees, and a tone below the LO (the
-  image) gives a Q IF that lags. The sensor node's low-IF receiver separates them after the front end.
+- The I cell's coupling pair is driven by the Q tank in phase (M3_I's gate from tank_n_Q) and the Q cell's by
+  the I tank inverted (M3_Q's gate from tank_p_I). Two modes then satisfy the coupled tanks, one with Q lagging I
+  by 90 degrees and one with Q leading, on either side of the tanks' resonance.
+- The C_c, R_b high-pass gives the coupling a phase lead. At 434 MHz the gate sees about half of the other tank
+  (C_c against the gate's own capacitance) with a lead near 29 degrees. The lead's in-phase part feeds the mode
+  with Q lagging and loads the other, so Q lags I. The series-R coils favour the mode higher in frequency, which
+  here is the wrong one, and the lead must outweigh them.
+- With the coupling pair at L 0.5 um and C_c 0.15 pF, R_b 4 kohm, a start forced into the wrong mode stayed
+  there: both modes were stable. The loss that the lead network puts on the other tank is about omega C_c for
+  each unit of lead, against the coupling's g_c, so the ratio g_c / (omega C_c) must be large. The shorter
+  coupling devices give the same g_c with a fifth of the gate capacitance, so C_c can be 0.1 pF.
+- In the two-cell model at ss_1v62_85 and ss_1v62_m40, both tanks driven in the wrong relation (200 uA for
+  0.3 us, about 650 mV of LO) turned to Q lagging within 0.15 us of release. The bench qstart repeats that
+  forced start on the whole front end.
+- With a tone above the LO, the Q path's IF then lags the I path's by 90 degrees, and the image gives a Q IF
+  that leads. The sensor node's low-IF receiver separates them after the front end.
 - The trim code is shared: the same four pins drive all four banks. A per-cell code could correct the phase error
   that tank mismatch leaves, but only with an I/Q measurement, which the front end does not have.
-- The phase error from a tank mismatch of d = delta omega / omega is about 2 Q d / (g_c R_p), so 0.1% of
-  mismatch costs about 3 degrees at g_c R_p = 0.4. The tank MIM, the trim bank and the pair's capacitance are
-  the terms, and the bank's MIM units and switches match to well under 0.1%.
+- The two-cell model gives 1.4 to 1.6 degrees of phase error and 0.1 dB of amplitude imbalance for a 0.1%
+  difference between the tanks' resonances at tt. The tank MIM, the trim bank and the pair's capacitance are the
+  terms that mismatch samples draw. The coils are lumped models and draw none, so a coil mismatch is outside the
+  rows: 0.1% of coil would cost about 1.5 degrees.
+- The image rejection, (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2) for an amplitude ratio g and phase error e,
+  sets the budget: 2 degrees and 0.3 dB give 32.1 dB against the 30 dB row. The 3 degree and 0.5 dB rows alone
+  allow 28.2 dB, so the image rejection row binds.
 
 ### Input and bias
 
 - The four LNA halves share rf_lna and vg. Each is 20 fingers of 2 um at L 1 um, the single-phase halves' W/L
   and density at 10.5 uA a finger, and five more such fingers are the reference that the unchanged bias block
   feeds with 52.5 uA. The quadrature LNA (qlna) holds C_S, the halves, the reference and vg's decoupling.
-- Both cells' halves in parallel give R_in near 125 ohm (gm + gmb about 8 mS). The match is C_S about 6 pF and
-  L_P about 27 nH (Q about 1.1 with the coil's own 740 ohm loss). The input capacitance of the four halves is
-  about 1.3 pF, against 2.4 pF for the single-phase halves of 4 um at L 2 um, which would have needed an 18 nH
-  coil with 490 ohm of loss.
+- Both cells' halves in parallel give R_in near 120 ohm (gm + gmb of a half about 2.45 mS at tt). With the match
+  coil's own 740 ohm of loss the match is to about 107 ohm: C_S about 6.9 pF and L_P 27 nH. ff_1v98_m40 with cap
+  low then reads about -12 dB. The four halves' input capacitance is about 1.3 pF, against 2.4 pF for halves of
+  4 um at L 2 um, which would have needed an 18 nH coil with 490 ohm of loss.
 - Each cell gets half the RF current. The ideal gain per path is (2/pi) (EMF / (4 sqrt(50 x 125))) R_A = 12.1 dB
   at tt against 13.2 dB for the single-phase cell, so with the single-phase losses (3.6 dB) each path should sit
   near 8.5 dB at tt and 6.7 dB at ff_1v62_85.
@@ -395,7 +408,8 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 | followers | 4 x 25 uA |
 | IF loads | 4 x about 8 uA (100 kohm at about 0.8 V) |
 | total at tt | about 1.05 mA, against 1.2 mA |
-| headroom | ct about 1.17 V at ss_1v62_m40 as in the single-phase cell (same drop); sa about 0.5 V |
+| headroom | ct about 1.17 V at ss_1v62_m40 as in the single-phase cell (same drop); sa about 0.52 V, the LNA halves 0.35 V above VDSsat |
+| start-up | M1, M2 alone about 1.8 times 2/R_p at ss_1v62_85, against 2.5 in the single-phase plan; the lead adds to the wanted mode's gain, and the lo rows judge it |
 
 ### Ports
 
@@ -403,7 +417,7 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 |---|---|---|
 | rf_in | in | antenna side, 50 ohm source |
 | if_ip, if_in | out | I path's differential IF |
-| if_qp, if_qn | out | Q path's differential IF; leads the I path by 90 degrees for a tone above the LO |
+| if_qp, if_qn | out | Q path's differential IF; lags the I path by 90 degrees for a tone above the LO |
 | en | in | bias enable |
 | t0..t3 | in | LO trim code of both cells |
 | ibias | in | 10 uA bench current, sunk |
@@ -419,19 +433,19 @@ the held 1 mV imbalance across the I tank alone; the Q tank starts from the coup
 
 | bench | figures | what it runs | corners |
 |---|---|---|---|
-| qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank, trim error, supply current | trim search on the I tank, then one record with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record | tt_1v80_27, ff_1v62_85 (gain and LO), ss_1v62_m40 (trim) |
-| qstart | Q's LO lag and start-up time from the other imbalance sign, and after a start forced into the wrong mode | two LO-only runs at mid-scale: the imbalance reversed, and both tanks driven by bench currents in the wrong relation (Q leading) until the bias has settled | tt_1v80_27, ss_1v62_85 (start-up), ff_1v62_85 |
+| qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank and its start-up, trim error, supply current | trim search on the I tank, then one record from the enable edge with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record, over whole IF periods from 1.3 us | tt_1v80_27, ff_1v62_85 (gain and LO), ss_1v62_m40 (trim and headroom) |
+| qstart | Q's LO lag and start-up time from the other imbalance sign, and after a start forced into the wrong mode | at mid-scale: 1.2 us with the imbalance reversed, and 1.6 us with both tanks driven in the wrong relation (Q leading) by bench currents until 0.5 us | tt_1v80_27, ss_1v62_85 (start-up, lowest gm) |
 | qs11 | S11 | .op and .ac | all five |
 
 - Rows: each path's gain at least 6 dB; image rejection at least 30 dB; phase error within 3 degrees and
   amplitude imbalance within 0.5 dB; Q lagging I by 45 to 135 degrees in every run; the smallest LO peak of each
   tank at least 250 mV and 250 mV reached within 2 us; trim within 1%; S11 at most -8 dB; supply current at most
   1.2 mA at tt.
-- The image rejection from amplitude ratio g and phase error e is (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2).
 - Twenty fixed-seed mismatch samples of qgain at tt run outside CI (`make quadrature-matching`), at the nominal
   trimmed code, and are recorded in doc/quadrature_matching.md.
-- The planted fault drives the Q cell's coupling pair from the I tank inverted, as the I cell's is. The cells
+- The planted fault drives the I cell's coupling pair from the Q tank inverted, as the Q cell's is. The cells
   then lock in phase or in antiphase, and the direction row on qstart catches it.
-- CPU: a qgain run is about twice a single-phase gain run on the schematic (about 3 min), so about 6 min a
-  corner, 18 min in all; qstart about 1 min a run, 6 min; with the fault about 30 CPU-minutes, within the 34 that
-  the 170 CPU-minute budget leaves beside the single-phase sign-off.
+- CPU: CI may take 170 CPU-minutes, and the single-phase sign-off with the unit tests took 136.4, which leaves
+  about 34. A qgain run is about twice a single-phase gain run on the schematic, and its record stops at 2.5 us,
+  so about 5 min a corner and 15 min in all; qstart about 4 min a corner, 8 min; the fault reruns qstart's
+  direction rows, 8 min. The first runs' CPU is recorded here and the benches are shortened if they exceed it.
