@@ -3,6 +3,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/downmix.toml
 CORE_CONFIG := signoff/core.toml
+QUADRATURE_CONFIG := signoff/quadrature.toml
+QUADRATURE_BENCHES := qgain qstart qlatch qs11
 CORNER ?= tt_1v80_27
 BENCHES := gain lo trim s11 idd latch det selftest
 JOBS ?= $(shell nproc)
@@ -13,7 +15,8 @@ CROSSINGS ?= ss_1v62_m40_rclow ss_1v62_85_rclow ff_1v98_m40_rchigh
 CROSSING_BENCHES ?= gain lo s11 trim idd latch det
 CROSSING_RUNS := build/crossings
 
-.PHONY: all deps tables sizes typ corners crossings matching selftest sequencer test check datasheet clean
+.PHONY: all deps tables sizes typ corners quadrature quadrature-matching crossings matching selftest sequencer test check \
+  datasheet clean
 
 all: typ
 
@@ -76,9 +79,29 @@ doc/plots/core_layout.png: build/layout/core.gds layout/plot.py
 typ: sequencer deps layout
 	$(MAKE) corners CORNER=tt_1v80_27
 	signoff sim $(CONFIG) startup --corner ss_1v62_85
+	$(MAKE) quadrature CORNER=tt_1v80_27
 
 corners: sequencer deps layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS)
+
+# QUADRATURE FRONT END
+# Its own configuration, on the schematic cells; the single-phase front end's benches do not run here.
+quadrature: deps
+	signoff sim $(QUADRATURE_CONFIG) $(QUADRATURE_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# Twenty fixed-seed mismatch samples of the quadrature gain bench at tt, each at its own trimmed code, outside
+# CI, tabulated in doc/quadrature_matching.md.
+QUADRATURE_SAMPLES ?= 20
+quadrature-matching: deps
+	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
+	signoff sim $(QUADRATURE_CONFIG) qgain --corner tt_1v80_27 --samples $(QUADRATURE_SAMPLES) -j $(JOBS) \
+	  --out build/quadrature_matching; \
+	[ $$? -le 1 ] || exit 1; \
+	$(PYTHON) scripts/matching_table.py --runs build/quadrature_matching/spec/qgain --corner tt_1v80_27 \
+	  --figures "gain_i_db gain_q_db phase_error_deg imbalance_db image_rejection_db q_lag_deg lo_i_mv lo_q_mv code" \
+	  --netlist "quadrature cells as schematics with wire estimates" \
+	  --command "make quadrature-matching QUADRATURE_SAMPLES=$(QUADRATURE_SAMPLES)" --commit "$$commit" \
+	  --output doc/quadrature_matching.md && cat doc/quadrature_matching.md
 
 # MATCHING OUTSIDE CI
 # Ten fixed-seed mismatch samples of the gain bench on the extracted core at tt and at the LO's worst corner,
@@ -179,15 +202,19 @@ sequencer-flow: deps
 test: sequencer tables deps layout
 	$(PYTHON) -m pytest -q tests
 
-# The front end's sign-off, the longest part, starts first and runs beside the unit tests and the drawn core's
-# own configuration; its log follows theirs. Every part runs whole even when another fails.
+# The front end's sign-off, the longest part, starts first, and the quadrature front end's beside it; both run
+# beside the unit tests and the drawn core's own configuration, and their logs follow. Every part runs whole
+# even when another fails.
 check: sequencer tables deps layout
 	@start=$$(date +%s); status=0; mkdir -p build; \
 	signoff run $(CONFIG) >build/downmix.signoff.log 2>&1 & front=$$!; \
+	signoff run $(QUADRATURE_CONFIG) >build/quadrature.signoff.log 2>&1 & quadrature=$$!; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	signoff run $(CORE_CONFIG) || status=1; \
 	wait $$front || status=1; \
+	wait $$quadrature || status=1; \
 	cat build/downmix.signoff.log; \
+	cat build/quadrature.signoff.log; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

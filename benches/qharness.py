@@ -12,15 +12,17 @@ IF_LETS = ["ifi = v(if_ip) - v(if_in)", "ifq = v(if_qp) - v(if_qn)"]
 RECORD_S = (1.3e-6, 2.5e-6)
 
 # A start forced into the wrong mode: both tanks driven with Q leading I until the bias has settled, strongly
-# enough to hold the LO near its full swing in that mode.
+# enough to hold the LO near its full swing in that mode. The drive runs at the LO's own frequency at that code,
+# because 9% away (ff_1v98_m40 at mid-scale) it no longer pulls the LO into its mode.
 FORCE_A = 200e-6
 FORCE_S = (0.1e-6, 0.5e-6)
 FORCE_RAMP_S = 20e-9
 
 
-def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=1, force=False):
+def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=1, force_hz=None):
     """The quadrature front end in its bench: 50 ohm source, four IF loads, bench current, trim pins and enable
-    edge, with the held imbalance across the I tank of the given sign."""
+    edge, with the held imbalance across the I tank of the given sign. force_hz drives both tanks in the
+    wrong relation at that frequency until the bias has settled."""
     lines = [f'.include "{ROOT}/design/{name}.spice"' for name in ("qcell", "qfrontend")]
     lines += ["", "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "iref ibias 0 dc 10u", "",
               "* ENABLE EDGE", f"ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 200e-12} {vdd})",
@@ -36,9 +38,9 @@ def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=1, force=False):
         current = IMBALANCE_A * (1 if imbalance > 0 else -1)
         lines += ["", "* HELD 1 MV IMBALANCE ACROSS THE I TANK",
                   f"iimb xfe.tank_in xfe.tank_ip pwl(0 {current} {hold} {current} {hold + 10e-9} 0)"]
-    if force:
+    if force_hz:
         begin, end = FORCE_S
-        omega = 2 * 3.141592653589793 * harness.TARGET_HZ
+        omega = 2 * 3.141592653589793 * force_hz
         lines += ["", "* START FORCED INTO THE WRONG MODE, Q LEADING I",
                   f"venv envelope 0 pwl(0 0 {begin} 0 {begin + FORCE_RAMP_S} 1 {end} 1 {end + FORCE_RAMP_S} 0)",
                   "renv envelope 0 1meg",

@@ -11,12 +11,12 @@ WINDOW_S = 0.3e-6
 try:
     vdd = harness.environment()["vdd"]
     time, loi, loq = qharness.lo_record("reversed", vdd, harness.MID_CODE, REVERSED_STOP_S, imbalance=-1)
-    reversed_lag, _ = qharness.q_lag_deg(time, loi, loq, REVERSED_STOP_S - WINDOW_S, REVERSED_STOP_S)
+    reversed_lag, reversed_hz = qharness.q_lag_deg(time, loi, loq, REVERSED_STOP_S - WINDOW_S, REVERSED_STOP_S)
     # untrimmed, so the LO's size is printed but judged only at the trimmed code (qgain)
     reversed_lo = min(harness.oscillator.smallest_peak(time, lo, REVERSED_STOP_S - WINDOW_S, REVERSED_STOP_S)
                       for lo in (loi, loq))
 
-    time, loi, loq = qharness.lo_record("forced", vdd, harness.MID_CODE, FORCED_STOP_S, force=True)
+    time, loi, loq = qharness.lo_record("forced", vdd, harness.MID_CODE, FORCED_STOP_S, force_hz=reversed_hz)
     begin, end = qharness.FORCE_S
     forced_lag, _ = qharness.q_lag_deg(time, loi, loq, FORCED_STOP_S - WINDOW_S, FORCED_STOP_S)
     # the drive must really have held the wrong mode before its release
