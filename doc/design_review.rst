@@ -427,28 +427,43 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
      - Both modes are stable with the coupling pair at L 0.5 um: a start forced into either mode stayed there at
        ss_1v62_85 and tt, with C_c 0.15 or 0.3 pF and R_b 2 or 4 kohm. Only R_b 1 kohm and C_c 0.3 pF turned a
        forced start, at 259 mV of LO.
-     - Both pairs at L 0.25 um, C_c 0.1 pF, R_b 3 kohm. The lead costs the other tank about omega C_c for each
-       unit of the coupling's in-phase part g_c, and the shorter devices give g_c with a fifth of the gate
-       capacitance. In the same model, forced starts at ss_1v62_85 and ss_1v62_m40 turned within 0.15 us, with
-       324 to 350 mV of LO at the three corners run.
-     - Row quadrature_direction_forced on qstart at tt_1v80_27 and ss_1v62_85.
+     - The coupling pair at L 0.25 um (42 um), C_c 0.1 pF, R_b 2.4 kohm. The lead costs the other tank about
+       omega C_c for each unit of the coupling's in-phase part g_c, and the shorter devices give g_c with a fifth
+       of the gate capacitance (failure note "Quadrature LO held in the wrong mode"). On the whole front end a
+       forced start turns 0.38 to 0.93 us after its release at the five corners.
+     - Rows quadrature_direction_forced and forced_start_held on qstart at every corner; qstart prints turn_us.
    * - Q3
      - The plan's coupling strength and lead left out the coupling gate's own capacitance (0.19 pF for 85 um at
        L 0.5 um): the gate saw 0.43 of the other tank with a 15 degree lead, not 0.85 and 25 degrees.
-     - The plan counts C_c against the gate's capacitance; with the new sizes the gate sees 0.49 with a 29
-       degree lead (two-cell model).
-     - qgain's phase error and LO figures at each corner; the plan's figures name the model runs.
+     - The plan counts C_c against the gate's capacitance; with the coupling pair at L 0.25 um the gate saw 0.49
+       of the other tank with a 29 degree lead in the two-cell model at R_b 3 kohm.
+     - qgain's phase error, LO and gain figures at every corner.
    * - Q4
      - The phase error and imbalance rows (3 degrees, 0.5 dB) allow 28.2 dB of image rejection, under its 30 dB
        row. A 0.1% tank difference gave 3.3 degrees and 0.48 dB in the plan's cell, and the coils' own mismatch
        is in no budget.
-     - The budget is set from the image rejection (2 degrees and 0.3 dB give 32.1 dB). The new cell gives 1.4
-       to 1.6 degrees and 0.1 dB for 0.1%. The coils draw no mismatch in simulation, which the plan states.
-     - Row image_rejection at every qgain corner; `make quadrature-matching` (20 fixed-seed samples at tt,
-       doc/quadrature_matching.md). Coil mismatch is not covered.
+     - The budget is set from the image rejection (2 degrees and 0.3 dB give 32.1 dB). With coupling pairs of
+       42 to 52 um at L 0.25 um the two-cell model gave 1.2 to 1.6 degrees and 0.1 dB for 0.1%. The coils draw
+       no mismatch in simulation, which the plan states.
+     - Row image_rejection at every corner; `make quadrature-matching` on commit b04716e (20 fixed-seed
+       samples at tt, doc/quadrature_matching.md): phase error -1.58 to 1.76 degrees (sigma 0.97), imbalance
+       -0.09 to 0.09 dB, image rejection 36.2 dB at least. Coil mismatch is not covered.
    * - Q5
      - The plan's CPU figures did not add up: 150 CPU-minutes less the 136.4 of the last CI run leaves 13.6,
        and a forced start needs about 3 us.
-     - The budget is 170 CPU-minutes. qgain's record stops at 2.5 us and runs at three corners; qstart's runs
-       are 1.2 and 1.6 us at two corners.
+     - The budget is 170 CPU-minutes. qgain's record stops at 2.5 us, qstart's runs are 1.2 and 2.5 us. On the
+       transistors a qgain run took 70 to 90 CPU-seconds a corner and qstart about a minute, so every bench
+       runs at all five corners.
      - .ci/run prints the wall and CPU time of the whole CI run.
+   * - Q6
+     - Found on the first runs, not by the reader: with both pairs at L 0.25 um and loads of eight units, the
+       DC loop gain read 0.964 at ss_1v62_m40 with 479 mV of hysteresis, a second DC state. A larger R_s that
+       cured it cost 1 to 2 dB at ff_1v62_85.
+     - The switching pair back at L 0.5 um (170 um), whose body effect keeps the loop gain flat over the corners
+       (failure note "Quadrature gain at ff_1v62_85 under 6 dB").
+     - Rows pair_no_latch and pair_unique_op on qlatch at every corner.
+   * - Q7
+     - Found on the first runs: the forced start's drive at 433.92 MHz did not pull the LOs into the wrong mode
+       at ff_1v98_m40, where mid-scale runs 9% away, so the forced row passed without testing anything.
+     - The drive runs at the LO frequency that the reversed start measured at the same code.
+     - Row forced_start_held on qstart at every corner.

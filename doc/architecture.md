@@ -281,8 +281,8 @@ The CPU column is the time of each bench's ngspice runs at one corner, read from
 clean-clone CI run of commit b05dd4e, where eight runs share the cores. The clean-clone CI run of commit
 3a1c7fe, with the larger LNA halves, the complete noise estimate and code 15 over 20 mismatch samples, took
 1093 s on 8 cores and 136.4 CPU-minutes in all, both printed by .ci/run, and the front end's sign-off took
-1053 s of it beside the unit tests and the core's sign-off. The budget is 30 minutes on 8 cores and 150 CPU-minutes, so that a machine
-of two cores finishes in about an hour and a quarter. `make typ` runs its eight benches at once, one run a core
+1053 s of it beside the unit tests and the core's sign-off. The budget is 30 minutes on 8 cores and 170 CPU-minutes, so that a machine
+of two cores finishes in about an hour and a half. `make typ` runs its eight benches at once, one run a core
 from nproc, so the self-test sets its wall time. A bench that grows past its line here is shortened, not given
 more time. No fault is aimed at the 20-sample detector row.
 
@@ -332,54 +332,46 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 
 ### Cell
 
-- Each cell (qcell) is the single-phase mixer core with its currents and resistors scaled to 0.42 mA (0.21 mA a
-  half) and a coupling pair M3, M4 beside the switching pair M1, M2. M3's drain is tank_p and its source sa, M4's
-  drain tank_n and its source sb, so the LNA current at the sources is commutated by all four devices.
-- Both pairs are nfet_01v8_lvt at L 0.25 um: M1, M2 85 um and M3, M4 42 um, the single-phase pair's W/L at
-  0.42 mA and a coupling ratio of one half. One L for both keeps the split of the cell's current between them a
-  width ratio at every corner. With the coupling pair alone at a shorter L than the switching pair, its lower
-  threshold took most of the current at ff_1v62_85 and the LO fell to 163 mV. L 0.25 um rather than 0.5 um
-  raises the coupling devices' f_T to about four times the LO, which the phase lead below needs.
-- The coupling gates are AC-coupled. M3's gate takes the other tank through C_c (0.1 pF MIM) and is held at ct_n
-  of its own cell through R_b (3 kohm of res_high_po), M4's through ct_p. At DC and at the IF the coupling pair
-  is then exactly a part of the cell's own cross-coupled pair, so the DC loop, its degeneration by R_s and the IF
-  return are those of the single-phase core with a pair of 127 um. The other cell's IF reaches the gates only
-  through C_c, about 1.6 Mohm at 1 MHz against R_b.
-- The loads are six 333 ohm units (R_A 2.0 kohm, the single-phase drop of 0.42 V at 0.21 mA), R_s eleven units
-  (1.83 R_A), C_diff 15 pF and C_byp about 12 pF. The pair's DC loop gain G R_A / (1 + G_s R_s / 2) stays near
-  the single-phase value, because G scales with the current and R_A against it.
+- Each cell (qcell) is the single-phase mixer core at 0.42 mA (0.21 mA a half) with a coupling pair M3, M4
+  beside the switching pair M1, M2. M3's drain is tank_p and its source sa, M4's drain tank_n and its source sb,
+  so the LNA current at the sources is commutated by all four devices.
+- The switching pair is the single-phase pair scaled to the current: 170 um at L 0.5 um. Its body effect keeps
+  the DC loop gain flat over the corners. At L 0.25 um it read 0.964 at ss_1v62_m40 and latched (failure note
+  "Quadrature gain at ff_1v62_85 under 6 dB").
+- The coupling pair is 42 um at L 0.25 um. Its gates are AC-coupled: M3's gate takes the other tank through C_c
+  (0.1 pF MIM) and is held at ct_n of its own cell through R_b (2.4 kohm of res_high_po), M4's through ct_p. At DC
+  and at the IF it is then part of the cell's own cross-coupled pair, and the other cell's IF reaches its gates
+  only through C_c, about 1.6 Mohm at 1 MHz against R_b.
+- The loads are eight 333 ohm units (R_A 2.67 kohm, 0.56 V at 0.21 mA) and R_s fifteen (1.875 R_A), with C_diff
+  15 pF and C_byp 12.4 pF. The larger drop than the single-phase cell's 0.42 V is for the gain at ff_1v62_85.
 - The tank coil is two 30 nH halves (60 nH differential, R_p 1.64 kohm), against 40 nH in the single-phase
-  cell, because each cell carries less current. The LO is about (2/pi) I R_p cos(theta) eta, where theta is the
-  angle between a cell's own LO and the commutation by both pairs. A two-cell model with ideal tails, these
-  pairs and a 1 pF bank of 13% of the tank's loss gave 324 to 350 mV at ss_1v62_85, ss_1v62_m40 and ff_1v62_85.
-- The tank capacitance per half is about 4.5 pF. The trim bank (qtrim_bank) is the single-phase bank with each
-  unit MIM scaled to two thirds, its switch to the same width a pF and its bias resistors to the same R C, so
-  the LSB stays about 1.2% of f_LO.
+  cell, because each cell carries less current. The tank MIM is 2.7 pF a half, and the trim bank (qtrim_bank) is
+  the single-phase bank with each unit MIM at two thirds of its area, its switches at the same width a pF and its
+  bias resistors at the same R C, so the LSB stays about 1.2% of f_LO. tt trims to code 8, ss_1v62_85 to 4 and
+  ff_1v62_85 to 13.
 
 ### Quadrature and its direction
 
 - The I cell's coupling pair is driven by the Q tank in phase (M3_I's gate from tank_n_Q) and the Q cell's by
   the I tank inverted (M3_Q's gate from tank_p_I). Two modes then satisfy the coupled tanks, one with Q lagging I
   by 90 degrees and one with Q leading, on either side of the tanks' resonance.
-- The C_c, R_b high-pass gives the coupling a phase lead. At 434 MHz the gate sees about half of the other tank
-  (C_c against the gate's own capacitance) with a lead near 29 degrees. The lead's in-phase part feeds the mode
-  with Q lagging and loads the other, so Q lags I. The series-R coils favour the mode higher in frequency, which
-  here is the wrong one, and the lead must outweigh them.
-- With the coupling pair at L 0.5 um and C_c 0.15 pF, R_b 4 kohm, a start forced into the wrong mode stayed
-  there: both modes were stable. The loss that the lead network puts on the other tank is about omega C_c for
-  each unit of lead, against the coupling's g_c, so the ratio g_c / (omega C_c) must be large. The shorter
-  coupling devices give the same g_c with a fifth of the gate capacitance, so C_c can be 0.1 pF.
-- In the two-cell model at ss_1v62_85 and ss_1v62_m40, both tanks driven in the wrong relation (200 uA for
-  0.3 us, about 650 mV of LO) turned to Q lagging within 0.15 us of release. The bench qstart repeats that
-  forced start on the whole front end.
-- With a tone above the LO, the Q path's IF then lags the I path's by 90 degrees, and the image gives a Q IF
-  that leads. The sensor node's low-IF receiver separates them after the front end.
+- The C_c, R_b high-pass gives the coupling a phase lead. Its in-phase part feeds the mode with Q lagging and
+  loads the other, so Q lags I. The series-R coils favour the other mode, which lies higher in frequency, and the
+  lead must outweigh them.
+- The network loads the driving tank by about omega C_c for each unit of the coupling's in-phase part g_c, so the
+  lead pays only while g_c / (omega C_c) is large. The coupling pair at L 0.25 um gives its gm with a fifth of the
+  gate capacitance of L 0.5 um, so C_c can be 0.1 pF. With the coupling pair at L 0.5 um both modes were stable
+  (failure note "Quadrature LO held in the wrong mode").
+- A start forced into the wrong mode turns to Q lagging 0.38 to 0.93 us after the drive is released, latest at
+  ss_1v62_m40 (qstart bench at the five corners, commit 1c72d84 with the drive at the LO's own frequency).
+- For a tone above the LO, the Q path's IF leads the I path's by 90 degrees, and for the image it lags. The
+  sensor node's low-IF receiver separates them after the front end.
 - The trim code is shared: the same four pins drive all four banks. A per-cell code could correct the phase error
   that tank mismatch leaves, but only with an I/Q measurement, which the front end does not have.
-- The two-cell model gives 1.4 to 1.6 degrees of phase error and 0.1 dB of amplitude imbalance for a 0.1%
-  difference between the tanks' resonances at tt. The tank MIM, the trim bank and the pair's capacitance are the
-  terms that mismatch samples draw. The coils are lumped models and draw none, so a coil mismatch is outside the
-  rows: 0.1% of coil would cost about 1.5 degrees.
+- In the review's two-cell model, a 0.1% difference between the tanks' resonances gave 1.2 to 1.6 degrees of
+  phase error and 0.1 dB of amplitude imbalance with coupling pairs of 42 to 52 um. The tank MIM, the trim bank
+  and the pairs' capacitance are the terms that mismatch samples draw. The coils are lumped models and draw none,
+  so a coil mismatch is outside the rows.
 - The image rejection, (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2) for an amplitude ratio g and phase error e,
   sets the budget: 2 degrees and 0.3 dB give 32.1 dB against the 30 dB row. The 3 degree and 0.5 dB rows alone
   allow 28.2 dB, so the image rejection row binds.
@@ -389,27 +381,25 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 - The four LNA halves share rf_lna and vg. Each is 20 fingers of 2 um at L 1 um, the single-phase halves' W/L
   and density at 10.5 uA a finger, and five more such fingers are the reference that the unchanged bias block
   feeds with 52.5 uA. The quadrature LNA (qlna) holds C_S, the halves, the reference and vg's decoupling.
-- Both cells' halves in parallel give R_in near 120 ohm (gm + gmb of a half about 2.45 mS at tt). With the match
-  coil's own 740 ohm of loss the match is to about 107 ohm: C_S about 6.9 pF and L_P 27 nH. ff_1v98_m40 with cap
-  low then reads about -12 dB. The four halves' input capacitance is about 1.3 pF, against 2.4 pF for halves of
-  4 um at L 2 um, which would have needed an 18 nH coil with 490 ohm of loss.
-- Each cell gets half the RF current. The ideal gain per path is (2/pi) (EMF / (4 sqrt(50 x 125))) R_A = 12.1 dB
-  at tt against 13.2 dB for the single-phase cell, so with the single-phase losses (3.6 dB) each path should sit
-  near 8.5 dB at tt and 6.7 dB at ff_1v62_85.
+- Both cells' halves in parallel give R_in near 120 ohm. With the match coil's own 740 ohm of loss the match is
+  to about 107 ohm: C_S 6.9 pF and L_P 27 nH. The four halves' input capacitance is about 1.3 pF, against 2.4 pF
+  for halves of 4 um at L 2 um, which would have needed an 18 nH coil with 490 ohm of loss.
+- Each cell gets half the RF current. The ideal gain per path is (2/pi) (EMF / (4 sqrt(50 x 125))) R_A, 14.6 dB
+  at tt with the 2.67 kohm loads; the transistors read 8.8 dB there.
 - The IF buffer (qifbuf) is the single-phase follower with its sink at 25 uA, one unit of the two, so that four
-  followers fit in the current budget. The follower's pole with 10 pF stays above 8 MHz.
+  followers fit in the current budget. The follower's pole with 10 pF stays near 11 MHz.
 
 ### Budget
 
 | item | budget |
 |---|---|
-| stack current | 2 x 0.42 mA = 0.84 mA |
+| stack current | 2 x 0.42 mA = 0.84 mA (0.197 mA a half at tt, qlatch bench) |
 | bias | 73 uA (bench reference, LNA reference 52.5 uA, cascode and vbn diodes) |
 | followers | 4 x 25 uA |
-| IF loads | 4 x about 8 uA (100 kohm at about 0.8 V) |
-| total at tt | about 1.05 mA, against 1.2 mA |
-| headroom | ct about 1.17 V at ss_1v62_m40 as in the single-phase cell (same drop); sa about 0.52 V, the LNA halves 0.35 V above VDSsat |
-| start-up | M1, M2 alone about 1.8 times 2/R_p at ss_1v62_85, against 2.5 in the single-phase plan; the lead adds to the wanted mode's gain, and the lo rows judge it |
+| IF loads | 4 x about 6 uA (100 kohm at about 0.6 V) |
+| total at tt | about 1.05 mA, against 1.2 mA (1.021 mA, qgain bench at tt, commit 1c72d84) |
+| headroom | ct 1.05 V at ss_1v62_m40 and 1.02 V at ss_1v62_85 (qlatch bench); the LNA halves keep about 0.2 V above VDSsat at ss_1v62_m40 |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) at most 0.932 (ss_1v62_m40) over the five corners, qlatch bench, commit 1c72d84 |
 
 ### Ports
 
@@ -417,7 +407,7 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 |---|---|---|
 | rf_in | in | antenna side, 50 ohm source |
 | if_ip, if_in | out | I path's differential IF |
-| if_qp, if_qn | out | Q path's differential IF; lags the I path by 90 degrees for a tone above the LO |
+| if_qp, if_qn | out | Q path's differential IF; leads the I path by 90 degrees for a tone above the LO |
 | en | in | bias enable |
 | t0..t3 | in | LO trim code of both cells |
 | ibias | in | 10 uA bench current, sunk |
@@ -427,25 +417,25 @@ The quadrature front end has no test mode (detector, comparator and sequencer) y
 
 ### Benches and rows
 
-Every row is in signoff/quadrature.toml, on the schematic with wire estimates, at tt_1v80_27 and at the
-single-phase front end's worst corner for that row. The fixture is the single-phase one with four IF loads and
-the held 1 mV imbalance across the I tank alone; the Q tank starts from the coupling.
+Every row is in signoff/quadrature.toml, on the schematic with wire estimates, at all five corners unless it
+names fewer. The fixture is the single-phase one with four IF loads and the held 1 mV imbalance across the I tank
+alone; the Q tank starts from the coupling.
 
-| bench | figures | what it runs | corners |
+| bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
-| qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank and its start-up, trim error, supply current | trim search on the I tank, then one record from the enable edge with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record, over whole IF periods from 1.3 us | tt_1v80_27, ff_1v62_85 (gain and LO), ss_1v62_m40 (trim and headroom) |
-| qstart | Q's LO lag and start-up time from the other imbalance sign, and after a start forced into the wrong mode | at mid-scale: 1.2 us with the imbalance reversed, and 1.6 us with both tanks driven in the wrong relation (Q leading) by bench currents until 0.5 us | tt_1v80_27, ss_1v62_85 (start-up, lowest gm) |
-| qs11 | S11 | .op and .ac | all five |
+| qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank and its start-up, trim error, supply current | trim search on the I tank with the single-phase search's runs, then one 2.5 us record from the enable edge with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record, over whole IF periods from 1.3 us | 70 to 90 s |
+| qstart | Q's LO lag after a start from the reversed imbalance, and after a start forced into the wrong mode; the time that the forced start takes to turn | at mid-scale: 1.2 us with the imbalance reversed, then 2.5 us with both tanks driven with Q leading by 200 uA bench currents until 0.5 us, at the LO frequency that the first run measured | about 60 s |
+| qlatch | the I cell's DC loop gain, hysteresis, ct | three DC sweeps, as the single-phase latch bench | about 10 s |
+| qs11 | S11 | .op and .ac | about 2 s |
 
 - Rows: each path's gain at least 6 dB; image rejection at least 30 dB; phase error within 3 degrees and
-  amplitude imbalance within 0.5 dB; Q lagging I by 45 to 135 degrees in every run; the smallest LO peak of each
-  tank at least 250 mV and 250 mV reached within 2 us; trim within 1%; S11 at most -8 dB; supply current at most
-  1.2 mA at tt.
-- Twenty fixed-seed mismatch samples of qgain at tt run outside CI (`make quadrature-matching`), at the nominal
-  trimmed code, and are recorded in doc/quadrature_matching.md.
+  amplitude imbalance within 0.5 dB; Q lagging I by 45 to 135 degrees in every run, and the forced drive holding
+  Q leading before its release; the smallest LO peak of each tank at least 250 mV and 250 mV reached within
+  2 us; trim within 1%; S11 at most -8 dB; supply current at most 1.2 mA at tt; the pair's DC loop gain at most
+  0.95 without hysteresis.
+- Twenty fixed-seed mismatch samples of qgain at tt, each at its own trimmed code, run outside CI
+  (`make quadrature-matching`, about 27 CPU-minutes) and are recorded in doc/quadrature_matching.md.
 - The planted fault drives the I cell's coupling pair from the Q tank inverted, as the Q cell's is. The cells
-  then lock in phase or in antiphase, and the direction row on qstart catches it.
-- CPU: CI may take 170 CPU-minutes, and the single-phase sign-off with the unit tests took 136.4, which leaves
-  about 34. A qgain run is about twice a single-phase gain run on the schematic, and its record stops at 2.5 us,
-  so about 5 min a corner and 15 min in all; qstart about 4 min a corner, 8 min; the fault reruns qstart's
-  direction rows, 8 min. The first runs' CPU is recorded here and the benches are shortened if they exceed it.
+  then lock in antiphase, and the direction row on qstart catches it (180 degrees at tt).
+- CPU: CI may take 170 CPU-minutes, and the single-phase sign-off with the unit tests took 136.4. The quadrature
+  configuration takes about 13 CPU-minutes at five corners, and its fault about 5 more.
