@@ -15,8 +15,8 @@ CROSSINGS ?= ss_1v62_m40_rclow ss_1v62_85_rclow ff_1v98_m40_rchigh
 CROSSING_BENCHES ?= gain lo s11 trim idd latch det
 CROSSING_RUNS := build/crossings
 
-.PHONY: all deps tables sizes typ corners quadrature quadrature-matching crossings matching selftest sequencer test check \
-  datasheet clean
+.PHONY: all deps tables sizes typ corners quadrature quadrature-matching quadrature-crossings crossings matching selftest \
+  sequencer test check datasheet clean
 
 all: typ
 
@@ -102,6 +102,25 @@ quadrature-matching: deps
 	  --netlist "quadrature cells as schematics with wire estimates" \
 	  --command "make quadrature-matching QUADRATURE_SAMPLES=$(QUADRATURE_SAMPLES)" --commit "$$commit" \
 	  --output doc/quadrature_matching.md && cat doc/quadrature_matching.md
+
+# The quadrature front end's benches at the three crossings, outside CI, tabulated in doc/quadrature_crossings.md.
+QUADRATURE_DEV_CONFIG := dev/quadrature_crossings.toml
+QUADRATURE_CROSSING_RUNS := build/quadrature_crossings
+.PHONY: quadrature-crossings
+quadrature-crossings: deps
+	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
+	missed=0; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim $(QUADRATURE_DEV_CONFIG) $(QUADRATURE_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out $(QUADRATURE_CROSSING_RUNS)/$$corner; status=$$?; \
+	  [ $$status -le 1 ] || exit $$status; \
+	  [ $$status -eq 0 ] || missed=1; \
+	done; \
+	$(PYTHON) scripts/crossings_table.py --config $(QUADRATURE_DEV_CONFIG) --runs $(QUADRATURE_CROSSING_RUNS) \
+	  --benches "$(QUADRATURE_BENCHES)" --commit "$$commit" --output doc/quadrature_crossings.md \
+	  --command 'make quadrature-crossings CROSSINGS="$(CROSSINGS)"' $(CROSSINGS) || exit 1; \
+	cat doc/quadrature_crossings.md; \
+	exit $$missed
 
 # MATCHING OUTSIDE CI
 # Ten fixed-seed mismatch samples of the gain bench on the extracted core at tt and at the LO's worst corner,
