@@ -15,8 +15,8 @@ CROSSINGS ?= ss_1v62_m40_rclow ss_1v62_85_rclow ff_1v98_m40_rchigh
 CROSSING_BENCHES ?= gain lo s11 trim idd latch det
 CROSSING_RUNS := build/crossings
 
-.PHONY: all deps tables sizes typ corners quadrature quadrature-matching quadrature-crossings crossings matching selftest \
-  sequencer test check datasheet clean
+.PHONY: all deps tables sizes typ corners quadrature quadrature-matching crossings matching selftest sequencer test check \
+  datasheet clean
 
 all: typ
 
@@ -103,25 +103,6 @@ quadrature-matching: deps
 	  --command "make quadrature-matching QUADRATURE_SAMPLES=$(QUADRATURE_SAMPLES)" --commit "$$commit" \
 	  --output doc/quadrature_matching.md && cat doc/quadrature_matching.md
 
-# The quadrature front end's benches at the three crossings, outside CI, tabulated in doc/quadrature_crossings.md.
-QUADRATURE_DEV_CONFIG := dev/quadrature_crossings.toml
-QUADRATURE_CROSSING_RUNS := build/quadrature_crossings
-.PHONY: quadrature-crossings
-quadrature-crossings: deps
-	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
-	missed=0; \
-	for corner in $(CROSSINGS); do \
-	  signoff sim $(QUADRATURE_DEV_CONFIG) $(QUADRATURE_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	    --out $(QUADRATURE_CROSSING_RUNS)/$$corner; status=$$?; \
-	  [ $$status -le 1 ] || exit $$status; \
-	  [ $$status -eq 0 ] || missed=1; \
-	done; \
-	$(PYTHON) scripts/crossings_table.py --config $(QUADRATURE_DEV_CONFIG) --runs $(QUADRATURE_CROSSING_RUNS) \
-	  --benches "$(QUADRATURE_BENCHES)" --commit "$$commit" --output doc/quadrature_crossings.md \
-	  --command 'make quadrature-crossings CROSSINGS="$(CROSSINGS)"' $(CROSSINGS) || exit 1; \
-	cat doc/quadrature_crossings.md; \
-	exit $$missed
-
 # MATCHING OUTSIDE CI
 # Ten fixed-seed mismatch samples of the gain bench on the extracted core at tt and at the LO's worst corner,
 # tabulated in doc/matching_CORNER.md.
@@ -157,23 +138,36 @@ trim-codes: deps layout
 	  --output doc/trim_codes.md $(CODE_CORNERS) && cat doc/trim_codes.md
 
 # Each crossing gets its own run folder, so that its table.md judges that crossing alone. signoff sim
-# exits 1 on a missed row, which still goes into the table, and 2 when it cannot run at all.
+# exits 1 on a missed row, which still goes into the table, and 2 when it cannot run at all. The quadrature front
+# end's benches run at the same crossings from their own configuration into doc/quadrature_crossings.md.
+QUADRATURE_DEV_CONFIG := dev/quadrature_crossings.toml
+.PHONY: quadrature-crossings
 crossings: sequencer deps layout
+crossings: RUN_CONFIG := $(DEV_CONFIG)
+crossings: RUN_BENCHES := $(CROSSING_BENCHES)
+crossings: RUN_FOLDER := $(CROSSING_RUNS)
+crossings: RUN_TABLE := doc/crossings.md
+crossings: RUN_NOTES := --core "extracted (build/layout/core.spice), with the other blocks as schematics" \
+  --command 'make crossings CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)"'
+quadrature-crossings: deps
+quadrature-crossings: RUN_CONFIG := $(QUADRATURE_DEV_CONFIG)
+quadrature-crossings: RUN_BENCHES := $(QUADRATURE_BENCHES)
+quadrature-crossings: RUN_FOLDER := build/quadrature_crossings
+quadrature-crossings: RUN_TABLE := doc/quadrature_crossings.md
+quadrature-crossings: RUN_NOTES := --command 'make quadrature-crossings CROSSINGS="$(CROSSINGS)"'
+crossings quadrature-crossings:
 	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
 	missed=0; \
 	for corner in $(CROSSINGS); do \
 	  echo "== crossing $$corner"; \
-	  signoff sim $(DEV_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	    --out $(CROSSING_RUNS)/$$corner; status=$$?; \
+	  signoff sim $(RUN_CONFIG) $(RUN_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out $(RUN_FOLDER)/$$corner; status=$$?; \
 	  [ $$status -le 1 ] || exit $$status; \
 	  [ $$status -eq 0 ] || missed=1; \
 	done; \
-	$(PYTHON) scripts/crossings_table.py --config $(DEV_CONFIG) --runs $(CROSSING_RUNS) \
-	  --benches "$(CROSSING_BENCHES)" --commit "$$commit" --output doc/crossings.md \
-	  --core "extracted (build/layout/core.spice), with the other blocks as schematics" \
-	  --command 'make crossings CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)"' \
-	  $(CROSSINGS) || exit 1; \
-	cat doc/crossings.md; \
+	$(PYTHON) scripts/crossings_table.py --config $(RUN_CONFIG) --runs $(RUN_FOLDER) \
+	  --benches "$(RUN_BENCHES)" --commit "$$commit" --output $(RUN_TABLE) $(RUN_NOTES) $(CROSSINGS) || exit 1; \
+	cat $(RUN_TABLE); \
 	exit $$missed
 
 selftest: sequencer deps layout

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError, mixer, oscillator, waveform  # noqa: E402
+from measure import MeasurementError, match, mixer, oscillator, waveform  # noqa: E402
 
 TARGET_HZ = 433.92e6
 ENABLE_S = 10e-9
@@ -266,6 +266,17 @@ def gain_record(vdd, name="gain"):
             "lo_peak": oscillator.smallest_peak(data["time"], data["lo"], start, stop),
             "early_hz": oscillator.frequency(data["time"], data["lo"], start, start + 1e-6),
             "late_hz": oscillator.frequency(data["time"], data["lo"], stop - 1e-6, stop)}
+
+
+def s11_db(body):
+    """Input reflection at 433.92 MHz into 50 ohm of a fixture whose antenna source is at 0 V."""
+    if "vrf rf_src 0 0" not in body:
+        raise SimulationError("the fixture has no idle antenna source to drive")
+    body = body.replace("vrf rf_src 0 0", "vrf rf_src 0 dc 0 ac 1")
+    table = run_deck("s11", body, ["op", "ac lin 101 383.92e6 483.92e6", "let iport = -i(vrf)",
+                                   "wrdata s11.txt v(rf_in) iport"], "s11.txt")
+    data = waveform.read_complex_table(table)
+    return match.reflection_db(data["frequency"], match.impedance(data["v(rf_in)"], data["iport"]), TARGET_HZ)
 
 
 def fail(error):

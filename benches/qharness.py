@@ -19,13 +19,14 @@ FORCE_S = (0.1e-6, 0.5e-6)
 FORCE_RAMP_S = 20e-9
 
 
-def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=1, force_hz=None):
+def fixture(vdd, code, rf_hz=None, rf_volts=2e-3, imbalance=1, force_hz=None, edge=True):
     """The quadrature front end in its bench: 50 ohm source, four IF loads, bench current, trim pins and enable
-    edge, with the held imbalance across the I tank of the given sign. force_hz drives both tanks in the
-    wrong relation at that frequency until the bias has settled."""
+    edge (or enable held high), with the held imbalance across the I tank of the given sign. force_hz drives
+    both tanks in the wrong relation at that frequency until the bias has settled."""
     lines = [f'.include "{ROOT}/design/{name}.spice"' for name in ("qcell", "qfrontend")]
     lines += ["", "* SUPPLY AND BIAS", f"vdd vdd 0 {vdd}", "iref ibias 0 dc 10u", "",
-              "* ENABLE EDGE", f"ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 200e-12} {vdd})",
+              "* ENABLE EDGE",
+              f"ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 200e-12} {vdd})" if edge else f"ven en_src 0 {vdd}",
               "ren en_src en 1k", "", "* TRIM CODE"]
     for bit, level in enumerate(harness.code_pins(code)):
         lines += [f"vt{bit} t{bit}_src 0 {vdd if level else 0}", f"rt{bit} t{bit}_src t{bit} 10k"]
