@@ -233,9 +233,11 @@ check: sequencer tables deps layout
 
 # DATASHEET
 # From the last sign-off run in build/signoff (make check) and the model's files there. The layout picture is
-# the committed one from make layout, so a datasheet needs no Magic or KLayout.
+# the committed one from make layout, so a datasheet needs no Magic or KLayout. The quadrature front end's two
+# plots come from its own sign-off run.
 datasheet: deps
 	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/quadrature_plots.py
 
 clean:
 	rm -rf build

@@ -126,8 +126,8 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make typ` | the layout and its extraction, then every bench at tt_1v80_27 at once (one run a core) and the start-up bench at ss_1v62_85, printing each figure |
-| `make check` | the layout, then `signoff run signoff/downmix.toml` whole beside the unit tests and `signoff run signoff/core.toml`, then the pending list |
+| `make typ` | the layout and its extraction, then every bench at tt_1v80_27 at once (one run a core) and the start-up bench at ss_1v62_85, then the quadrature front end's benches at tt_1v80_27, printing each figure |
+| `make check` | the layout, then `signoff run signoff/downmix.toml` and `signoff run signoff/quadrature.toml` whole beside the unit tests and `signoff run signoff/core.toml`, then the pending list |
 
 Other targets: `make tables` (gm/ID sweeps of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at the corners into
 build/tables/), `make sizes` (device sizes from the budgets), `make layout` (the drawn core into
@@ -135,13 +135,17 @@ build/layout/core.gds, its extraction build/layout/core.spice and doc/plots/core
 `make corners CORNER=ss_1v62_m40`, `make selftest`, `make model CORNER=...` (the model's figures at one corner,
 with its own transistor gain run), `make seqbench`, `make sequencer-flow` (the sequencer through the stock
 OpenROAD flow on sky130hd), `make datasheet` (doc/datasheet.md from the last `make check`), `make model-check`,
-`make crossings`, `make matching`, `make trim-codes` and `make noise-check`. The last four run
+`make crossings`, `make matching`, `make trim-codes` and `make noise-check`. The last five run
 outside CI: `make crossings` runs the gain, lo, s11, trim, idd, latch and det benches at the three crossings of
 dev/dev.toml and writes doc/crossings.md, `make matching` runs ten mismatch samples of the gain bench at
 tt_1v80_27 and ff_1v62_85 on the extracted core and writes doc/matching_tt_1v80_27.md and
 doc/matching_ff_1v62_85.md, and `make trim-codes` runs the lo_code bench at every trim code at ss_1v62_85 and
 ff_1v62_85 and writes doc/trim_codes.md, and `make noise-check` runs the whole front end at tt with seeded
-noise sources and writes doc/noise_check.md.
+noise sources and writes doc/noise_check.md. For the quadrature front end, `make quadrature CORNER=...` runs its
+benches at one corner, and outside CI `make quadrature-matching` runs 20 mismatch samples of its gain bench at
+tt_1v80_27 into doc/quadrature_matching.md and `make quadrature-crossings` runs its benches at the three
+crossings into doc/quadrature_crossings.md. `make datasheet` also redraws the quadrature front end's two plots
+from its last sign-off run.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys and OpenROAD with the stock
 OpenROAD-flow-scripts under FLOW_HOME (for the sequencer's flow), KLayout and its Python module (found through
@@ -163,6 +167,6 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | measure/ | the measurement code that the benches use, with tests in tests/ |
 | layout/ | the drawing script of the core, its extraction and its picture |
 | scripts/ | gm/ID tables, their lookup, the sizing script, the crossings and matching tables and the plots |
-| dev/ | the configuration for runs outside CI: the crossings, the detector trip on the whole front end, the gain split, the model check and the noise check |
-| signoff/ | the locked rows, the configuration and the pending list |
+| dev/ | the configurations for runs outside CI: the crossings of both front ends, the detector trip on the whole front end, the gain split, the model check and the noise check |
+| signoff/ | the locked rows, the configurations (the single-phase front end, its drawn core and the quadrature front end) and the pending list |
 | doc/ | architecture notes, the design review and the failure notes |
