@@ -8,8 +8,9 @@ LO_LETS = ["loi = v(xfe.tank_ip) - v(xfe.tank_in)", "loq = v(xfe.tank_qp) - v(xf
 IF_SAVES = ["v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)"]
 IF_LETS = ["ifi = v(if_ip) - v(if_in)", "ifq = v(if_qp) - v(if_qn)"]
 
-# Whole IF periods from 1.3 us: one for an IF down to 0.83 MHz. The LO has settled by then at every corner.
-RECORD_S = (1.3e-6, 2.5e-6)
+# Two whole IF periods from 1.4 us, with room for an IF down to 0.95 MHz, as in the single-phase gain bench. Over
+# one period from 1.3 to 2.5 us the IF's settling DC moved the phase error at ss_1v62_85 by 0.46 degrees.
+RECORD_S = (1.4e-6, 3.5e-6)
 
 # A start forced into the wrong mode: both tanks driven with Q leading I until the bias has settled, strongly
 # enough to hold the LO near its full swing in that mode. The drive runs at the LO's own frequency at that code,

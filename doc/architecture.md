@@ -423,7 +423,7 @@ alone; the Q tank starts from the coupling.
 
 | bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
-| qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank and its start-up, trim error, supply current | trim search on the I tank with the single-phase search's runs, then one 2.5 us record from the enable edge with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record, over whole IF periods from 1.3 us | 70 to 90 s |
+| qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank and its start-up, trim error, supply current | trim search on the I tank with the single-phase search's runs, then one 3.5 us record from the enable edge with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record, over whole IF periods from 1.4 us | 70 to 90 s |
 | qstart | Q's LO lag after a start from the reversed imbalance, and after a start forced into the wrong mode; the time that the forced start takes to turn | at mid-scale: 1.2 us with the imbalance reversed, then 2.5 us with both tanks driven with Q leading by 200 uA bench currents until 0.5 us, at the LO frequency that the first run measured | about 60 s |
 | qlatch | the I cell's DC loop gain, hysteresis, ct | three DC sweeps, as the single-phase latch bench | about 10 s |
 | qs11 | S11 | .op and .ac | about 2 s |
