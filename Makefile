@@ -89,19 +89,22 @@ corners: sequencer deps layout
 quadrature: deps
 	signoff sim $(QUADRATURE_CONFIG) $(QUADRATURE_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS)
 
-# Twenty fixed-seed mismatch samples of the quadrature gain bench at tt, each at its own trimmed code, outside
-# CI, tabulated in doc/quadrature_matching.md.
+# Twenty fixed-seed mismatch samples of the quadrature gain bench at tt and at ss_1v62_85, where the phase error
+# spreads most, each at its own trimmed code, outside CI, tabulated in doc/quadrature_matching_CORNER.md.
 QUADRATURE_SAMPLES ?= 20
+QUADRATURE_MATCHING_CORNERS ?= tt_1v80_27 ss_1v62_85
 quadrature-matching: deps
 	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
-	signoff sim $(QUADRATURE_CONFIG) qgain --corner tt_1v80_27 --samples $(QUADRATURE_SAMPLES) -j $(JOBS) \
-	  --out build/quadrature_matching; \
-	[ $$? -le 1 ] || exit 1; \
-	$(PYTHON) scripts/matching_table.py --runs build/quadrature_matching/spec/qgain --corner tt_1v80_27 \
-	  --figures "gain_i_db gain_q_db phase_error_deg imbalance_db image_rejection_db q_lag_deg lo_i_mv lo_q_mv code" \
-	  --netlist "quadrature cells as schematics with wire estimates" \
-	  --command "make quadrature-matching QUADRATURE_SAMPLES=$(QUADRATURE_SAMPLES)" --commit "$$commit" \
-	  --output doc/quadrature_matching.md && cat doc/quadrature_matching.md
+	for corner in $(QUADRATURE_MATCHING_CORNERS); do \
+	  signoff sim $(QUADRATURE_CONFIG) qgain --corner $$corner --samples $(QUADRATURE_SAMPLES) -j $(JOBS) \
+	    --out build/quadrature_matching/$$corner; \
+	  [ $$? -le 1 ] || exit 1; \
+	  $(PYTHON) scripts/matching_table.py --runs build/quadrature_matching/$$corner/spec/qgain --corner $$corner \
+	    --figures "gain_i_db gain_q_db phase_error_deg imbalance_db image_rejection_db q_lag_deg lo_i_mv lo_q_mv code" \
+	    --netlist "quadrature cells as schematics with wire estimates" \
+	    --command "make quadrature-matching QUADRATURE_SAMPLES=$(QUADRATURE_SAMPLES)" --commit "$$commit" \
+	    --output doc/quadrature_matching_$$corner.md && cat doc/quadrature_matching_$$corner.md || exit 1; \
+	done
 
 # MATCHING OUTSIDE CI
 # Ten fixed-seed mismatch samples of the gain bench on the extracted core at tt and at the LO's worst corner,

@@ -17,9 +17,11 @@ xm4 tank_n g4 sb vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.25 nf=6 ad=6.09 as=8.1
 * C_c 0.1 pF
 xcc3 g3 x_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcc4 g4 x_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* R_b 2.4 kohm; at 3.4 kohm a forced wrong start at ss_1v62_m40 took 0.8 us to turn
-xrg3 g3 ct_n vss sky130_fd_pr__res_high_po_0p69 l=3.9
-xrg4 g4 ct_p vss sky130_fd_pr__res_high_po_0p69 l=3.9
+* R_b 2.4 kohm. At 3.4 kohm a forced wrong start at ss_1v62_m40 took 0.8 us to turn. Its mismatch moves the
+* lead, so it is 2.85 um wide: at 0.69 um ten mismatch samples at ss_1v62_85 read up to 2.75 degrees of
+* phase error, and the same samples read up to 2.40 degrees here.
+xrg3 g3 ct_n vss sky130_fd_pr__res_high_po_2p85 l=19.4
+xrg4 g4 ct_p vss sky130_fd_pr__res_high_po_2p85 l=19.4
 
 * SOURCE TIE
 * C_diff 15 pF as two anti-parallel halves, as in the single-phase cell
