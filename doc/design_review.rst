@@ -445,9 +445,9 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
      - The budget is set from the image rejection (2 degrees and 0.3 dB give 32.1 dB). With coupling pairs of
        42 to 52 um at L 0.25 um the two-cell model gave 1.2 to 1.6 degrees and 0.1 dB for 0.1%. The coils draw
        no mismatch in simulation, which the plan states.
-     - Row image_rejection at every corner; `make quadrature-matching` on commit b04716e (20 fixed-seed
-       samples at tt, doc/quadrature_matching.md): phase error -1.58 to 1.76 degrees (sigma 0.97), imbalance
-       -0.09 to 0.09 dB, image rejection 36.2 dB at least. Coil mismatch is not covered.
+     - Row image_rejection at every corner; `make quadrature-matching` on commit 90d6682 (20 fixed-seed
+       samples a corner): at tt phase error -1.25 to 1.58 degrees (sigma 0.86), imbalance -0.06 to 0.08 dB,
+       image rejection 37.1 dB at least (doc/quadrature_matching_tt_1v80_27.md). Coil mismatch is not covered.
    * - Q5
      - The plan's CPU figures did not add up: 150 CPU-minutes less the 136.4 of the last CI run leaves 13.6,
        and a forced start needs about 3 us.
@@ -467,3 +467,13 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
        at ff_1v98_m40, where mid-scale runs 9% away, so the forced row passed without testing anything.
      - The drive runs at the LO frequency that the reversed start measured at the same code.
      - Row forced_start_held on qstart at every corner.
+   * - Q8
+     - Found on the mismatch runs: at ss_1v62_85 the phase error spreads most, and 20 samples on commit e3bc1f5
+       read -3.54 to 3.52 degrees and an image rejection down to 30.15 dB. The nominal margin there is under
+       three mismatch sigmas.
+     - The gain bench reads two IF periods from 1.4 us, past the IF's settling DC, and R_b is 2.85 um wide
+       (failure note "Quadrature phase error under mismatch at ss_1v62_85"). No mismatch row in CI: 20 samples
+       cost about 27 CPU-minutes, over what the 170 CPU-minute budget leaves.
+     - `make quadrature-matching` on commit 90d6682 at ss_1v62_85: phase error -2.40 to 2.52 degrees (sigma
+       1.22), imbalance -0.27 to 0.04 dB, image rejection 33.1 dB at least, every sample within the rows
+       (doc/quadrature_matching_ss_1v62_85.md). Outside CI only.

@@ -143,9 +143,9 @@ doc/matching_ff_1v62_85.md, and `make trim-codes` runs the lo_code bench at ever
 ff_1v62_85 and writes doc/trim_codes.md, and `make noise-check` runs the whole front end at tt with seeded
 noise sources and writes doc/noise_check.md. For the quadrature front end, `make quadrature CORNER=...` runs its
 benches at one corner, and outside CI `make quadrature-matching` runs 20 mismatch samples of its gain bench at
-tt_1v80_27 into doc/quadrature_matching.md and `make quadrature-crossings` runs its benches at the three
-crossings into doc/quadrature_crossings.md. `make datasheet` also redraws the quadrature front end's two plots
-from its last sign-off run.
+tt_1v80_27 and ss_1v62_85 into doc/quadrature_matching_CORNER.md and `make quadrature-crossings` runs its
+benches at the three crossings into doc/quadrature_crossings.md. `make datasheet` also redraws the quadrature
+front end's two plots from its last sign-off run.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys and OpenROAD with the stock
 OpenROAD-flow-scripts under FLOW_HOME (for the sequencer's flow), KLayout and its Python module (found through

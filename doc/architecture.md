@@ -341,7 +341,9 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 - The coupling pair is 42 um at L 0.25 um. Its gates are AC-coupled: M3's gate takes the other tank through C_c
   (0.1 pF MIM) and is held at ct_n of its own cell through R_b (2.4 kohm of res_high_po), M4's through ct_p. At DC
   and at the IF it is then part of the cell's own cross-coupled pair, and the other cell's IF reaches its gates
-  only through C_c, about 1.6 Mohm at 1 MHz against R_b.
+  only through C_c, about 1.6 Mohm at 1 MHz against R_b. R_b is 2.85 um wide, because its mismatch moves the
+  lead and with it the phase between the cells (failure note "Quadrature phase error under mismatch at
+  ss_1v62_85").
 - The loads are eight 333 ohm units (R_A 2.67 kohm, 0.56 V at 0.21 mA) and R_s fifteen (1.875 R_A), with C_diff
   15 pF and C_byp 12.4 pF. The larger drop than the single-phase cell's 0.42 V is for the gain at ff_1v62_85.
 - The tank coil is two 30 nH halves (60 nH differential, R_p 1.64 kohm), against 40 nH in the single-phase
@@ -433,8 +435,12 @@ alone; the Q tank starts from the coupling.
   Q leading before its release; the smallest LO peak of each tank at least 250 mV and 250 mV reached within
   2 us; trim within 1%; S11 at most -8 dB; supply current at most 1.2 mA at tt; the pair's DC loop gain at most
   0.95 without hysteresis.
-- Twenty fixed-seed mismatch samples of qgain at tt, each at its own trimmed code, run outside CI
-  (`make quadrature-matching`, about 27 CPU-minutes) and are recorded in doc/quadrature_matching.md.
+- Twenty fixed-seed mismatch samples of qgain at tt and at ss_1v62_85, where the phase error spreads most, each
+  at its own trimmed code, run outside CI (`make quadrature-matching`, about 27 CPU-minutes a corner) and are
+  recorded in doc/quadrature_matching_tt_1v80_27.md and doc/quadrature_matching_ss_1v62_85.md. A mismatch row in
+  CI would not fit the CPU budget beside the single-phase sign-off.
+- `make quadrature-crossings` runs the four benches at the three crossings of the single-phase plan, outside CI,
+  into doc/quadrature_crossings.md.
 - The planted fault drives the I cell's coupling pair from the Q tank inverted, as the Q cell's is. The cells
   then lock in antiphase, and the direction row on qstart catches it (180 degrees at tt).
 - CPU: CI may take 170 CPU-minutes, and the single-phase sign-off with the unit tests took 136.4. The quadrature
