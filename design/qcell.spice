@@ -8,9 +8,9 @@ xm2 tank_n tank_p sb vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.5 nf=20 ad=24.65 
 
 * COUPLING PAIR
 * Its gates take the other cell's tank through C_c and sit at this cell's centre taps through R_b, so at DC and
-* at the IF it is part of the cell's own cross-coupled pair. At the LO the gate sees about half of the other
-* tank, some 35 degrees ahead of it, and that lead selects the mode with Q lagging I. L 0.25 um gives the gm
-* with a fifth of the gate capacitance of L 0.5 um, so C_c stays small and the lead loads the other tank little.
+* at the IF it is part of the cell's own cross-coupled pair. At the LO the gate sees 0.43 of the other tank,
+* 35 degrees ahead of it at tt, and that lead selects the mode with Q lagging I. L 0.25 um gives the gm
+* with a fifth of the gate capacitance of L 0.5 um, so C_c stays small and loads the other tank little.
 * At L 0.5 um, or with C_c 0.15 pF and R_b 4 kohm, a start forced into the wrong mode stayed there.
 xm3 tank_p g3 sa vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.25 nf=6 ad=6.09 as=8.12 pd=43.7 ps=58.3
 xm4 tank_n g4 sb vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.25 nf=6 ad=6.09 as=8.12 pd=43.7 ps=58.3

@@ -419,7 +419,7 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
      - The C_c, R_b phase lead favours the mode below the tanks' resonance, with Q leading I in the plan's
        wiring, not the mode above it. Every start in the two-cell model at all five corners ended with Q leading
        by 90 degrees, 2.4% below resonance.
-     - The wiring is swapped (Q into I in phase, I into Q inverted), so the mode that the lead favours has Q
+     - The wiring is swapped (Q into I in phase, I into Q inverted), so the mode that the phase lead favours has Q
        lagging I, and the plan no longer counts on the coils' loss for the direction.
      - Rows quadrature_direction on qgain and quadrature_direction_reversed on qstart; the fault
        coupling_inverted_in_both_cells.
@@ -427,7 +427,7 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
      - Both modes are stable with the coupling pair at L 0.5 um: a start forced into either mode stayed there at
        ss_1v62_85 and tt, with C_c 0.15 or 0.3 pF and R_b 2 or 4 kohm. Only R_b 1 kohm and C_c 0.3 pF turned a
        forced start, at 259 mV of LO.
-     - The coupling pair at L 0.25 um (42 um), C_c 0.1 pF, R_b 2.4 kohm. The lead costs the other tank about
+     - The coupling pair at L 0.25 um (42 um), C_c 0.1 pF, R_b 2.4 kohm. The phase lead costs the other tank about
        omega C_c for each unit of the coupling's in-phase part g_c, and the shorter devices give g_c with a fifth
        of the gate capacitance (failure note "Quadrature LO held in the wrong mode"). On the whole front end a
        forced start turns 0.38 to 0.93 us after its release at the five corners.

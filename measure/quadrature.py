@@ -42,7 +42,8 @@ def image_rejection_db(ratio, phase_error_deg):
 
 def balance(time, if_i, if_q, frequency, start, stop, q_lead_deg=90.0):
     """Amplitudes, Q's lead, phase error and imbalance of the two IF paths at frequency, and the image
-    rejection that they allow. q_lead_deg is the lead of Q in exact quadrature (-90 for a tone below the LO)."""
+    rejection that they allow. q_lead_deg is the phase by which Q leads in exact quadrature (-90 for a tone
+    below the LO)."""
     wanted = number(q_lead_deg, "wanted lead")
     if abs(abs(wanted) - 90) > 1e-9:
         raise MeasurementError(f"the wanted lead must be +90 or -90 degrees, not {wanted}")

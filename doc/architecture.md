@@ -357,8 +357,9 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 - The I cell's coupling pair is driven by the Q tank in phase (M3_I's gate from tank_n_Q) and the Q cell's by
   the I tank inverted (M3_Q's gate from tank_p_I). Two modes then satisfy the coupled tanks, one with Q lagging I
   by 90 degrees and one with Q leading, on either side of the tanks' resonance.
-- The C_c, R_b high-pass gives the coupling a phase lead. Its in-phase part feeds the mode with Q lagging and
-  loads the other, so Q lags I. The series-R coils favour the other mode, which lies higher in frequency, and the
+- The C_c, R_b high-pass gives the coupling a phase lead. At tt the gate sees 0.43 of the other tank, 35 degrees
+  ahead of it (qstart's reversed run at tt with the coupling gates saved, on commit 6a92700). The lead's in-phase
+  part feeds the mode with Q lagging and loads the other, so Q lags I. The series-R coils favour the other mode, which lies higher in frequency, and the
   lead must outweigh them.
 - The network loads the driving tank by about omega C_c for each unit of the coupling's in-phase part g_c, so the
   lead pays only while g_c / (omega C_c) is large. The coupling pair at L 0.25 um gives its gm with a fifth of the

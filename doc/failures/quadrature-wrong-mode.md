@@ -10,10 +10,10 @@ there at ss_1v62_85 and at tt.
 
 The C_c, R_b high-pass gives the coupling current a phase lead. Its in-phase part feeds one mode and loads the
 other, and in the plan's wiring it fed the mode with Q leading. The plan had the sign the other way round. The
-series-R coils favour the mode higher in frequency, but more weakly than the lead does.
+series-R coils favour the mode higher in frequency, but more weakly than the phase lead does.
 
-Both modes stayed stable because the lead was weak where it was cheap. The network loads the driving tank by
-about omega C_c for each unit of the coupling's in-phase part g_c, so the lead pays only while g_c / (omega C_c)
+Both modes stayed stable because the phase lead was weak where it was cheap. The network loads the driving tank by
+about omega C_c for each unit of the coupling's in-phase part g_c, so the phase lead pays only while g_c / (omega C_c)
 is large. At L 0.5 um the coupling gate's own 0.19 pF left the gate 0.43 of the other tank with a 15 degree lead,
 and a larger C_c or a smaller R_b cost LO amplitude. R_b 1 kohm with C_c 0.3 pF turned a forced start at
 ss_1v62_85, with 259 mV of LO.
