@@ -89,38 +89,42 @@ corners: sequencer deps layout
 quadrature: deps
 	signoff sim $(QUADRATURE_CONFIG) $(QUADRATURE_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS)
 
-# Twenty fixed-seed mismatch samples of the quadrature gain bench at tt and at ss_1v62_85, where the phase error
-# spreads most, each at its own trimmed code, outside CI, tabulated in doc/quadrature_matching_CORNER.md.
-QUADRATURE_SAMPLES ?= 20
-QUADRATURE_MATCHING_CORNERS ?= tt_1v80_27 ss_1v62_85
-quadrature-matching: deps
-	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
-	for corner in $(QUADRATURE_MATCHING_CORNERS); do \
-	  signoff sim $(QUADRATURE_CONFIG) qgain --corner $$corner --samples $(QUADRATURE_SAMPLES) -j $(JOBS) \
-	    --out build/quadrature_matching/$$corner; \
-	  [ $$? -le 1 ] || exit 1; \
-	  $(PYTHON) scripts/matching_table.py --runs build/quadrature_matching/$$corner/spec/qgain --corner $$corner \
-	    --figures "gain_i_db gain_q_db phase_error_deg imbalance_db image_rejection_db q_lag_deg lo_i_mv lo_q_mv code" \
-	    --netlist "quadrature cells as schematics with wire estimates" \
-	    --command "make quadrature-matching QUADRATURE_SAMPLES=$(QUADRATURE_SAMPLES)" --commit "$$commit" \
-	    --output doc/quadrature_matching_$$corner.md && cat doc/quadrature_matching_$$corner.md || exit 1; \
-	done
-
 # MATCHING OUTSIDE CI
-# Ten fixed-seed mismatch samples of the gain bench on the extracted core at tt and at the LO's worst corner,
-# tabulated in doc/matching_CORNER.md.
+# Fixed-seed mismatch samples of a gain bench, each at its own trimmed code, tabulated in doc/NAME_CORNER.md: ten of
+# the single-phase gain bench on the extracted core at tt and at the LO's worst corner, and twenty of the
+# quadrature gain bench at tt and at ss_1v62_85, where its phase error spreads most.
 MATCHING_SAMPLES ?= 10
 MATCHING_CORNERS ?= tt_1v80_27 ff_1v62_85
+QUADRATURE_SAMPLES ?= 20
+QUADRATURE_MATCHING_CORNERS ?= tt_1v80_27 ss_1v62_85
 matching: deps layout
+matching: RUN_CONFIG := $(CONFIG)
+matching: RUN_BENCH := gain
+matching: RUN_SAMPLES := $(MATCHING_SAMPLES)
+matching: RUN_CORNERS := $(MATCHING_CORNERS)
+matching: RUN_NAME := matching
+matching: RUN_FIGURES := cg_db lo_mv if_offset_mv code
+matching: RUN_NETLIST := extracted core (build/layout/core.spice)
+matching: RUN_COMMAND := make matching MATCHING_SAMPLES=$(MATCHING_SAMPLES)
+quadrature-matching: deps
+quadrature-matching: RUN_CONFIG := $(QUADRATURE_CONFIG)
+quadrature-matching: RUN_BENCH := qgain
+quadrature-matching: RUN_SAMPLES := $(QUADRATURE_SAMPLES)
+quadrature-matching: RUN_CORNERS := $(QUADRATURE_MATCHING_CORNERS)
+quadrature-matching: RUN_NAME := quadrature_matching
+quadrature-matching: RUN_FIGURES := gain_i_db gain_q_db phase_error_deg imbalance_db image_rejection_db q_lag_deg lo_i_mv \
+  lo_q_mv code
+quadrature-matching: RUN_NETLIST := quadrature cells as schematics with wire estimates
+quadrature-matching: RUN_COMMAND := make quadrature-matching QUADRATURE_SAMPLES=$(QUADRATURE_SAMPLES)
+matching quadrature-matching:
 	@commit=$$(git describe --always --dirty --abbrev=12) || exit 1; \
-	for corner in $(MATCHING_CORNERS); do \
-	  signoff sim $(CONFIG) gain --corner $$corner --samples $(MATCHING_SAMPLES) -j $(JOBS) \
-	    --out build/matching/$$corner; \
+	for corner in $(RUN_CORNERS); do \
+	  signoff sim $(RUN_CONFIG) $(RUN_BENCH) --corner $$corner --samples $(RUN_SAMPLES) -j $(JOBS) \
+	    --out build/$(RUN_NAME)/$$corner; \
 	  [ $$? -le 1 ] || exit 1; \
-	  $(PYTHON) scripts/matching_table.py --runs build/matching/$$corner/spec/gain --corner $$corner \
-	    --figures "cg_db lo_mv if_offset_mv code" --netlist "extracted core (build/layout/core.spice)" \
-	    --command "make matching MATCHING_SAMPLES=$(MATCHING_SAMPLES)" --commit "$$commit" \
-	    --output doc/matching_$$corner.md && cat doc/matching_$$corner.md || exit 1; \
+	  $(PYTHON) scripts/matching_table.py --runs build/$(RUN_NAME)/$$corner/spec/$(RUN_BENCH) --corner $$corner \
+	    --figures "$(RUN_FIGURES)" --netlist "$(RUN_NETLIST)" --command "$(RUN_COMMAND)" --commit "$$commit" \
+	    --output doc/$(RUN_NAME)_$$corner.md && cat doc/$(RUN_NAME)_$$corner.md || exit 1; \
 	done
 
 # TRIM CODES OUTSIDE CI
