@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/downmix.toml
 CORE_CONFIG := signoff/core.toml
 QUADRATURE_CONFIG := signoff/quadrature.toml
-QUADRATURE_BENCHES := qgain qstart qlatch qs11
+QUADRATURE_BENCHES := qgain qreverse qforce qlatch qs11
 CORNER ?= tt_1v80_27
 BENCHES := gain lo trim s11 idd latch det selftest
 JOBS ?= $(shell nproc)
@@ -222,19 +222,18 @@ sequencer-flow: deps
 test: sequencer tables deps layout
 	$(PYTHON) -m pytest -q tests
 
-# The front end's sign-off, the longest part, starts first, and the quadrature front end's beside it; both run
-# beside the unit tests and the drawn core's own configuration, and their logs follow. Every part runs whole
-# even when another fails.
+# The front end's sign-off, the longest part, starts first and runs beside the unit tests and the drawn core's
+# own configuration; its log follows theirs. The quadrature front end's sign-off comes last, on free cores: run
+# beside the others, it stretched the CPU time of every run, to 184.3 CPU-minutes for the whole CI run of
+# commit 6a92700. Every part runs whole even when another fails.
 check: sequencer tables deps layout
 	@start=$$(date +%s); status=0; mkdir -p build; \
 	signoff run $(CONFIG) >build/downmix.signoff.log 2>&1 & front=$$!; \
-	signoff run $(QUADRATURE_CONFIG) >build/quadrature.signoff.log 2>&1 & quadrature=$$!; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	signoff run $(CORE_CONFIG) || status=1; \
 	wait $$front || status=1; \
-	wait $$quadrature || status=1; \
 	cat build/downmix.signoff.log; \
-	cat build/quadrature.signoff.log; \
+	signoff run $(QUADRATURE_CONFIG) || status=1; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -421,7 +421,7 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
        by 90 degrees, 2.4% below resonance.
      - The wiring is swapped (Q into I in phase, I into Q inverted), so the mode that the phase lead favours has Q
        lagging I, and the plan no longer counts on the coils' loss for the direction.
-     - Rows quadrature_direction on qgain and quadrature_direction_reversed on qstart; the fault
+     - Rows quadrature_direction on qgain and quadrature_direction_reversed on qreverse; the fault
        coupling_inverted_in_both_cells.
    * - Q2
      - Both modes are stable with the coupling pair at L 0.5 um: a start forced into either mode stayed there at
@@ -431,7 +431,7 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
        omega C_c for each unit of the coupling's in-phase part g_c, and the shorter devices give g_c with a fifth
        of the gate capacitance (failure note "Quadrature LO held in the wrong mode"). On the whole front end a
        forced start turns 0.38 to 0.93 us after its release at the five corners.
-     - Rows quadrature_direction_forced and forced_start_held on qstart at every corner; qstart prints turn_us.
+     - Rows quadrature_direction_forced and forced_start_held on qforce at every corner; qforce prints turn_us.
    * - Q3
      - The plan's coupling strength and lead left out the coupling gate's own capacitance (0.19 pF for 85 um at
        L 0.5 um): the gate saw 0.43 of the other tank with a 15 degree lead, not 0.85 and 25 degrees.
@@ -451,9 +451,10 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
    * - Q5
      - The plan's CPU figures did not add up: 150 CPU-minutes less the 136.4 of the last CI run leaves 13.6,
        and a forced start needs about 3 us.
-     - The budget is 170 CPU-minutes. qgain's record stops at 2.5 us, qstart's runs are 1.2 and 2.5 us. On the
-       transistors a qgain run took 70 to 90 CPU-seconds a corner and qstart about a minute, so every bench
-       runs at all five corners.
+     - The budget is 170 CPU-minutes. On the transistors a qgain run took 70 to 90 CPU-seconds a corner and the
+       start benches about a minute together, so every bench runs at all five corners. The fault is aimed at
+       qreverse, the shortest, and the quadrature sign-off runs after the others, because beside them the CI run
+       of commit 6a92700 took 184.3 CPU-minutes.
      - .ci/run prints the wall and CPU time of the whole CI run.
    * - Q6
      - Found on the first runs, not by the reader: with both pairs at L 0.25 um and loads of eight units, the
@@ -466,7 +467,7 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
      - Found on the first runs: the forced start's drive at 433.92 MHz did not pull the LOs into the wrong mode
        at ff_1v98_m40, where mid-scale runs 9% away, so the forced row passed without testing anything.
      - The drive runs at the LO frequency that the reversed start measured at the same code.
-     - Row forced_start_held on qstart at every corner.
+     - Row forced_start_held on qforce at every corner.
    * - Q8
      - Found on the mismatch runs: at ss_1v62_85 the phase error spreads most, and 20 samples on commit e3bc1f5
        read -3.54 to 3.52 degrees and an image rejection down to 30.15 dB. The nominal margin there is under

@@ -109,7 +109,7 @@ def compression(path, power_in, power_out, p1db, corner):
 
 
 # QUADRATURE FRONT END
-def quadrature_if(path, time, if_i, if_q, corner, after_s=1.3e-6):
+def quadrature_if(path, time, if_i, if_q, corner, after_s=1.4e-6):
     figure, axis = _figure()
     keep = time >= after_s
     axis.plot(time[keep] * 1e6, if_i[keep] * 1e3, linewidth=0.6, label="I: if_ip - if_in")
@@ -127,5 +127,5 @@ def quadrature_forced(path, times, lags, release_s, corner):
         axis.axhline(level, color="grey", linestyle="--", linewidth=0.8)
     axis.axvline(release_s * 1e6, color="grey", linestyle=":", linewidth=0.8)
     axis.set(xlabel="time [us]", ylabel="Q's LO lag behind I [deg]", ylim=(-180, 180), yticks=range(-180, 181, 90),
-             title=f"Start forced into the wrong mode at {corner}, drive released at the dotted line (qstart)")
+             title=f"Start forced into the wrong mode at {corner}, drive released at the dotted line (qforce)")
     _save(figure, path)

@@ -40,7 +40,7 @@ def main(argv=None):
     import qharness
     try:
         record = waveform.read_table(args.runs / "qgain" / TYPICAL / "gain.txt", ["ifi", "ifq"])
-        forced = waveform.read_table(args.runs / "qstart" / FORCED_CORNER / "forced.txt", ["loi", "loq"])
+        forced = waveform.read_table(args.runs / "qforce" / FORCED_CORNER / "forced.txt", ["loi", "loq"])
         release = qharness.FORCE_S[1] + qharness.FORCE_RAMP_S
         times, lags = lag_series(forced["time"], forced["loi"], forced["loq"], 0.3e-6, forced["time"][-1])
     except MeasurementError as error:

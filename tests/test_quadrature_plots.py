@@ -29,7 +29,7 @@ def forced_start(times):
 def runs(tmp_path):
     times = np.arange(0, 2e-6, 1 / LO / 40)
     lo_i, lo_q = forced_start(times)
-    write_table(tmp_path / "spec/qstart/ss_1v62_m40/forced.txt", {"time": times, "loi": lo_i, "loq": lo_q})
+    write_table(tmp_path / "spec/qforce/ss_1v62_m40/forced.txt", {"time": times, "loi": lo_i, "loq": lo_q})
     record = np.arange(0, 2.5e-6, 1e-9)
     write_table(tmp_path / "spec/qgain/tt_1v80_27/gain.txt",
                 {"time": record, "ifi": np.cos(2 * np.pi * 1e6 * record), "ifq": np.sin(2 * np.pi * 1e6 * record)})
@@ -37,7 +37,7 @@ def runs(tmp_path):
 
 
 def test_lag_turns_at_the_release(runs):
-    table = quadrature_plots.waveform.read_table(runs / "spec/qstart/ss_1v62_m40/forced.txt")
+    table = quadrature_plots.waveform.read_table(runs / "spec/qforce/ss_1v62_m40/forced.txt")
     times, lags = quadrature_plots.lag_series(table["time"], table["loi"], table["loq"], 0.3e-6, table["time"][-1])
     assert np.allclose(lags[times < RELEASE - 50e-9], -90, atol=0.5)
     assert np.allclose(lags[times > RELEASE + 50e-9], 90, atol=0.5)

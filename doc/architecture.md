@@ -358,15 +358,15 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
   the I tank inverted (M3_Q's gate from tank_p_I). Two modes then satisfy the coupled tanks, one with Q lagging I
   by 90 degrees and one with Q leading, on either side of the tanks' resonance.
 - The C_c, R_b high-pass gives the coupling a phase lead. At tt the gate sees 0.43 of the other tank, 35 degrees
-  ahead of it (qstart's reversed run at tt with the coupling gates saved, on commit 6a92700). The lead's in-phase
+  ahead of it (the reversed-start run at tt with the coupling gates saved, on commit 6a92700). The lead's in-phase
   part feeds the mode with Q lagging and loads the other, so Q lags I. The series-R coils favour the other mode, which lies higher in frequency, and the
   lead must outweigh them.
 - The network loads the driving tank by about omega C_c for each unit of the coupling's in-phase part g_c, so the
   lead pays only while g_c / (omega C_c) is large. The coupling pair at L 0.25 um gives its gm with a fifth of the
   gate capacitance of L 0.5 um, so C_c can be 0.1 pF. With the coupling pair at L 0.5 um both modes were stable
   (failure note "Quadrature LO held in the wrong mode").
-- A start forced into the wrong mode turns to Q lagging 0.38 to 0.93 us after the drive is released, latest at
-  ss_1v62_m40 (qstart bench at the five corners, commit 1c72d84 with the drive at the LO's own frequency).
+- A start forced into the wrong mode turns to Q lagging 0.45 to 0.93 us after the drive is released, latest at
+  ss_1v62_m40 (turn_us of the forced-start bench at the five corners, clean-clone CI run of commit 6a92700).
 - For a tone above the LO, the Q path's IF leads the I path's by 90 degrees, and for the image it lags. The
   sensor node's low-IF receiver separates them after the front end.
 - The trim code is shared: the same four pins drive all four banks. A per-cell code could correct the phase error
@@ -427,7 +427,8 @@ alone; the Q tank starts from the coupling.
 | bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
 | qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank and its start-up, trim error, supply current | trim search on the I tank with the single-phase search's runs, then one 3.5 us record from the enable edge with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record, over whole IF periods from 1.4 us | 70 to 90 s |
-| qstart | Q's LO lag after a start from the reversed imbalance, and after a start forced into the wrong mode; the time that the forced start takes to turn | at mid-scale: 1.2 us with the imbalance reversed, then 2.5 us with both tanks driven with Q leading by 200 uA bench currents until 0.5 us, at the LO frequency that the first run measured | about 60 s |
+| qreverse | Q's LO lag after a start from the reversed imbalance | 1.2 us at mid-scale | about 20 s |
+| qforce | Q's LO lag before and after a start forced into the wrong mode, and the time that it takes to turn | at mid-scale: a 0.9 us probe of the LO's frequency, then 2.5 us with both tanks driven with Q leading by 200 uA bench currents at that frequency until 0.5 us | about 50 s |
 | qlatch | the I cell's DC loop gain, hysteresis, ct | three DC sweeps, as the single-phase latch bench | about 10 s |
 | qs11 | S11 | .op and .ac | about 2 s |
 
@@ -443,6 +444,6 @@ alone; the Q tank starts from the coupling.
 - `make quadrature-crossings` runs the four benches at the three crossings of the single-phase plan, outside CI,
   into doc/quadrature_crossings.md.
 - The planted fault drives the I cell's coupling pair from the Q tank inverted, as the Q cell's is. The cells
-  then lock in antiphase, and the direction row on qstart catches it (180 degrees at tt).
+  then lock in antiphase, and the direction row on qreverse catches it (180 degrees at tt).
 - CPU: CI may take 170 CPU-minutes, and the single-phase sign-off with the unit tests took 136.4. The quadrature
   configuration takes about 13 CPU-minutes at five corners, and its fault about 5 more.

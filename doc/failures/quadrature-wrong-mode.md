@@ -22,7 +22,8 @@ ss_1v62_85, with 259 mV of LO.
 
 The first three rows are runs of the two-cell model with the wiring swapped (Q into I in phase, I into Q
 inverted), both tanks driven in the wrong relation with 200 uA until 0.3 us. The last two are the whole front end
-on the qstart bench (`signoff sim signoff/quadrature.toml qstart --corner CORNER --samples 0`).
+on the start bench of that time, qstart (`signoff sim signoff/quadrature.toml qstart --corner CORNER --samples
+0`), since split into qreverse and qforce.
 
 | attempt | forced start | LO |
 |---|---|---|
@@ -41,8 +42,8 @@ weaker.
 The design keeps attempt 5: the switching pair at L 0.5 um for its body effect and DC loop gain, the coupling
 pair at L 0.25 um, C_c 0.1 pF and R_b 2.4 kohm.
 
-The forced start of the qstart bench first ran its drive at 433.92 MHz. At ff_1v98_m40 the LO at mid-scale runs
-9% away from that, and the drive did not pull the LOs into the wrong mode (Q lagged by 85 degrees at the drive's
-end), which the row forced_start_held caught. The drive now runs at the frequency that the bench's reversed
-start measured at the same code. With it, the forced start turned 0.38 to 0.93 us after release over the five
-corners, latest at ss_1v62_m40, so the bench reads the lag from 2.2 to 2.5 us.
+The forced start first ran its drive at 433.92 MHz. At ff_1v98_m40 the LO at mid-scale runs 9% away from that,
+and the drive did not pull the LOs into the wrong mode (Q lagged by 85 degrees at the drive's end), which the
+row forced_start_held caught. The drive now runs at the LO's own frequency at the same code, measured by a probe
+run. With it, the forced start turned 0.45 to 0.93 us after release over the five corners in the clean-clone CI
+run of commit 6a92700, latest at ss_1v62_m40, so the bench reads the lag from 2.2 to 2.5 us.
