@@ -165,13 +165,13 @@ def local_step(measured, code):
     return abs(measured[code] - measured[other]) / abs(code - other) / TARGET_HZ
 
 
-def nearest_code(measure, report=print, probe=None):
-    """The trim code whose LO lies nearest 433.92 MHz, from as few calls of measure(code) as the bank allows.
-    probe(code), where given, measures the first code more roughly; a probed code that ends nearest, or within
-    PROBE_TOLERANCE of the nearest, is measured again."""
+def nearest_code(measure, report=print, probe=None, start=MID_CODE):
+    """The trim code whose LO lies nearest 433.92 MHz, from as few calls of measure(code) as the bank allows,
+    starting at start. probe(code), where given, measures the first code more roughly; a probed code that ends
+    nearest, or within PROBE_TOLERANCE of the nearest, is measured again."""
     measured = {}
     probed = set()
-    code = MID_CODE
+    code = start
     for _ in range(MAX_SEARCH_RUNS):
         try:
             if probe and not measured:
