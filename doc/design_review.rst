@@ -451,11 +451,13 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
    * - Q5
      - The plan's CPU figures did not add up: 150 CPU-minutes less the 136.4 of the last CI run leaves 13.6,
        and a forced start needs about 3 us.
-     - The budget is 170 CPU-minutes. On the transistors a qgain run took 70 to 90 CPU-seconds a corner and the
-       start benches about a minute together, so every bench runs at all five corners. The fault is aimed at
-       qreverse, the shortest, and the quadrature sign-off runs after the others, because beside them the CI run
-       of commit 6a92700 took 184.3 CPU-minutes.
-     - .ci/run prints the wall and CPU time of the whole CI run.
+     - The budget is 170 CPU-minutes. A qgain run takes 70 to 90 CPU-seconds a corner on the transistors. The
+       first whole CI run with the quadrature sign-off took 184.3 CPU-minutes, so the quadrature sign-off now
+       runs after the others, its fault reruns only the 1.2 us reversed start, its gain rows run at four corners
+       and the forced start at three, and the LO mismatch row's search starts at its corner's code (failure note
+       "CI over its CPU budget with the quadrature sign-off").
+     - .ci/run prints the wall and CPU time of the whole CI run: 1290 s and 158.6 CPU-minutes for commit
+       4311bca.
    * - Q6
      - Found on the first runs, not by the reader: with both pairs at L 0.25 um and loads of eight units, the
        DC loop gain read 0.964 at ss_1v62_m40 with 479 mV of hysteresis, a second DC state. A larger R_s that

@@ -23,7 +23,8 @@ from measure import MeasurementError, match, waveform  # noqa: E402
 
 TYPICAL = "tt_1v80_27"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+# a corner, then a row's settings (NAME=VALUE) and its sample, where it has them
+WHERE = re.compile(r"^(\S+)((?: [A-Za-z_]\w*=\S+)*)(?: sample (\d+))?$")
 TRIM_POINT = re.compile(r"^\* code (\d+): (\S+) MHz( \(probe\))?$")
 TRIM_END = re.compile(r"^f_code(0|15)_mhz = (\S+)$")
 TRIP_ROW = "detector_trip_mismatch"
@@ -191,6 +192,7 @@ def read_values(path, corners):
         raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
     values = {}
     seen = set()
+    settings = {}
     for number, line in enumerate(lines[1:], 2):
         if len(line) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}:{number}: {len(line)} fields for {len(VALUES_HEADER)}")
@@ -201,10 +203,15 @@ def read_values(path, corners):
             value = math.nan
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: value {text!r} is not a number")
-        found = SAMPLE.match(where)
-        corner, sample = (found.group(1), int(found.group(2))) if found else (where, None)
-        if corner not in corners:
+        found = WHERE.match(where)
+        if not found or found.group(1) not in corners:
             raise DatasheetError(f"{path}:{number}: {where!r} is not a corner or a sample of one")
+        corner, sample = found.group(1), int(found.group(3)) if found.group(3) else None
+        # one setting a row, so that no summary mixes the figures of two
+        settings.setdefault(row, set()).add(found.group(2).strip())
+        if len(settings[row]) > 1:
+            raise DatasheetError(f"{path}:{number}: row {row} runs at more than one setting "
+                                 f"({', '.join(sorted(settings[row])) or 'none'})")
         if (row, where) in seen:
             raise DatasheetError(f"{path}:{number}: row {row} appears twice at {where}")
         seen.add((row, where))

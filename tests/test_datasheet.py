@@ -138,7 +138,23 @@ def test_wrong_sample_count_fails(runs):
         lines(runs)
 
 
+def test_sample_at_a_setting_is_read(runs):
+    edit_values(runs, lambda text: text.replace("detector_trip_mismatch,tt_1v80_27 sample",
+                                                "detector_trip_mismatch,tt_1v80_27 start_code=13 sample"))
+    trip = lines(runs)["detector_trip_mismatch"]
+    assert (trip.low, trip.typical, trip.high) == ("130.0", "", "170.0")
+
+
+def test_row_at_two_settings_fails(runs):
+    edit_values(runs, lambda text: text.replace("detector_trip_mismatch,tt_1v80_27 sample 4",
+                                                "detector_trip_mismatch,tt_1v80_27 start_code=13 sample 4"))
+    with pytest.raises(DatasheetError, match="more than one setting"):
+        lines(runs)
+
+
 @pytest.mark.parametrize("line, message", [
+    ("if_offset,tt_1v80_27 start_code sample 1,1.0,mV,schematic\n", "not a corner"),
+    ("if_offset,tt_1v80_27 sample one,1.0,mV,schematic\n", "not a corner"),
     ("if_offset,tt_1v80_27\n", "2 fields for 5"),
     ("if_offset,tt_1v80_27,abc,mV,schematic\n", "not a number"),
     ("if_offset,tt_1v80_27,nan,mV,schematic\n", "not a number"),

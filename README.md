@@ -17,12 +17,13 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 3a1c7fe (`make check`, which runs
-`signoff run signoff/core.toml` and `signoff run signoff/downmix.toml` whole), unless its row names another run.
-That run ended in SIGNOFF PASS for both configurations, with every row met at every corner, the four faults of the
-front end and the core's layout fault caught, 509 unit tests passed and signoff/pending empty. The CI runs of
-commits 5a2f66a and 1a1280e, the same circuit and model without the row at code 15 over mismatch, gave every
-other figure alike.
+Every figure below is from the clean-clone CI run of commit CIHASH (`make check`, which runs
+`signoff run signoff/core.toml`, `signoff run signoff/downmix.toml` and `signoff run signoff/quadrature.toml`
+whole), unless its row names another run. That run ended in SIGNOFF PASS for all three configurations, with
+every row met at every corner, the four faults of the front end, the core's layout fault and the quadrature
+front end's fault caught, CITESTS unit tests passed and signoff/pending empty. The single-phase figures equal
+those of the CI run of commit 3a1c7fe, the last before the quadrature front end, but for the model agreement at
+ss_1v62_m40 (0.5743 dB against 0.5746 dB).
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
 end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
 netlist "schematic", and signoff/core.toml labels its own row "layout". The worst column is the worst of the five
@@ -57,11 +58,12 @@ from it by `make datasheet`.
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
-The whole CI run took 1093 s on 8 cores and 136.4 CPU-minutes (user and system time of everything it ran,
-both printed by .ci/run), of which the front end's sign-off took 1053 s beside the unit tests and the core's.
-The run of 1a1280e, without the 20 runs at code 15, took 903 s and 112.9 CPU-minutes.
-Its runs share the cores eight at a time, and the CPU time of the same benches moved by up to 16% between two such
-runs (failure note "Front-end step limit"). The drawn core passes DRC in KLayout's deck and Magic's full rules
+The whole CI run took CIWALL s on 8 cores and CICPU CPU-minutes (user and system time of everything it ran,
+both printed by .ci/run). The single-phase sign-off runs beside the unit tests and the core's, and the
+quadrature front end's after them, because beside the others it stretched every run: the first CI run with it,
+of commit 6a92700, took 184.3 CPU-minutes (failure note "CI over its CPU budget with the quadrature sign-off").
+The runs share the cores eight at a time, and the CPU time of the same benches moved by up to 18% between two
+such runs. The drawn core passes DRC in KLayout's deck and Magic's full rules
 with no error and matches its schematic in LVS; it is 0.0991 mm2 (99072 um2).
 
 The noise figure is the model's estimate, because ngspice has no periodic noise analysis. Every noise current
@@ -110,6 +112,8 @@ which the model does not hold.
 
 Known gaps: the noise figure stretch row is printed unmet, the model leaves out the LO pulled by a strong tone and
 the gain's rise near -20 dBm, and the model check and `make matching` were not run again on the present circuit.
+The quadrature front end has no test mode and is not drawn, its phase error and image rejection run with
+mismatch outside CI only, and its coils draw no mismatch.
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 
@@ -119,6 +123,94 @@ the gain's rise near -20 dBm, and the model check and `make matching` were not r
 
 The first two plots were redrawn by `make datasheet` from the same CI run. The layout picture is drawn by
 layout/plot.py (`make layout`).
+
+## Quadrature front end
+
+The quadrature front end (design/qfrontend.spice) is a second top cell beside the single-phase one: the full
+LNA-mixer-VCO cell of *Single-Stage Low-Power Quadrature RF Receiver Front-End: The LMV Cell*. Two cells, I and Q,
+each stack a split common-gate LNA under a cross-coupled LC pair as above, and a second switching pair in each
+cell takes its gates from the other cell's tank, so that the two LOs lock 90 degrees apart. Both cells share the
+one 50 ohm input, its match and the bias block, and each drives its own pair of IF followers. The sensor node's
+low-IF receiver can then reject the image after the front end: for a tone above the LO the Q path's IF leads the
+I path's by 90 degrees, and for the image it lags.
+
+```
+           ┌─ M0a_I ─ sa_I ─┬─ M1_I (gate tank_n_I) ─┐  tank_p_I ─ L/2 ─ ct_p_I ─ R_A ─ vdd    ct_I ─ qifbuf ─ if_ip, if_in
+ rf_in ─C_S┤  M0b_I ─ sb_I ─┴─ M2_I, M3_I, M4_I ────┘  tank_n_I ─ L/2 ─ ct_n_I ─ R_B ─ vdd
+  rf_lna   ├─ M0a_Q ─ sa_Q ─┬─ M1_Q ... (as I)           tank_p_Q, tank_n_Q, ct_p_Q, ct_n_Q    ct_Q ─ qifbuf ─ if_qp, if_qn
+   L_P     └─ M0b_Q ─ sb_Q ─┴─ M2_Q, M3_Q, M4_Q
+   vss      vg (one bias block, one reference)         M3_I, M4_I gates ← C_c ← tank_n_Q, tank_p_Q   (Q into I in phase)
+                                                       M3_Q, M4_Q gates ← C_c ← tank_p_I, tank_n_I   (I into Q inverted)
+```
+
+Each cell runs at 0.42 mA. The coupling pair's gates sit on C_c (0.1 pF) from the other tank and R_b (2.4 kohm)
+to the cell's own centre taps, so at DC and at the IF it is part of the cell's own cross-coupled pair, and at the
+LO the high-pass gives the coupling a phase lead that makes the mode with Q lagging I the only stable one. A start
+forced into the other mode by bench currents turns back once they are released. The coupling pair is at L 0.25 um
+for that lead, and the switching pair stays at L 0.5 um, whose body effect keeps the pair out of latch at the cold
+corners. The plan, its review and the failure notes "Quadrature LO held in the wrong mode", "Quadrature gain at
+ff_1v62_85 under 6 dB" and "Quadrature phase error under mismatch at ss_1v62_85" give the reasons.
+
+| pin | dir | use |
+|---|---|---|
+| rf_in | in | antenna side, 50 ohm source |
+| if_ip, if_in | out | I path's differential IF |
+| if_qp, if_qn | out | Q path's differential IF |
+| en, t0..t3, ibias | in | bias enable, the trim code of both cells, 10 uA bench current |
+| vdd, vss | | 1.62 V to 1.98 V |
+
+It has no test mode (detector, comparator and sequencer) yet, and it is not drawn: its rows run on the
+schematic cells with wire estimates and junction areas, in signoff/quadrature.toml (kind models, the project's
+own rows).
+
+### Quadrature results
+
+Every figure below is from the same clean-clone CI run of commit CIHASH, in which `signoff run
+signoff/quadrature.toml` ended in SIGNOFF PASS: every row met at each of its corners and the planted fault (the
+I cell's coupling inputs swapped, so that both cells take the other tank inverted) caught. The run's own table is
+build/signoff/quadrature/spec/table.md. The gain bench's rows run at tt and at the single-phase front end's worst
+corners for gain and LO (ff_1v62_85), start-up (ss_1v62_85) and trim (ss_1v62_m40), the forced start at tt,
+ss_1v62_85 and ss_1v62_m40, and the other rows at all five corners. All figures are on the schematic cells with
+wire estimates and junction areas.
+
+| row | limit | tt_1v80_27 | worst of its corners | bench |
+|---|---|---|---|---|
+| gain, I path | >= 6 dB | 8.81 dB | 6.71 dB (ff_1v62_85) | qgain |
+| gain, Q path | >= 6 dB | 8.83 dB | 6.72 dB (ff_1v62_85) | qgain |
+| image rejection | >= 30 dB | 56.0 dB | 43.9 dB (ss_1v62_85) | qgain |
+| phase error | -3 to 3 deg | -0.14 deg | 0.41 deg (ss_1v62_85) | qgain |
+| amplitude imbalance | -0.5 to 0.5 dB | 0.018 dB | -0.092 dB (ss_1v62_85) | qgain |
+| Q's LO lag behind I, held imbalance | 45 to 135 deg | 90 deg | 90 deg at its four corners | qgain |
+| Q's LO lag, imbalance reversed | 45 to 135 deg | 90 deg | 90 deg at all five | qreverse |
+| Q's LO lag after a start forced into the wrong mode | 45 to 135 deg | 90 deg | 90 deg at its three corners, turned 0.50 to 0.85 us after release (latest at ss_1v62_m40) | qforce |
+| the forced drive holding Q leading before release | -135 to -45 deg | -90 deg | -90 deg at its three corners | qforce |
+| LO of each tank, smallest peak 1.4 to 3.5 us | >= 250 mV | 364.0 mV | 338.9 mV (ff_1v62_85) | qgain |
+| LO start-up to 250 mV, both tanks | <= 2 us | 0.168 us | 0.218 us (ss_1v62_85) | qgain |
+| trim error at the best code | <= 1% | 0.22% (code 8) | 0.62% (ss_1v62_m40, code 5) | qgain |
+| S11 at 433.92 MHz | <= -8 dB | -21.9 dB | -15.1 dB (ff_1v98_m40) | qs11 |
+| supply current, bias and four followers | <= 1.2 mA | 1.021 mA | typical only | qgain |
+| pair DC loop gain | <= 0.95 | 0.891 | 0.932 (ss_1v62_m40) | qlatch |
+| hysteresis of the DC sweep | <= 1 mV | 0 mV | 0 mV at all five | qlatch |
+
+The quadrature configuration took QROWS s of that run's wall time for its rows and QFAULT s for its fault,
+after the single-phase sign-off, and about 11 CPU-minutes for its rows by the times in its run folders.
+
+Outside CI, `make quadrature-matching` on commit 90d6682 ran 20 fixed-seed mismatch samples at tt and at
+ss_1v62_85. At tt the phase error read -1.25 to 1.58 degrees (sigma 0.86), the imbalance -0.06 to 0.08 dB and
+the image rejection 37.1 dB at least (doc/quadrature_matching_tt_1v80_27.md). At ss_1v62_85, where the phase
+error spreads most, they read -2.40 to 2.52 degrees (sigma 1.22), -0.27 to 0.04 dB and 33.1 dB
+(doc/quadrature_matching_ss_1v62_85.md). Every sample met every row that the run judged. The margin of the
+phase error and image rejection rows at ss_1v62_85 is under three mismatch sigmas, and no mismatch row runs in
+CI, because 20 samples there cost about 27 CPU-minutes (design review row Q8). The coils are lumped models and
+draw no mismatch. `make quadrature-crossings` on commit d83a4a5 met every row at the three crossings, with the
+least gain 6.65 dB at ss_1v62_85_rclow and the highest loop gain 0.914 at ff_1v98_m40_rchigh
+(doc/quadrature_crossings.md).
+
+![I and Q IF at the typical corner](doc/plots/quadrature_if_tt.png)
+
+![Start forced into the wrong mode](doc/plots/quadrature_forced_start.png)
+
+The two plots were drawn by scripts/quadrature_plots.py (`make datasheet`) from the same CI run.
 
 ## Use
 

@@ -261,7 +261,7 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 |---|---|---|---|
 | gain (command) | cg_db, code, lo_mhz, if_mhz, lo_drift_pct, lo_mv, if_offset_mv | trim search, then -50 dBm (2 mV EMF) at f_LO + 1 MHz; f_LO measured inside the record, IF by DFT at f_RF - f_LO over the whole IF periods in 1.4 to 3.5 us; one tmax for every run | 3.5 min |
 | lo (command) | amp_mv, start_us | trim search, then 3 us from the enable edge | 3.1 min |
-| lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample; its search runs stop at 1.1 us, and every figure is read from 0.8 to 1.1 us in the trimmed code's own run, so no run is repeated | 59 s, ff_1v62_85 only, x 20 samples |
+| lo_mismatch (command) | amp_mv, code, lo_mhz, tank_offset_mv, if_offset_mv | trim search of each sample, which the row starts at code 13 (the corner's code without mismatch) with no probe; its search runs stop at 1.1 us, and every figure is read from 0.8 to 1.1 us in the trimmed code's own run, so no run is repeated | about 35 s, ff_1v62_85 only, x 20 samples |
 | lo_code (command) | amp_mv, f_mhz, code | one 1.1 us run at code 15 (or at the code that `--at code=N` names), read from 0.8 to 1.1 us; a dead LO gets the largest excursion there | 33 s, x 20 samples + 1, ff_1v62_85 only |
 | trim (command) | error_pct, code, f_mhz, span_pct | the search's runs, then 0.9 us runs at codes 0 and 15 where the search did not reach them, read from 0.6 to 0.9 us | 2.2 min |
 | s11 | s11_db | .op and .ac, front end, LO at its symmetric equilibrium | 1 s |
@@ -280,9 +280,10 @@ bench capacitor on one integrating node of the StrongARM, never a source between
 The CPU column is the time of each bench's ngspice runs at one corner, read from the run folders of the
 clean-clone CI run of commit b05dd4e, where eight runs share the cores. The clean-clone CI run of commit
 3a1c7fe, with the larger LNA halves, the complete noise estimate and code 15 over 20 mismatch samples, took
-1093 s on 8 cores and 136.4 CPU-minutes in all, both printed by .ci/run, and the front end's sign-off took
-1053 s of it beside the unit tests and the core's sign-off. The budget is 30 minutes on 8 cores and 170 CPU-minutes, so that a machine
-of two cores finishes in about an hour and a half. `make typ` runs its eight benches at once, one run a core
+1093 s on 8 cores and 136.4 CPU-minutes in all, both printed by .ci/run. With the quadrature front end's
+sign-off after the others, the run of commit 4311bca took 1290 s and 158.6 CPU-minutes (failure note "CI over
+its CPU budget with the quadrature sign-off"). The budget is 30 minutes on 8 cores and 170 CPU-minutes, so that
+a machine of two cores finishes in about an hour and a half. `make typ` runs its eight benches at once, one run a core
 from nproc, so the self-test sets its wall time. A bench that grows past its line here is shortened, not given
 more time. No fault is aimed at the 20-sample detector row.
 
@@ -420,15 +421,16 @@ The quadrature front end has no test mode (detector, comparator and sequencer) y
 
 ### Benches and rows
 
-Every row is in signoff/quadrature.toml, on the schematic with wire estimates, at all five corners unless it
-names fewer. The fixture is the single-phase one with four IF loads and the held 1 mV imbalance across the I tank
+Every row is in signoff/quadrature.toml, on the schematic with wire estimates. The qgain rows run at tt and at
+the single-phase front end's worst corners for gain and LO (ff_1v62_85), start-up (ss_1v62_85) and trim
+(ss_1v62_m40), the forced start at tt, ss_1v62_85 and ss_1v62_m40, and the other rows at all five corners. The fixture is the single-phase one with four IF loads and the held 1 mV imbalance across the I tank
 alone; the Q tank starts from the coupling.
 
 | bench | figures | what it runs | CPU per corner |
 |---|---|---|---|
 | qgain | gain of each path, phase error, amplitude imbalance, image rejection, Q's LO lag, LO of each tank and its start-up, trim error, supply current | trim search on the I tank with the single-phase search's runs, then one 3.5 us record from the enable edge with a -50 dBm tone 1 MHz above the LO; the IF phasors by DFT at the tone less the LO measured in the record, over whole IF periods from 1.4 us | 70 to 90 s |
 | qreverse | Q's LO lag after a start from the reversed imbalance | 1.2 us at mid-scale | about 20 s |
-| qforce | Q's LO lag before and after a start forced into the wrong mode, and the time that it takes to turn | at mid-scale: a 0.9 us probe of the LO's frequency, then 2.5 us with both tanks driven with Q leading by 200 uA bench currents at that frequency until 0.5 us | about 50 s |
+| qforce | Q's LO lag before and after a start forced into the wrong mode, and the time that it takes to turn | at mid-scale: a 0.9 us probe of the LO's frequency, then 2.5 us with both tanks driven with Q leading by 200 uA bench currents at that frequency until 0.5 us | about 55 s |
 | qlatch | the I cell's DC loop gain, hysteresis, ct | three DC sweeps, as the single-phase latch bench | about 10 s |
 | qs11 | S11 | .op and .ac | about 2 s |
 
@@ -445,5 +447,7 @@ alone; the Q tank starts from the coupling.
   into doc/quadrature_crossings.md.
 - The planted fault drives the I cell's coupling pair from the Q tank inverted, as the Q cell's is. The cells
   then lock in antiphase, and the direction row on qreverse catches it (180 degrees at tt).
-- CPU: CI may take 170 CPU-minutes, and the single-phase sign-off with the unit tests took 136.4. The quadrature
-  configuration takes about 13 CPU-minutes at five corners, and its fault about 5 more.
+- CPU: by the times in its run folders the quadrature configuration took about 11 CPU-minutes in the clean-clone
+  CI run of commit 4311bca, and its fault under 2 more. Its sign-off runs after the single-phase one and the unit
+  tests, because beside them it stretched every run (failure note "CI over its CPU budget with the quadrature
+  sign-off").
