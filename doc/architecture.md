@@ -359,9 +359,9 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
   the I tank inverted (M3_Q's gate from tank_p_I). Two modes then satisfy the coupled tanks, one with Q lagging I
   by 90 degrees and one with Q leading, on either side of the tanks' resonance.
 - The C_c, R_b high-pass gives the coupling a phase lead. At tt the gate sees 0.43 of the other tank, 35 degrees
-  ahead of it (the reversed-start run at tt with the coupling gates saved, on commit 6a92700). The lead's in-phase
-  part feeds the mode with Q lagging and loads the other, so Q lags I. The series-R coils favour the other mode, which lies higher in frequency, and the
-  lead must outweigh them.
+  ahead of it (the reversed-start run at tt with the coupling gates saved, on commit 6a92700). The in-phase part
+  of the coupling current then feeds the mode with Q lagging and loads the other, so Q lags I. The series-R coils
+  favour the other mode, which lies higher in frequency, and the phase lead must outweigh them.
 - The network loads the driving tank by about omega C_c for each unit of the coupling's in-phase part g_c, so the
   lead pays only while g_c / (omega C_c) is large. The coupling pair at L 0.25 um gives its gm with a fifth of the
   gate capacitance of L 0.5 um, so C_c can be 0.1 pF. With the coupling pair at L 0.5 um both modes were stable
