@@ -115,7 +115,7 @@ def quadrature_if(path, time, if_i, if_q, corner, after_s=1.4e-6):
     axis.plot(time[keep] * 1e6, if_i[keep] * 1e3, linewidth=0.6, label="I: if_ip - if_in")
     axis.plot(time[keep] * 1e6, if_q[keep] * 1e3, linewidth=0.6, label="Q: if_qp - if_qn")
     axis.set(xlabel="time [us]", ylabel="IF [mV]",
-             title=f"I and Q IF at {corner}, -50 dBm tone at f_LO + 1 MHz (qgain bench)")
+             title=f"I and Q IF at {corner}, tone at f_LO + 1 MHz (qgain)")
     axis.legend(fontsize=6)
     _save(figure, path)
 
@@ -126,6 +126,7 @@ def quadrature_forced(path, times, lags, release_s, corner):
     for level in (90, -90):
         axis.axhline(level, color="grey", linestyle="--", linewidth=0.8)
     axis.axvline(release_s * 1e6, color="grey", linestyle=":", linewidth=0.8)
-    axis.set(xlabel="time [us]", ylabel="Q's LO lag behind I [deg]", ylim=(-180, 180), yticks=range(-180, 181, 90),
-             title=f"Start forced into the wrong mode at {corner}, drive released at the dotted line (qforce)")
+    axis.set(xlabel="time [us], drive released at the dotted line", ylabel="Q's LO lag behind I [deg]",
+             ylim=(-180, 180), yticks=range(-180, 181, 90),
+             title=f"Start forced into the wrong mode at {corner} (qforce)")
     _save(figure, path)

@@ -17,13 +17,13 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit CIHASH (`make check`, which runs
+Every figure below is from the clean-clone CI run of commit 18cabba (`make check`, which runs
 `signoff run signoff/core.toml`, `signoff run signoff/downmix.toml` and `signoff run signoff/quadrature.toml`
 whole), unless its row names another run. That run ended in SIGNOFF PASS for all three configurations, with
 every row met at every corner, the four faults of the front end, the core's layout fault and the quadrature
-front end's fault caught, CITESTS unit tests passed and signoff/pending empty. The single-phase figures equal
+front end's fault caught, 531 unit tests passed and signoff/pending empty. The single-phase figures equal
 those of the CI run of commit 3a1c7fe, the last before the quadrature front end, but for the model agreement at
-ss_1v62_m40 (0.5743 dB against 0.5746 dB).
+ss_1v62_m40, which moves in its fourth digit from run to run (0.5745 dB here, 0.5746 dB then).
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
 end, whose other blocks (coils, bias, IF buffer, detector, comparator) are schematics; signoff labels such a mixed
 netlist "schematic", and signoff/core.toml labels its own row "layout". The worst column is the worst of the five
@@ -58,7 +58,7 @@ from it by `make datasheet`.
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
-The whole CI run took CIWALL s on 8 cores and CICPU CPU-minutes (user and system time of everything it ran,
+The whole CI run took 1295 s on 8 cores and 157.7 CPU-minutes (user and system time of everything it ran,
 both printed by .ci/run). The single-phase sign-off runs beside the unit tests and the core's, and the
 quadrature front end's after them, because beside the others it stretched every run: the first CI run with it,
 of commit 6a92700, took 184.3 CPU-minutes (failure note "CI over its CPU budget with the quadrature sign-off").
@@ -165,7 +165,7 @@ own rows).
 
 ### Quadrature results
 
-Every figure below is from the same clean-clone CI run of commit CIHASH, in which `signoff run
+Every figure below is from the same clean-clone CI run of commit 18cabba, in which `signoff run
 signoff/quadrature.toml` ended in SIGNOFF PASS: every row met at each of its corners and the planted fault (the
 I cell's coupling inputs swapped, so that both cells take the other tank inverted) caught. The run's own table is
 build/signoff/quadrature/spec/table.md. The gain bench's rows run at tt and at the single-phase front end's worst
@@ -192,7 +192,7 @@ wire estimates and junction areas.
 | pair DC loop gain | <= 0.95 | 0.891 | 0.932 (ss_1v62_m40) | qlatch |
 | hysteresis of the DC sweep | <= 1 mV | 0 mV | 0 mV at all five | qlatch |
 
-The quadrature configuration took QROWS s of that run's wall time for its rows and QFAULT s for its fault,
+The quadrature configuration took 114 s of that run's wall time for its rows and 24 s for its fault,
 after the single-phase sign-off, and about 11 CPU-minutes for its rows by the times in its run folders.
 
 Outside CI, `make quadrature-matching` on commit 90d6682 ran 20 fixed-seed mismatch samples at tt and at
