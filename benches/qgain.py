@@ -2,24 +2,20 @@
 """Quadrature gain bench: each path's gain, the I/Q balance at the IF pins and the LOs, with a -50 dBm tone 1 MHz
 above the trimmed LO."""
 import math
-import os
 
 import harness
 import qharness
 
 try:
-    # signoff sim --at code=N skips the search, as the mismatch runs outside CI do
-    given = os.environ.get("SIGNOFF_CODE")
-    record = qharness.gain_record(harness.environment()["vdd"], int(float(given)) if given else None)
-except (ValueError, harness.SimulationError, harness.MeasurementError) as error:
+    record = qharness.gain_record(harness.environment()["vdd"])
+except (harness.SimulationError, harness.MeasurementError) as error:
     harness.fail(error)
 
 paths = record["paths"]
 print(f"code = {record['code']}")
 print(f"lo_mhz = {record['lo_hz'] / 1e6:.4f}")
 print(f"if_mhz = {record['if_hz'] / 1e6:.4f}")
-if not given:
-    print(f"trim_error_pct = {abs(record['search_hz'] / harness.TARGET_HZ - 1) * 100:.3f}")
+print(f"trim_error_pct = {abs(record['search_hz'] / harness.TARGET_HZ - 1) * 100:.3f}")
 print(f"q_lag_deg = {record['lag_deg']:.2f}")
 print(f"lo_i_mv = {record['lo_i'] * 1e3:.1f}")
 print(f"lo_q_mv = {record['lo_q'] * 1e3:.1f}")

@@ -1,6 +1,6 @@
 """Quadrature front-end transients for the command benches, run through ngspice at the corner that signoff sets."""
 import harness
-from harness import ROOT, ENABLE_S, IMBALANCE_A, IMBALANCE_HOLD_S, MeasurementError, SimulationError  # noqa: F401
+from harness import ENABLE_S, IMBALANCE_A, IMBALANCE_HOLD_S, ROOT
 from measure import mixer, oscillator, quadrature, supply
 
 LO_SAVES = ["v(xfe.tank_ip)", "v(xfe.tank_in)", "v(xfe.tank_qp)", "v(xfe.tank_qn)"]
@@ -78,20 +78,11 @@ def start_us(time, lo, threshold=0.25):
     return oscillator.start_time(time, lo, threshold, ENABLE_S) * 1e6
 
 
-def gain_record(vdd, code=None):
-    """Trim search (unless code is given), then one record from the enable edge with a -50 dBm tone 1 MHz
-    above the trimmed LO."""
-    if code is None:
-        code, search_hz, _ = search(vdd)
-    else:
-        search_hz = None
+def gain_record(vdd):
+    """Trim search, then one record from the enable edge with a -50 dBm tone 1 MHz above the trimmed LO."""
+    code, search_hz, _ = search(vdd)
     start, stop = RECORD_S
-    tone_hz = (search_hz or harness.TARGET_HZ) + harness.GAIN_OFFSET_HZ
-    if search_hz is None:
-        # a given code still reads its own LO before the tone is placed
-        time, loi, _ = lo_record(f"probe_code{code}", vdd, code, harness.PROBE_STOP_S)
-        search_hz = oscillator.frequency(time, loi, *harness.PROBE_WINDOW_S)
-        tone_hz = search_hz + harness.GAIN_OFFSET_HZ
+    tone_hz = search_hz + harness.GAIN_OFFSET_HZ
     data = harness.simulate("gain", fixture(vdd, code, rf_hz=tone_hz, rf_volts=harness.GAIN_EMF_V), stop,
                             ["loi", "loq", "ifi", "ifq", "isupply"], [*LO_LETS, *IF_LETS, "isupply = -i(vdd)"],
                             [*LO_SAVES, *IF_SAVES, "i(vdd)"])

@@ -351,7 +351,7 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
   cell, because each cell carries less current. The tank MIM is 2.7 pF a half, and the trim bank (qtrim_bank) is
   the single-phase bank with each unit MIM at two thirds of its area, its switches at the same width a pF and its
   bias resistors at the same R C, so the LSB stays about 1.2% of f_LO. tt trims to code 8, ss_1v62_85 to 4 and
-  ff_1v62_85 to 13.
+  ff_1v62_85 to 13 (qgain bench in the clean-clone CI run of commit 18cabba).
 
 ### Quadrature and its direction
 
@@ -389,7 +389,7 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
   to about 107 ohm: C_S 6.9 pF and L_P 27 nH. The four halves' input capacitance is about 1.3 pF, against 2.4 pF
   for halves of 4 um at L 2 um, which would have needed an 18 nH coil with 490 ohm of loss.
 - Each cell gets half the RF current. The ideal gain per path is (2/pi) (EMF / (4 sqrt(50 x 125))) R_A, 14.6 dB
-  at tt with the 2.67 kohm loads; the transistors read 8.8 dB there.
+  at tt with the 2.67 kohm loads; the transistors read 8.8 dB there (qgain bench, same run).
 - The IF buffer (qifbuf) is the single-phase follower with its sink at 25 uA, one unit of the two, so that four
   followers fit in the current budget. The follower's pole with 10 pF stays near 11 MHz.
 
@@ -397,13 +397,13 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 
 | item | budget |
 |---|---|
-| stack current | 2 x 0.42 mA = 0.84 mA (0.197 mA a half at tt, qlatch bench) |
+| stack current | 2 x 0.42 mA = 0.84 mA (0.197 mA a half at tt, qlatch bench in the clean-clone CI run of commit 18cabba) |
 | bias | 73 uA (bench reference, LNA reference 52.5 uA, cascode and vbn diodes) |
 | followers | 4 x 25 uA |
 | IF loads | 4 x about 6 uA (100 kohm at about 0.6 V) |
-| total at tt | about 1.05 mA, against 1.2 mA (1.021 mA, qgain bench at tt, commit 1c72d84) |
-| headroom | ct 1.05 V at ss_1v62_m40 and 1.02 V at ss_1v62_85 (qlatch bench); the LNA halves keep about 0.2 V above VDSsat at ss_1v62_m40 |
-| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) at most 0.932 (ss_1v62_m40) over the five corners, qlatch bench, commit 1c72d84 |
+| total at tt | about 1.05 mA, against 1.2 mA (1.021 mA, qgain bench at tt in the clean-clone CI run of commit 18cabba) |
+| headroom | ct 1.05 V at ss_1v62_m40 and 1.02 V at ss_1v62_85 (qlatch bench in the clean-clone CI run of commit 18cabba); by estimate the LNA halves keep about 0.2 V above VDSsat at ss_1v62_m40 |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) at most 0.932 (ss_1v62_m40) over the five corners, qlatch bench in the clean-clone CI run of commit 18cabba |
 
 ### Ports
 
