@@ -389,7 +389,8 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
   to about 107 ohm: C_S 6.9 pF and L_P 27 nH. The four halves' input capacitance is about 1.3 pF, against 2.4 pF
   for halves of 4 um at L 2 um, which would have needed an 18 nH coil with 490 ohm of loss.
 - Each cell gets half the RF current. The ideal gain per path is (2/pi) (EMF / (4 sqrt(50 x 125))) R_A, 14.6 dB
-  at tt with the 2.67 kohm loads; the transistors read 8.8 dB there (qgain bench, same run).
+  at tt with the 2.67 kohm loads; the transistors read 8.8 dB there (qgain bench, clean-clone CI run of
+  commit 18cabba).
 - The IF buffer (qifbuf) is the single-phase follower with its sink at 25 uA, one unit of the two, so that four
   followers fit in the current budget. The follower's pole with 10 pF stays near 11 MHz.
 
