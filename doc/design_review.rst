@@ -480,3 +480,10 @@ the kit's devices, ideal tail currents in place of the LNA halves). Q1 and Q2 ar
      - `make quadrature-matching` on commit 90d6682 at ss_1v62_85: phase error -2.40 to 2.52 degrees (sigma
        1.22), imbalance -0.27 to 0.04 dB, image rejection 33.1 dB at least, every sample within the rows
        (doc/quadrature_matching_ss_1v62_85.md). Outside CI only.
+   * - Q9
+     - Found on the last review pass: the pair's loop gain at ss_1v62_m40 (0.932) sits 0.018 under its 0.95
+       row, under three mismatch sigmas (0.0105), and one of 20 samples reads 0.9673.
+     - None that keeps the gain: a larger R_s, the coupling pair out of the loop and larger LNA halves each hold
+       the loop gain under 0.95 and lose the 6 dB gain row at ff_1v62_85 (failure note "Quadrature pair's loop
+       gain over 0.95 under mismatch"). No sample shows a second DC state.
+     - Row pair_no_latch_mismatch on qlatch, 20 samples at ss_1v62_m40, on signoff/pending with its figure.

@@ -404,7 +404,7 @@ cells, their wire estimates and junction areas, in signoff/quadrature.toml.
 | IF loads | 4 x about 6 uA (100 kohm at about 0.6 V) |
 | total at tt | about 1.05 mA, against 1.2 mA (1.021 mA, qgain bench at tt in the clean-clone CI run of commit 18cabba) |
 | headroom | ct 1.05 V at ss_1v62_m40 and 1.02 V at ss_1v62_85 (qlatch bench in the clean-clone CI run of commit 18cabba); by estimate the LNA halves keep about 0.2 V above VDSsat at ss_1v62_m40 |
-| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) at most 0.932 (ss_1v62_m40) over the five corners, qlatch bench in the clean-clone CI run of commit 18cabba |
+| pair DC loop | gm R_A / (1 + (gm + gmb) R_s / 2) at most 0.932 (ss_1v62_m40) over the five corners, qlatch bench in the clean-clone CI run of commit 18cabba; 0.9201 to 0.9673 over 20 mismatch samples there, over the 0.95 row in one (failure note "Quadrature pair's loop gain over 0.95 under mismatch") |
 
 ### Ports
 
@@ -439,7 +439,8 @@ alone; the Q tank starts from the coupling.
   amplitude imbalance within 0.5 dB; Q lagging I by 45 to 135 degrees in every run, and the forced drive holding
   Q leading before its release; the smallest LO peak of each tank at least 250 mV and 250 mV reached within
   2 us; trim within 1%; S11 at most -8 dB; supply current at most 1.2 mA at tt; the pair's DC loop gain at most
-  0.95 without hysteresis.
+  0.95 without hysteresis, also over 20 mismatch samples at ss_1v62_m40 (missed by one sample, on
+  signoff/pending).
 - Twenty fixed-seed mismatch samples of qgain at tt and at ss_1v62_85, where the phase error spreads most, each
   at its own trimmed code, run outside CI (`make quadrature-matching`, about 27 CPU-minutes a corner) and are
   recorded in doc/quadrature_matching_tt_1v80_27.md and doc/quadrature_matching_ss_1v62_85.md. A mismatch row in
