@@ -17,11 +17,12 @@ sequencer that shifts out a pass/fail word.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 18cabba (`make check`, which runs
+Every figure below is from the clean-clone CI run of commit d9b550f (`make check`, which runs
 `signoff run signoff/core.toml`, `signoff run signoff/downmix.toml` and `signoff run signoff/quadrature.toml`
-whole), unless its row names another run. That run ended in SIGNOFF PASS for all three configurations, with
-every row met at every corner, the four faults of the front end, the core's layout fault and the quadrature
-front end's fault caught, 531 unit tests passed and signoff/pending empty. The single-phase figures equal
+whole), unless its row names another run. That run ended in SIGNOFF PASS for the drawn core and the single-phase
+front end, with every row met at every corner and the four faults of the front end and the core's layout fault
+caught, and in SIGNOFF OPEN for the quadrature front end (below), whose one missed row is on signoff/pending.
+531 unit tests passed. The single-phase figures equal
 those of the CI run of commit 3a1c7fe, the last before the quadrature front end, but for the model agreement at
 ss_1v62_m40, which moves in its fourth digit from run to run (0.5745 dB here, 0.5746 dB then).
 The drawn core is simulated as the project's own capacitance extraction (build/layout/core.spice) inside the front
@@ -58,7 +59,7 @@ from it by `make datasheet`.
 | sequencer bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | RTL simulation | seqbench |
 | sequencer routed: violations, setup slack (slow), hold slack (fast) | 0, >= 0, >= 0 | 0, 297.6 ns, 0.177 ns | | routed layout | seqflow |
 
-The whole CI run took 1295 s on 8 cores and 157.7 CPU-minutes (user and system time of everything it ran,
+The whole CI run took 1213 s on 8 cores and 149.4 CPU-minutes (user and system time of everything it ran,
 both printed by .ci/run). The single-phase sign-off runs beside the unit tests and the core's, and the
 quadrature front end's after them, because beside the others it stretched every run: the first CI run with it,
 of commit 6a92700, took 184.3 CPU-minutes (failure note "CI over its CPU budget with the quadrature sign-off").
@@ -112,8 +113,10 @@ which the model does not hold.
 
 Known gaps: the noise figure stretch row is printed unmet, the model leaves out the LO pulled by a strong tone and
 the gain's rise near -20 dBm, and the model check and `make matching` were not run again on the present circuit.
-The quadrature front end has no test mode and is not drawn, its phase error and image rejection run with
-mismatch outside CI only, and its coils draw no mismatch.
+The quadrature front end is not signed off: its pair's loop gain misses 0.95 in one of 20 mismatch samples at
+ss_1v62_m40, and every attempt to hold it lost the 6 dB gain row at ff_1v62_85 (failure note "Quadrature pair's
+loop gain over 0.95 under mismatch"). It has no test mode and is not drawn, its phase error and image rejection
+run with mismatch outside CI only, and its coils draw no mismatch.
 
 ![LO start-up at the typical corner](doc/plots/lo_startup_tt.png)
 
@@ -165,9 +168,11 @@ own rows).
 
 ### Quadrature results
 
-Every figure below is from the same clean-clone CI run of commit 18cabba, in which `signoff run
-signoff/quadrature.toml` ended in SIGNOFF PASS: every row met at each of its corners and the planted fault (the
-I cell's coupling inputs swapped, so that both cells take the other tank inverted) caught. The run's own table is
+Every figure below is from the same clean-clone CI run of commit d9b550f, in which `signoff run
+signoff/quadrature.toml` ended in SIGNOFF OPEN: every row met at each of its corners but the pair's loop gain over
+20 mismatch samples at ss_1v62_m40, which is on signoff/pending, and the planted fault (the I cell's coupling
+inputs swapped, so that both cells take the other tank inverted) caught. The quadrature front end is therefore
+not signed off. The run's own table is
 build/signoff/quadrature/spec/table.md. The gain bench's rows run at tt and at the single-phase front end's worst
 corners for gain and LO (ff_1v62_85), start-up (ss_1v62_85) and trim (ss_1v62_m40), the forced start at tt,
 ss_1v62_85 and ss_1v62_m40, and the other rows at all five corners. All figures are on the schematic cells with
@@ -190,9 +195,10 @@ wire estimates and junction areas.
 | S11 at 433.92 MHz | <= -8 dB | -21.9 dB | -15.1 dB (ff_1v98_m40) | qs11 |
 | supply current, bias and four followers | <= 1.2 mA | 1.021 mA | typical only | qgain |
 | pair DC loop gain | <= 0.95 | 0.891 | 0.932 (ss_1v62_m40) | qlatch |
+| pair DC loop gain, 20 mismatch samples at ss_1v62_m40 | <= 0.95 | | **0.9201 to 0.9673, missed by one sample** (19 at most 0.9425) | qlatch |
 | hysteresis of the DC sweep | <= 1 mV | 0 mV | 0 mV at all five | qlatch |
 
-The quadrature configuration took 114 s of that run's wall time for its rows and 24 s for its fault,
+The quadrature configuration took 136 s of that run's wall time for its rows and 24 s for its fault,
 after the single-phase sign-off, and about 11 CPU-minutes for its rows by the times in its run folders.
 
 Outside CI, `make quadrature-matching` on commit 90d6682 ran 20 fixed-seed mismatch samples at tt and at
